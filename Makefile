@@ -1,0 +1,51 @@
+# Binas build and checks
+
+CORNER ?= tt
+MODE ?= fast
+SPD_fast := 1
+SPD_slow := 0
+SPD := $(SPD_$(MODE))
+LIBERTY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+PYTHON ?= python3
+RTL := rtl/binas_sar.sv rtl/binas_cosim.sv
+
+.PHONY: all cosim gates sim fit test check clean
+
+all: cosim gates
+
+# Co-simulated logic for d_cosim
+cosim: build/cosim/binas_cosim.so
+
+build/cosim/binas_cosim.so: $(RTL)
+	rm -rf build/cosim && mkdir -p build/cosim
+	cd build/cosim && ngspice vlnggen $(addprefix ../../,$(RTL)) > vlnggen.log 2>&1 || (cat vlnggen.log; exit 1)
+	# vlnggen names its library after a .v source, and these are .sv, so it writes .so
+	mv build/cosim/.so $@
+
+# Gate view of the logic for the power bench
+gates: build/logic/binas_logic_gates.spice
+
+build/logic/binas_sar.json: rtl/binas_sar.sv synth/binas_sar.tcl
+	mkdir -p build/logic
+	LIBERTY=$(LIBERTY) OUT=build/logic TMPDIR=/tmp yosys -q -l build/logic/yosys.log -c synth/binas_sar.tcl
+
+build/logic/binas_logic_gates.spice: build/logic/binas_sar.json scripts/logic_spice.py
+	$(PYTHON) scripts/logic_spice.py $< $@
+
+# One conversion run at a corner
+sim: all
+	@test -n "$(SPD)" || (echo "MODE is fast or slow"; exit 2)
+	signoff sim signoff/binas.toml staircase --corner $(CORNER) --at spd=$(SPD)
+
+# Sine fit of 64 conversions
+fit: all
+	signoff sim signoff/binas.toml sine64 --corner $(CORNER)
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+check: all test
+	signoff run signoff/binas.toml
+
+clean:
+	rm -rf build

@@ -1,0 +1,69 @@
+* Binas comparator bench
+
+* Set fast mode for the fixture clock, since no row sets spd here
+.param spd=1
+.include fixture.spice
+
+* Drive the clock as the ring does
+vck ck_src 0 pulse(0 {vdd} 2n 0.1n 0.1n 3n 6n)
+rck ck_src ck_in 50
+xckbuf ck_in vss vss vdd vdd ring_clk sky130_fd_sc_hd__buf_2
+vss vss 0 0
+
+* Park the unused pin inputs
+vinp_park vinp_src 0 {vcm}
+vinn_park vinn_src 0 {vcm}
+
+* Hold the top plates 0.4 mV either side of vcm
+vtop_hi top_hi 0 {vcm+0.4m}
+vtop_lo top_lo 0 {vcm-0.4m}
+xrp1 top_hi inp1 vss sky130_fd_pr__res_high_po_0p35 l=100
+xrn1 top_lo inn1 vss sky130_fd_pr__res_high_po_0p35 l=100
+xrp2 top_lo inp2 vss sky130_fd_pr__res_high_po_0p35 l=100
+xrn2 top_hi inn2 vss sky130_fd_pr__res_high_po_0p35 l=100
+xcp1 inp1 vss sky130_fd_pr__cap_mim_m3_1 w=18.3 l=18.3
+xcn1 inn1 vss sky130_fd_pr__cap_mim_m3_1 w=18.3 l=18.3
+xcp2 inp2 vss sky130_fd_pr__cap_mim_m3_1 w=18.3 l=18.3
+xcn2 inn2 vss sky130_fd_pr__cap_mim_m3_1 w=18.3 l=18.3
+
+* Meter each comparator supply apart
+vmeter1 vdd vdd1 0
+vmeter2 vdd vdd2 0
+xpos inp1 inn1 ring_clk outp1 outn1 ready1 vdd1 vss binas_comparator
+xneg inp2 inn2 ring_clk outp2 outn2 ready2 vdd2 vss binas_comparator
+
+* Load each output with a kit input cell
+xlp1 outp1 vss vss vdd vdd lp1 sky130_fd_sc_hd__buf_1
+xln1 outn1 vss vss vdd vdd ln1 sky130_fd_sc_hd__buf_1
+xlr1 ready1 vss vss vdd vdd lr1 sky130_fd_sc_hd__buf_1
+xlp2 outp2 vss vss vdd vdd lp2 sky130_fd_sc_hd__buf_1
+xln2 outn2 vss vss vdd vdd ln2 sky130_fd_sc_hd__buf_1
+xlr2 ready2 vss vss vdd vdd lr2 sky130_fd_sc_hd__buf_1
+cwire_clk ring_clk vss 10f  $ estimate, clock route from the ring
+
+.tran 5p 15n
+.save v(ring_clk) v(outp1) v(outn1) v(ready1) v(outp2) v(outn2) v(ready2) v(vdd1) v(vdd2) i(vmeter1) i(vmeter2)
+
+* Measure the decision time
+.meas tran tdec_pos trig v(ring_clk) val={vdd/2} rise=1 targ v(ready1) val={vdd/2} rise=1
+.meas tran tdec_neg trig v(ring_clk) val={vdd/2} rise=1 targ v(ready2) val={vdd/2} rise=1
+.meas tran tdec_ns param='max(tdec_pos, tdec_neg)*1e9'
+
+* Measure output valid to ready
+.meas tran margin_pos trig v(outp1) val={vdd/2} rise=1 targ v(ready1) val={vdd/2} rise=1
+.meas tran margin_neg trig v(outn2) val={vdd/2} rise=1 targ v(ready2) val={vdd/2} rise=1
+.meas tran ready_margin_ns param='min(margin_pos, margin_neg)*1e9'
+
+* Read the decisions as ready settles
+.meas tran vp1 find v(outp1) when v(ready1)={0.9*vdd} rise=1
+.meas tran vn1 find v(outn1) when v(ready1)={0.9*vdd} rise=1
+.meas tran vp2 find v(outp2) when v(ready2)={0.9*vdd} rise=1
+.meas tran vn2 find v(outn2) when v(ready2)={0.9*vdd} rise=1
+.meas tran decisions_ok param='(vp1 > 0.7*vdd && vn1 < 0.3*vdd ? 1 : 0) + (vn2 > 0.7*vdd && vp2 < 0.3*vdd ? 1 : 0)'
+
+* Integrate energy over the whole second cycle
+.meas tran e_pos integ par('v(vdd1)*i(vmeter1)') from=7.5n to=13.5n
+.meas tran e_neg integ par('v(vdd2)*i(vmeter2)') from=7.5n to=13.5n
+.meas tran energy_fj param='(e_pos + e_neg)/2*1e15'
+
+.end

@@ -1,0 +1,44 @@
+* Binas supply and reference power
+.include fixture.spice
+.include ../spice/binas_analog.spice
+.include ../build/logic/binas_logic_gates.spice
+.param spd=1
+
+* Drive the sine of the dynamic test
+.param sine_hz=4.53125e6 sine_peak={0.8*10**(-1/20)}
+vinp vinp_src 0 dc {vcm} sin({vcm} {sine_peak/2} {sine_hz})
+vinn vinn_src 0 dc {vcm} sin({vcm} {-sine_peak/2} {sine_hz})
+
+* Converter, with the logic supply measured apart
+xanalog vinp vinn clk en spd vrefp vrefn vcm up8 up7 up6 up5 up4 up3 up2 up1 up0 dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0
++ stop track outp outn ready vdd 0 binas_analog
+vlogic_supply vdd vdd_logic 0
+xlogic track en outp outn ready up8 up7 up6 up5 up4 up3 up2 up1 up0 dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0 stop done
++ d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 vdd_logic 0 binas_logic
+
+* Load each output with 10 fF
+cd9 d9 0 10f
+cd8 d8 0 10f
+cd7 d7 0 10f
+cd6 d6 0 10f
+cd5 d5 0 10f
+cd4 d4 0 10f
+cd3 d3 0 10f
+cd2 d2 0 10f
+cd1 d1 0 10f
+cd0 d0 0 10f
+cdone done 0 10f
+
+* Average over eight whole conversions after two for start-up
+.param from_s={clk_delay+2*period} to_s={clk_delay+10*period}
+.tran {period/200} {to_s}
+.meas tran p_vdd avg par('-v(vdd)*i(vvdd)') from={from_s} to={to_s}
+.meas tran p_vrefp avg par('-v(vrefp)*i(vvrefp)') from={from_s} to={to_s}
+.meas tran p_vrefn avg par('-v(vrefn)*i(vvrefn)') from={from_s} to={to_s}
+.meas tran p_vcm avg par('-v(vcm)*i(vvcm)') from={from_s} to={to_s}
+.meas tran p_logic avg par('v(vdd)*i(vlogic_supply)') from={from_s} to={to_s}
+.meas tran power_uw param='(abs(p_vdd)+abs(p_vrefp)+abs(p_vrefn)+abs(p_vcm))*1e6'
+.meas tran logic_uw param='p_logic*1e6'
+.meas tran logic_share_pct param='100*p_logic/(abs(p_vdd)+abs(p_vrefp)+abs(p_vrefn)+abs(p_vcm))'
+.meas tran energy_pj param='power_uw*period*1e6'
+.end

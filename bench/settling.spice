@@ -1,0 +1,151 @@
+Binas DAC settling bench
+
+.param spd=1
+.include fixture.spice
+
+* Pick the bit cycle, settling window and buffer budget by corner
+.param cycle={vdd < 1.7 ? 5.8n : vdd > 1.9 ? 3.0n : 4.5n}
+.param window={vdd < 1.7 ? 1.5n : vdd > 1.9 ? 1.0n : 1.2n}
+.param buffer={vdd < 1.7 ? 0.6n : vdd > 1.9 ? 0.25n : 0.4n}
+.param lsb={2*(vrefp-vrefn)/1024}
+.param vin={170.5*lsb}
+.param first=22n slow=12n second=102n edge=0.1n
+
+* Drive the inputs for code 682, which alternates every decision
+vinp vinp_src 0 {vcm+vin/2}
+vinn vinn_src 0 {vcm-vin/2}
+
+* Sample twice, once per pass
+vsample sample 0 pwl(0 {vdd} 20n {vdd} 20.2n 0 78n 0 78.2n {vdd} 100n {vdd} 100.2n 0)
+vsampleb sampleb 0 pwl(0 0 20n 0 20.2n {vdd} 78n {vdd} 78.2n 0 100n 0 100.2n {vdd})
+xswpn vinp sample top_p 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xswpp vinp sampleb top_p vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xswnn vinn sample top_n 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xswnp vinn sampleb top_n vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* Load the top plates with a comparator input device
+xloadp 0 top_p 0 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xloadn 0 top_n 0 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* Array and decoupling
+xdac top_p top_n botp8 botp7 botp6 botp5 botp4 botp3 botp2 botp1 botp0
++ botn8 botn7 botn6 botn5 botn4 botn3 botn2 botn1 botn0 0 binas_cdac
+xdecap vrefp vrefn vcm vdd 0 binas_decap
+
+* Meter the driver supply
+vmeter vdd vdd_driver 0
+
+* Drivers, N side with up and dn swapped
+xdp8 up8 dn8 botp8 vrefp vrefn vcm vdd_driver 0 binas_driver units=16
+xdn8 dn8 up8 botn8 vrefp vrefn vcm vdd_driver 0 binas_driver units=16
+xdp7 up7 dn7 botp7 vrefp vrefn vcm vdd_driver 0 binas_driver units=8
+xdn7 dn7 up7 botn7 vrefp vrefn vcm vdd_driver 0 binas_driver units=8
+xdp6 up6 dn6 botp6 vrefp vrefn vcm vdd_driver 0 binas_driver units=4
+xdn6 dn6 up6 botn6 vrefp vrefn vcm vdd_driver 0 binas_driver units=4
+xdp5 up5 dn5 botp5 vrefp vrefn vcm vdd_driver 0 binas_driver units=2
+xdn5 dn5 up5 botn5 vrefp vrefn vcm vdd_driver 0 binas_driver units=2
+xdp4 up4 dn4 botp4 vrefp vrefn vcm vdd_driver 0 binas_driver units=1
+xdn4 dn4 up4 botn4 vrefp vrefn vcm vdd_driver 0 binas_driver units=1
+xdp3 up3 dn3 botp3 vrefp vrefn vcm vdd_driver 0 binas_driver units=8
+xdn3 dn3 up3 botn3 vrefp vrefn vcm vdd_driver 0 binas_driver units=8
+xdp2 up2 dn2 botp2 vrefp vrefn vcm vdd_driver 0 binas_driver units=4
+xdn2 dn2 up2 botn2 vrefp vrefn vcm vdd_driver 0 binas_driver units=4
+xdp1 up1 dn1 botp1 vrefp vrefn vcm vdd_driver 0 binas_driver units=2
+xdn1 dn1 up1 botn1 vrefp vrefn vcm vdd_driver 0 binas_driver units=2
+xdp0 up0 dn0 botp0 vrefp vrefn vcm vdd_driver 0 binas_driver units=1
+xdn0 dn0 up0 botn0 vrefp vrefn vcm vdd_driver 0 binas_driver units=1
+
+* Buffer the logic outputs
+xbup8 logic_up8 0 0 vdd vdd up8 sky130_fd_sc_hd__buf_2
+xbdn8 logic_dn8 0 0 vdd vdd dn8 sky130_fd_sc_hd__buf_2
+xbup7 logic_up7 0 0 vdd vdd up7 sky130_fd_sc_hd__buf_2
+xbdn7 logic_dn7 0 0 vdd vdd dn7 sky130_fd_sc_hd__buf_2
+xbup6 logic_up6 0 0 vdd vdd up6 sky130_fd_sc_hd__buf_2
+xbdn6 logic_dn6 0 0 vdd vdd dn6 sky130_fd_sc_hd__buf_2
+xbup5 logic_up5 0 0 vdd vdd up5 sky130_fd_sc_hd__buf_2
+xbdn5 logic_dn5 0 0 vdd vdd dn5 sky130_fd_sc_hd__buf_2
+xbup4 logic_up4 0 0 vdd vdd up4 sky130_fd_sc_hd__buf_2
+xbdn4 logic_dn4 0 0 vdd vdd dn4 sky130_fd_sc_hd__buf_2
+xbup3 logic_up3 0 0 vdd vdd up3 sky130_fd_sc_hd__buf_2
+xbdn3 logic_dn3 0 0 vdd vdd dn3 sky130_fd_sc_hd__buf_2
+xbup2 logic_up2 0 0 vdd vdd up2 sky130_fd_sc_hd__buf_2
+xbdn2 logic_dn2 0 0 vdd vdd dn2 sky130_fd_sc_hd__buf_2
+xbup1 logic_up1 0 0 vdd vdd up1 sky130_fd_sc_hd__buf_2
+xbdn1 logic_dn1 0 0 vdd vdd dn1 sky130_fd_sc_hd__buf_2
+xbup0 logic_up0 0 0 vdd vdd up0 sky130_fd_sc_hd__buf_2
+xbdn0 logic_dn0 0 0 vdd vdd dn0 sky130_fd_sc_hd__buf_2
+
+* Move one bit a cycle, opposite to the move before, fast then slow
+vdn8 logic_dn8 0 pwl(0 0 {first+0*cycle-edge/2} 0 {first+0*cycle+edge/2} {vdd} 76n {vdd} 76.1n 0 {second+0*slow-edge/2} 0 {second+0*slow+edge/2} {vdd})
+vup8 logic_up8 0 0
+vup7 logic_up7 0 pwl(0 0 {first+1*cycle-edge/2} 0 {first+1*cycle+edge/2} {vdd} 76n {vdd} 76.1n 0 {second+1*slow-edge/2} 0 {second+1*slow+edge/2} {vdd})
+vdn7 logic_dn7 0 0
+vdn6 logic_dn6 0 pwl(0 0 {first+2*cycle-edge/2} 0 {first+2*cycle+edge/2} {vdd} 76n {vdd} 76.1n 0 {second+2*slow-edge/2} 0 {second+2*slow+edge/2} {vdd})
+vup6 logic_up6 0 0
+vup5 logic_up5 0 pwl(0 0 {first+3*cycle-edge/2} 0 {first+3*cycle+edge/2} {vdd} 76n {vdd} 76.1n 0 {second+3*slow-edge/2} 0 {second+3*slow+edge/2} {vdd})
+vdn5 logic_dn5 0 0
+vdn4 logic_dn4 0 pwl(0 0 {first+4*cycle-edge/2} 0 {first+4*cycle+edge/2} {vdd} 76n {vdd} 76.1n 0 {second+4*slow-edge/2} 0 {second+4*slow+edge/2} {vdd})
+vup4 logic_up4 0 0
+vup3 logic_up3 0 pwl(0 0 {first+5*cycle-edge/2} 0 {first+5*cycle+edge/2} {vdd} 76n {vdd} 76.1n 0 {second+5*slow-edge/2} 0 {second+5*slow+edge/2} {vdd})
+vdn3 logic_dn3 0 0
+vdn2 logic_dn2 0 pwl(0 0 {first+6*cycle-edge/2} 0 {first+6*cycle+edge/2} {vdd} 76n {vdd} 76.1n 0 {second+6*slow-edge/2} 0 {second+6*slow+edge/2} {vdd})
+vup2 logic_up2 0 0
+vup1 logic_up1 0 pwl(0 0 {first+7*cycle-edge/2} 0 {first+7*cycle+edge/2} {vdd} 76n {vdd} 76.1n 0 {second+7*slow-edge/2} 0 {second+7*slow+edge/2} {vdd})
+vdn1 logic_dn1 0 0
+vdn0 logic_dn0 0 pwl(0 0 {first+8*cycle-edge/2} 0 {first+8*cycle+edge/2} {vdd} 76n {vdd} 76.1n 0 {second+8*slow-edge/2} 0 {second+8*slow+edge/2} {vdd})
+vup0 logic_up0 0 0
+
+* Start the bridge nodes at VCM, as a reset would leave them
+.ic v(xdac.lsb_p)={vcm} v(xdac.lsb_n)={vcm}
+
+.tran 10p 211n
+.save v(top_p) v(top_n) v(botp8) v(botp7) i(vmeter) i(vvrefp) i(vvrefn) i(vvcm)
+
+* Read each bit at its decision and fully settled
+* The decision falls one buffer budget plus one settling window after the logic edge,
+* as in the bit cycle, so a slow break before make eats into the window.
+.meas tran fast8 find par('v(top_p)-v(top_n)') at={first+0*cycle+buffer+window}
+.meas tran settled8 find par('v(top_p)-v(top_n)') at={second+1*slow-0.2n}
+.meas tran fast7 find par('v(top_p)-v(top_n)') at={first+1*cycle+buffer+window}
+.meas tran settled7 find par('v(top_p)-v(top_n)') at={second+2*slow-0.2n}
+.meas tran fast6 find par('v(top_p)-v(top_n)') at={first+2*cycle+buffer+window}
+.meas tran settled6 find par('v(top_p)-v(top_n)') at={second+3*slow-0.2n}
+.meas tran fast5 find par('v(top_p)-v(top_n)') at={first+3*cycle+buffer+window}
+.meas tran settled5 find par('v(top_p)-v(top_n)') at={second+4*slow-0.2n}
+.meas tran fast4 find par('v(top_p)-v(top_n)') at={first+4*cycle+buffer+window}
+.meas tran settled4 find par('v(top_p)-v(top_n)') at={second+5*slow-0.2n}
+.meas tran fast3 find par('v(top_p)-v(top_n)') at={first+5*cycle+buffer+window}
+.meas tran settled3 find par('v(top_p)-v(top_n)') at={second+6*slow-0.2n}
+.meas tran fast2 find par('v(top_p)-v(top_n)') at={first+6*cycle+buffer+window}
+.meas tran settled2 find par('v(top_p)-v(top_n)') at={second+7*slow-0.2n}
+.meas tran fast1 find par('v(top_p)-v(top_n)') at={first+7*cycle+buffer+window}
+.meas tran settled1 find par('v(top_p)-v(top_n)') at={second+8*slow-0.2n}
+.meas tran fast0 find par('v(top_p)-v(top_n)') at={first+8*cycle+buffer+window}
+.meas tran settled0 find par('v(top_p)-v(top_n)') at={second+9*slow-0.2n}
+
+* Residuals in LSB
+.meas tran res8_lsb param='abs(fast8-settled8)/lsb'
+.meas tran res7_lsb param='abs(fast7-settled7)/lsb'
+.meas tran res6_lsb param='abs(fast6-settled6)/lsb'
+.meas tran res5_lsb param='abs(fast5-settled5)/lsb'
+.meas tran res4_lsb param='abs(fast4-settled4)/lsb'
+.meas tran res3_lsb param='abs(fast3-settled3)/lsb'
+.meas tran res2_lsb param='abs(fast2-settled2)/lsb'
+.meas tran res1_lsb param='abs(fast1-settled1)/lsb'
+.meas tran res0_lsb param='abs(fast0-settled0)/lsb'
+.meas tran residual_max_lsb param='max(max(max(max(max(max(max(max(res8_lsb,res7_lsb),res6_lsb),res5_lsb),res4_lsb),res3_lsb),res2_lsb),res1_lsb),res0_lsb)'
+
+* Time from the logic edge until the bottom plate leaves VCM
+.meas tran tleave8 when v(botp8)={vcm-10m} fall=1 td=20n
+.meas tran tleave7 when v(botp7)={vcm+10m} rise=1 td=20n
+.meas tran delay_dn_ns param='(tleave8-first)*1e9'
+.meas tran delay_up_ns param='(tleave7-first-cycle)*1e9'
+
+* Energy of one conversion and its return to VCM
+.meas tran qdriver integ i(vmeter) from=19n to=98n
+.meas tran driver_energy_pj param='qdriver*vdd*1e12'
+.meas tran qrefp integ i(vvrefp) from=19n to=98n
+.meas tran qrefn integ i(vvrefn) from=19n to=98n
+.meas tran qcm integ i(vvcm) from=19n to=98n
+.meas tran reference_energy_pj param='-(qrefp*vrefp+qrefn*vrefn+qcm*vcm)*1e12'
+.end

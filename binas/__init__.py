@@ -1,0 +1,1 @@
+"""Binas measurement code: waveform reading, conversion decoding and sine-fit figures."""

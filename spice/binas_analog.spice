@@ -1,0 +1,44 @@
+* Binas analog core
+.subckt binas_analog vinp vinn clk en spd vrefp vrefn vcm up8 up7 up6 up5 up4 up3 up2 up1 up0 dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0 stop track outp outn ready vdd vss
+
+* Derive track phases and ring enable
+xclock clk en stop track trackb ring_en vdd vss binas_clock
+
+* Sample on the top plates
+xsample_p vinp top_p track trackb vdd vss binas_bootstrap
+xsample_n vinn top_n track trackb vdd vss binas_bootstrap
+
+* Split capacitor arrays
+xcdac top_p top_n botp8 botp7 botp6 botp5 botp4 botp3 botp2 botp1 botp0 botn8 botn7 botn6 botn5 botn4 botn3 botn2 botn1 botn0 vss binas_cdac
+
+* Drive P bottom plates, down on dn
+xdrive_p8 up8 dn8 botp8 vrefp vrefn vcm vdd vss binas_driver units=16
+xdrive_p7 up7 dn7 botp7 vrefp vrefn vcm vdd vss binas_driver units=8
+xdrive_p6 up6 dn6 botp6 vrefp vrefn vcm vdd vss binas_driver units=4
+xdrive_p5 up5 dn5 botp5 vrefp vrefn vcm vdd vss binas_driver units=2
+xdrive_p4 up4 dn4 botp4 vrefp vrefn vcm vdd vss binas_driver units=1
+xdrive_p3 up3 dn3 botp3 vrefp vrefn vcm vdd vss binas_driver units=8
+xdrive_p2 up2 dn2 botp2 vrefp vrefn vcm vdd vss binas_driver units=4
+xdrive_p1 up1 dn1 botp1 vrefp vrefn vcm vdd vss binas_driver units=2
+xdrive_p0 up0 dn0 botp0 vrefp vrefn vcm vdd vss binas_driver units=1
+
+* Drive N bottom plates, controls swapped
+xdrive_n8 dn8 up8 botn8 vrefp vrefn vcm vdd vss binas_driver units=16
+xdrive_n7 dn7 up7 botn7 vrefp vrefn vcm vdd vss binas_driver units=8
+xdrive_n6 dn6 up6 botn6 vrefp vrefn vcm vdd vss binas_driver units=4
+xdrive_n5 dn5 up5 botn5 vrefp vrefn vcm vdd vss binas_driver units=2
+xdrive_n4 dn4 up4 botn4 vrefp vrefn vcm vdd vss binas_driver units=1
+xdrive_n3 dn3 up3 botn3 vrefp vrefn vcm vdd vss binas_driver units=8
+xdrive_n2 dn2 up2 botn2 vrefp vrefn vcm vdd vss binas_driver units=4
+xdrive_n1 dn1 up1 botn1 vrefp vrefn vcm vdd vss binas_driver units=2
+xdrive_n0 dn0 up0 botn0 vrefp vrefn vcm vdd vss binas_driver units=1
+
+* Compare the top plates
+xcompare top_p top_n ring_clk outp outn ready vdd vss binas_comparator
+
+* Time the bit cycles
+xring ring_en spd ring_clk vdd vss binas_ring
+
+* Decouple references and supply
+xdecap vrefp vrefn vcm vdd vss binas_decap
+.ends

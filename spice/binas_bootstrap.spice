@@ -1,0 +1,38 @@
+* Binas bootstrapped sampling switch
+
+.subckt binas_bootstrap in out track trackb vdd vss
+
+* Sampling switch
+XMsw in gate out vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ lvt for overdrive at 1.2 V in, 8 um keeps Ron near 110 ohm at ss_cold
+
+* Boost capacitor, top plate on the boosted node
+XCboost top bottom sky130_fd_pr__cap_mim_m3_1 w=12 l=12  $ about 290 fF, about 10x the gate net load
+Ctop_est top vss 12f  $ estimate: n-wells of the three boosted PMOS and wiring
+Cbottom_est bottom vss 8f  $ estimate: met3 bottom plate and wiring
+Cgate_est gate vss 3f  $ estimate: gate wiring
+
+* Precharge the capacitor during hold
+XMcharge vdd gate top top sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ refills the capacitor well within the 75 ns hold
+XMbottom bottom late vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ holds the bottom plate while the gate charges
+
+* Release the bottom plate after the boost starts
+XMslow_p slow trackb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26  $ long, sets the release delay with the load below
+XMslow_load vss slow vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ gate load, also damps the kick from trackb
+XMslow_n slow trackb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ quick reset as the gate falls
+XMlate_p late slow vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58  $ drives the 3 um reset device
+XMlate_n late slow vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ drives the 3 um reset device
+
+* Connect the capacitor across gate and input
+XMtop top pgate gate top sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ sets the gate rise, slow enough for the bottom reset to hold
+XMinput in gate bottom vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ charges the bottom plate from the input
+
+* Drive the gate of the top switch
+XMpgate_up pgate track vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ turns the top switch off before the gate falls
+XMpgate_start pgate track bottom vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ starts the boost gently, so the bottom plate stays at ground
+XMpgate_hold pgate gate bottom vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ holds the top switch on at high input
+
+* Discharge the gate through a cascode
+XMcascode gate vdd mid vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ keeps the boosted gate off the lower device, twice its width so mid follows the gate down
+XMgate_off mid trackb vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58  $ sets the turn-off time, slow enough for the top plate to follow
+
+.ends binas_bootstrap

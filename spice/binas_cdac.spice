@@ -1,0 +1,190 @@
+* Binas split capacitor DAC
+
+.subckt binas_cdac top_p top_n botp8 botp7 botp6 botp5 botp4 botp3 botp2 botp1 botp0
++ botn8 botn7 botn6 botn5 botn4 botn3 botn2 botn1 botn0 vss
+
+* Units are 3 x 3 um, about 20 fF and 0.15 % sigma. Each is its own instance so that
+* every unit draws its own mismatch.
+
+* Place P side MSB group
+xcp8_0 top_p botp8 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xcp8_1 top_p botp8 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xcp8_2 top_p botp8 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xcp8_3 top_p botp8 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xcp8_4 top_p botp8 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xcp8_5 top_p botp8 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xcp8_6 top_p botp8 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xcp8_7 top_p botp8 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xcp8_8 top_p botp8 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xcp8_9 top_p botp8 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xcp8_10 top_p botp8 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xcp8_11 top_p botp8 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xcp8_12 top_p botp8 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xcp8_13 top_p botp8 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xcp8_14 top_p botp8 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xcp8_15 top_p botp8 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xcp7_0 top_p botp7 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xcp7_1 top_p botp7 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xcp7_2 top_p botp7 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xcp7_3 top_p botp7 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xcp7_4 top_p botp7 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xcp7_5 top_p botp7 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xcp7_6 top_p botp7 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xcp7_7 top_p botp7 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xcp6_0 top_p botp6 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xcp6_1 top_p botp6 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xcp6_2 top_p botp6 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xcp6_3 top_p botp6 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xcp5_0 top_p botp5 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xcp5_1 top_p botp5 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xcp4_0 top_p botp4 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+
+* Bridge P side
+xcp_bridge top_p lsb_p sky130_fd_pr__cap_mim_m3_1 w=3 l=3  $ one unit and no termination keep the LSB group exactly binary
+
+* Place P side LSB group
+xcp3_0 lsb_p botp3 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xcp3_1 lsb_p botp3 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xcp3_2 lsb_p botp3 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xcp3_3 lsb_p botp3 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xcp3_4 lsb_p botp3 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xcp3_5 lsb_p botp3 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xcp3_6 lsb_p botp3 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xcp3_7 lsb_p botp3 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xcp2_0 lsb_p botp2 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xcp2_1 lsb_p botp2 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xcp2_2 lsb_p botp2 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xcp2_3 lsb_p botp2 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xcp1_0 lsb_p botp1 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xcp1_1 lsb_p botp1 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xcp0_0 lsb_p botp0 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+
+* Place N side MSB group
+xcn8_0 top_n botn8 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xcn8_1 top_n botn8 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xcn8_2 top_n botn8 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xcn8_3 top_n botn8 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xcn8_4 top_n botn8 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xcn8_5 top_n botn8 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xcn8_6 top_n botn8 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xcn8_7 top_n botn8 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xcn8_8 top_n botn8 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xcn8_9 top_n botn8 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xcn8_10 top_n botn8 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xcn8_11 top_n botn8 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xcn8_12 top_n botn8 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xcn8_13 top_n botn8 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xcn8_14 top_n botn8 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xcn8_15 top_n botn8 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xcn7_0 top_n botn7 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xcn7_1 top_n botn7 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xcn7_2 top_n botn7 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xcn7_3 top_n botn7 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xcn7_4 top_n botn7 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xcn7_5 top_n botn7 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xcn7_6 top_n botn7 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xcn7_7 top_n botn7 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xcn6_0 top_n botn6 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xcn6_1 top_n botn6 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xcn6_2 top_n botn6 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xcn6_3 top_n botn6 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xcn5_0 top_n botn5 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xcn5_1 top_n botn5 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xcn4_0 top_n botn4 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+
+* Bridge N side
+xcn_bridge top_n lsb_n sky130_fd_pr__cap_mim_m3_1 w=3 l=3  $ one unit and no termination keep the LSB group exactly binary
+
+* Place N side LSB group
+xcn3_0 lsb_n botn3 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xcn3_1 lsb_n botn3 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xcn3_2 lsb_n botn3 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xcn3_3 lsb_n botn3 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xcn3_4 lsb_n botn3 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xcn3_5 lsb_n botn3 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xcn3_6 lsb_n botn3 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xcn3_7 lsb_n botn3 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xcn2_0 lsb_n botn2 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xcn2_1 lsb_n botn2 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xcn2_2 lsb_n botn2 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xcn2_3 lsb_n botn2 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xcn1_0 lsb_n botn1 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xcn1_1 lsb_n botn1 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xcn0_0 lsb_n botn0 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+
+* Fill the 8 x 12 core and its ring with dummies
+xcdummy0 vss vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xcdummy1 vss vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xcdummy2 vss vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xcdummy3 vss vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xcdummy4 vss vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xcdummy5 vss vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xcdummy6 vss vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xcdummy7 vss vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xcdummy8 vss vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xcdummy9 vss vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xcdummy10 vss vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xcdummy11 vss vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xcdummy12 vss vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xcdummy13 vss vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xcdummy14 vss vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xcdummy15 vss vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xcdummy16 vss vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xcdummy17 vss vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xcdummy18 vss vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xcdummy19 vss vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xcdummy20 vss vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xcdummy21 vss vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xcdummy22 vss vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xcdummy23 vss vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xcdummy24 vss vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xcdummy25 vss vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xcdummy26 vss vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xcdummy27 vss vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xcdummy28 vss vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xcdummy29 vss vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xcdummy30 vss vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xcdummy31 vss vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xcdummy32 vss vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xcdummy33 vss vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xcdummy34 vss vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xcdummy35 vss vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xcdummy36 vss vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xcdummy37 vss vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xcdummy38 vss vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xcdummy39 vss vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xcdummy40 vss vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xcdummy41 vss vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xcdummy42 vss vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xcdummy43 vss vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xcdummy44 vss vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xcdummy45 vss vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+
+* Estimate top plate wiring
+ctop_p top_p vss 15f  $ estimate: met4 straps over one half, switch and comparator wiring
+ctop_n top_n vss 15f  $ estimate: met4 straps over one half, switch and comparator wiring
+clsb_p lsb_p vss 3f  $ estimate: short met4 strap inside the LSB group
+clsb_n lsb_n vss 3f  $ estimate: short met4 strap inside the LSB group
+
+* Estimate bottom plates to substrate
+* Each is 0.5 fF a met3 plate plus 4 fF of route to the driver row.
+cbotp8 botp8 vss 12f  $ estimate
+cbotp7 botp7 vss 8f  $ estimate
+cbotp6 botp6 vss 6f  $ estimate
+cbotp5 botp5 vss 5f  $ estimate
+cbotp4 botp4 vss 4.5f  $ estimate
+cbotp3 botp3 vss 8f  $ estimate
+cbotp2 botp2 vss 6f  $ estimate
+cbotp1 botp1 vss 5f  $ estimate
+cbotp0 botp0 vss 4.5f  $ estimate
+cbotn8 botn8 vss 12f  $ estimate
+cbotn7 botn7 vss 8f  $ estimate
+cbotn6 botn6 vss 6f  $ estimate
+cbotn5 botn5 vss 5f  $ estimate
+cbotn4 botn4 vss 4.5f  $ estimate
+cbotn3 botn3 vss 8f  $ estimate
+cbotn2 botn2 vss 6f  $ estimate
+cbotn1 botn1 vss 5f  $ estimate
+cbotn0 botn0 vss 4.5f  $ estimate
+
+.ends binas_cdac

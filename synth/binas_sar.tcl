@@ -1,0 +1,19 @@
+# Binas SAR logic synthesis
+set liberty $::env(LIBERTY)
+set out $::env(OUT)
+
+yosys read_slang rtl/binas_sar.sv --top binas_sar
+yosys synth -top binas_sar -flatten
+
+# Map to kit cells
+yosys dfflibmap -liberty $liberty
+yosys abc -liberty $liberty -dont_use sky130_fd_sc_hd__lpflow_* -dont_use sky130_fd_sc_hd__probe_*
+yosys hilomap -hicell sky130_fd_sc_hd__conb_1 HI -locell sky130_fd_sc_hd__conb_1 LO
+yosys setundef -zero
+yosys splitnets -ports
+yosys opt_clean -purge
+
+# Write the netlist
+yosys tee -o $out/binas_sar.stat stat -liberty $liberty
+yosys write_json $out/binas_sar.json
+yosys write_verilog -noattr $out/binas_sar_hd.v

@@ -1,0 +1,107 @@
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from binas import conversions, post, waves
+
+CASES = Path(__file__).parent / "cases"
+VDD = 1.8
+STEP = 0.05e-9
+
+
+def pulse(time, starts, width):
+    level = np.zeros_like(time)
+    for start in starts:
+        level[(time >= start) & (time < start + width)] = VDD
+    return level
+
+
+def converter_run(codes, period=100e-9, ring=5e-9, lose=(), pulses=10):
+    """A synthetic run: one warm-up conversion, then one per code, with DATA valid before DONE."""
+    count = len(codes) + 1
+    time = np.arange(0, 10e-9 + count * period + 30e-9, STEP)
+    rises = [10e-9 + k * period for k in range(count + 1)]
+    table = {"time": time, "clk": pulse(time, rises, 25e-9), "vin": np.zeros_like(time)}
+    ring_starts, done_starts = [], []
+    bits = {bit: np.zeros_like(time) for bit in conversions.BITS}
+    for k in range(count):
+        start = rises[k] + 25e-9
+        ring_starts += [start + 0.3e-9 + n * ring for n in range(pulses)]
+        if k - 1 in lose:
+            continue
+        flag = start + 0.3e-9 + 10 * ring
+        done_starts.append(flag)
+        code = codes[k - 1] if k else 0
+        for place, bit in enumerate(conversions.BITS):
+            if code >> (9 - place) & 1:
+                bits[bit][(time >= flag - 0.5e-9) & (time < rises[k + 1] + 20e-9)] = VDD
+        table["vin"][(time >= rises[k]) & (time < rises[k + 1])] = (code - 511.5) * 1.6 / 1024
+    table |= bits
+    table["ring"] = pulse(time, ring_starts, ring / 2)
+    table["ready"] = pulse(time, [start + 1e-9 for start in ring_starts], ring / 2 - 1e-9)
+    table["done"] = pulse(time, done_starts, 40e-9)
+    return table
+
+
+def write(path, table):
+    names = ["time", *post.SIGNALS]
+    rows = np.column_stack([table[name] for name in names])
+    header = " ".join(f"v({name})" if name in ("clk", "done") or name in conversions.BITS else name for name in names)
+    np.savetxt(path, rows, header=header, comments="", fmt="%.9e")
+
+
+def test_codes_come_back_in_order():
+    codes = [3, 1000, 512, 511, 0, 1023]
+    found = conversions.decode(converter_run(codes), VDD)
+    assert [item.code for item in found[1:]] == codes
+    assert all(item.ring_pulses == 10 and item.decisions == 10 for item in found)
+
+
+def test_last_bit_margin():
+    found = conversions.decode(converter_run([100, 200], ring=5e-9), VDD)
+    expected = 75e-9 - 0.3e-9 - 9 * 5e-9 - 1e-9
+    assert found[1].margin == pytest.approx(expected, abs=2 * STEP)
+
+
+def test_a_lost_conversion_has_no_code():
+    found = conversions.decode(converter_run([100, 200, 300], lose=(1,)), VDD)
+    assert [item.code for item in found[1:]] == [100, None, 300]
+
+
+def test_an_extra_ring_pulse_is_counted():
+    found = conversions.decode(converter_run([100, 200], pulses=11), VDD)
+    assert max(item.ring_pulses for item in found) == 11
+
+
+def test_post_figures_from_a_file(tmp_path, monkeypatch, capsys):
+    levels = list(np.linspace(-0.7, 0.7, 16))
+    codes = [int(np.floor(level / (1.6 / 1024) + 512)) for level in levels]
+    write(tmp_path / "waves.txt", converter_run(codes))
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    assert post.main(["staircase", str(tmp_path / "waves.txt")]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["error_lsb"]) <= 0.5
+    assert float(printed["ring_pulses_max"]) == 10
+
+
+def test_post_needs_the_whole_record(tmp_path, monkeypatch):
+    write(tmp_path / "waves.txt", converter_run([500] * 10))
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    assert post.main(["staircase", str(tmp_path / "waves.txt")]) == 1
+
+
+@pytest.mark.parametrize("name", ["waves_truncated.txt", "waves_garbled.txt", "waves_backwards.txt"])
+def test_broken_files_fail(name):
+    with pytest.raises(waves.WaveError):
+        waves.read(CASES / name, ["clk", "done"])
+
+
+def test_a_missing_column_fails():
+    with pytest.raises(waves.WaveError):
+        waves.read(CASES / "waves_truncated.txt", ["clk", "ready"])
+
+
+def test_a_missing_file_fails(tmp_path):
+    with pytest.raises(waves.WaveError):
+        waves.read(tmp_path / "none.txt", ["clk"])
