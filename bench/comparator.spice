@@ -49,6 +49,11 @@ cwire_clk ring_clk vss 10f  $ estimate, clock route from the ring
 .meas tran tdec_neg trig v(ring_clk) val={vdd/2} rise=1 targ v(ready2) val={vdd/2} rise=1
 .meas tran tdec_ns param='max(tdec_pos, tdec_neg)*1e9'
 
+* Hold the decision time to its share of the bit cycle
+* The bit-cycle table gives 1.3 ns at ss_cold and 0.5 ns at ff_hot; 0.8 ns is the share used at tt.
+.param tdec_bound_ns={logic_ns > 1.35 ? 1.3 : (logic_ns < 0.75 ? 0.5 : 0.8)}
+.meas tran tdec_margin_ns param='tdec_bound_ns - tdec_ns'
+
 * Measure output valid to ready
 .meas tran margin_pos trig v(outp1) val={vdd/2} rise=1 targ v(ready1) val={vdd/2} rise=1
 .meas tran margin_neg trig v(outn2) val={vdd/2} rise=1 targ v(ready2) val={vdd/2} rise=1

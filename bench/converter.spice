@@ -6,6 +6,10 @@
 * Converter under test
 xadc vinp vinn clk en spd vrefp vrefn vcm d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 done vdd 0 binas_adc
 
+* Start the bridge nodes of the split arrays at VCM
+* They have no DC path, so the operating point is singular without these.
+.ic v(xadc.xanalog.xcdac.lsb_p)={vcm} v(xadc.xanalog.xcdac.lsb_n)={vcm}
+
 * Load each output with 10 fF
 cd9 d9 0 10f
 cd8 d8 0 10f

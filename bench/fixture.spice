@@ -3,6 +3,7 @@
 * Supply and reference levels
 .param vdd_dc={vdd} ripple_vpp=0 ripple_hz=2.3e6
 .param period={spd > 0.5 ? 100n : 1u} track_ns=25 edge=0.5n clk_delay=10n
+.param spd_flip_s=1 spd_back_s=1
 
 * Supply through the package
 vvdd vdd_src 0 dc {vdd_dc} sin({vdd_dc} {ripple_vpp/2} {ripple_hz})
@@ -27,7 +28,9 @@ rclk clk_src clk 50
 * Control pins
 ven en_src 0 pwl(0 0 5n 0 {5n+edge} {vdd})
 ren en_src en 50
-vspd spd_src 0 dc {spd*vdd}
+* SPD holds its level unless a deck sets the times at which it flips and returns
+vspd spd_src 0 pwl(0 {spd*vdd} {spd_flip_s} {spd*vdd} {spd_flip_s+edge} {(1-spd)*vdd}
++ {spd_back_s} {(1-spd)*vdd} {spd_back_s+edge} {spd*vdd})
 rspd spd_src spd 50
 
 * Inputs, each through 50 ohm

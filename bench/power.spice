@@ -5,7 +5,7 @@
 .param spd=1
 
 * Drive the sine of the dynamic test
-.param sine_hz=4.53125e6 sine_peak={0.8*10**(-1/20)}
+.param sine_hz=4.53125e6 sine_peak={0.8*pow(10, -0.05)}
 vinp vinp_src 0 dc {vcm} sin({vcm} {sine_peak/2} {sine_hz})
 vinn vinn_src 0 dc {vcm} sin({vcm} {-sine_peak/2} {sine_hz})
 
@@ -15,6 +15,10 @@ xanalog vinp vinn clk en spd vrefp vrefn vcm up8 up7 up6 up5 up4 up3 up2 up1 up0
 vlogic_supply vdd vdd_logic 0
 xlogic track en outp outn ready up8 up7 up6 up5 up4 up3 up2 up1 up0 dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0 stop done
 + d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 vdd_logic 0 binas_logic
+
+* Start the bridge nodes of the split arrays at VCM
+* They have no DC path, so the operating point is singular without these.
+.ic v(xanalog.xcdac.lsb_p)={vcm} v(xanalog.xcdac.lsb_n)={vcm}
 
 * Load each output with 10 fF
 cd9 d9 0 10f
@@ -30,8 +34,10 @@ cd0 d0 0 10f
 cdone done 0 10f
 
 * Average over eight whole conversions after two for start-up
+* Cap the time step at 0.25 ns: with the 5 ns steps of low-power mode the kit flip-flops of the
+* gate view missed ready edges and left up and dn high together on one bit.
 .param from_s={clk_delay+2*period} to_s={clk_delay+10*period}
-.tran {period/200} {to_s}
+.tran {period/200} {to_s} 0 0.25n
 .meas tran p_vdd avg par('-v(vdd)*i(vvdd)') from={from_s} to={to_s}
 .meas tran p_vrefp avg par('-v(vrefp)*i(vvrefp)') from={from_s} to={to_s}
 .meas tran p_vrefn avg par('-v(vrefn)*i(vvrefn)') from={from_s} to={to_s}
@@ -41,4 +47,8 @@ cdone done 0 10f
 .meas tran logic_uw param='p_logic*1e6'
 .meas tran logic_share_pct param='100*p_logic/(abs(p_vdd)+abs(p_vrefp)+abs(p_vrefn)+abs(p_vcm))'
 .meas tran energy_pj param='power_uw*period*1e6'
+
+* Check that all eight conversions completed
+.meas tran done_eighth when v(done)={vdd/2} rise=8 from={from_s}
+.meas tran conversions_done param='done_eighth < to_s ? 8 : 0'
 .end

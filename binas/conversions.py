@@ -18,6 +18,9 @@ class Conversion:
     last_decision: float = None
     decisions: int = 0
     ring_pulses: int = 0
+    ready_to_drive: float = None
+    logic_path: float = None
+    data_setup: float = None
 
     @property
     def margin(self):
@@ -38,10 +41,39 @@ def at(time, values, when):
     return float(np.interp(when, time, values))
 
 
+def first_move(waves, half, ready, end):
+    """Delays from the first ready to the bit-8 driver control: at the pins, and bridge to bridge.
+
+    drive and drive_level are the sums of up8 and dn8, at the kit buffer outputs and at the
+    dac_bridge outputs; exactly one of the pair rises after D9.
+    """
+    time = waves["time"]
+    moved = [edge for edge in crossings(time, waves["drive"], half, True) if ready < edge < end]
+    left = [edge for edge in crossings(time, waves["drive_level"], half, True) if ready < edge < end]
+    entered = [edge for edge in crossings(time, waves["ready_cell"], half, True) if edge > ready]
+    if not moved or not left or not entered:
+        return None, None
+    return moved[0] - ready, left[0] - entered[0]
+
+
+def setup(waves, half, start, flag, end):
+    """Time from the last DATA pin change to DONE rising; negative if a pin changes after DONE."""
+    time, changes = waves["time"], []
+    for bit in BITS:
+        for rising in (True, False):
+            changes += [edge for edge in crossings(time, waves[bit], half, rising) if start < edge < end]
+    late = [edge for edge in changes if edge > flag]
+    if late:
+        return flag - max(late)
+    early = [edge for edge in changes if edge <= flag]
+    return flag - max(early) if early else None
+
+
 def decode(waves, vdd):
     """Every conversion whose window lies wholly in the run.
 
-    waves holds time, clk, done, ready, ring, vin and d9 to d0. A conversion without a DONE
+    waves holds time, clk, done, ready, ring, vin, ready_cell, drive_level, drive and d9 to d0.
+    A conversion without a DONE
     rising edge in its window has code None.
     """
     time, half = waves["time"], vdd / 2
@@ -63,9 +95,12 @@ def decode(waves, vdd):
         item.decisions, item.ring_pulses = len(decisions), len(inside(ring))
         if len(decisions):
             item.last_decision = float(decisions[-1])
+        if len(decisions):
+            item.ready_to_drive, item.logic_path = first_move(waves, half, decisions[0], item.end)
         flags = inside(done)
         if len(flags):
             item.code = sum(int(at(time, waves[bit], flags[0]) > half) << (9 - place) for place, bit in enumerate(BITS))
+            item.data_setup = setup(waves, half, item.start, flags[0], item.end)
         found.append(item)
     if not found:
         raise ValueError("no whole conversion window in the run")

@@ -1,7 +1,8 @@
 """Figures of the whole-converter benches, printed as name = value.
 
-Usage: python3 -m binas.post staircase|sine64|ripple [waves file]
-The waveform file defaults to waves.txt in $SIGNOFF_DIR, and vdd comes from $SIGNOFF_VDD.
+Usage: python3 -m binas.post staircase|sine64|ripple|spd_change [waves file]
+The waveform file defaults to waves.txt in $SIGNOFF_DIR; vdd and the logic delay come from
+$SIGNOFF_VDD and $SIGNOFF_LOGIC_NS.
 """
 
 import math
@@ -13,8 +14,8 @@ import numpy as np
 
 from . import conversions, sinefit, transfer, waves
 
-SIGNALS = ["clk", "done", "ready", "ring", "vin", *conversions.BITS]
-COUNTS = {"staircase": 16, "sine64": 64, "ripple": 32}
+SIGNALS = ["clk", "done", "ready", "ring", "vin", "ready_cell", "drive_level", "drive", *conversions.BITS]
+COUNTS = {"staircase": 16, "sine64": 64, "ripple": 32, "spd_change": 8}
 SINE_CYCLES = 29 / 64
 
 
@@ -25,24 +26,35 @@ def last(found, count):
     return found[-count:]
 
 
-def timing(found):
-    """Ring pulses per conversion and the last-bit margin, over every conversion."""
+def timing(found, logic_ns):
+    """Ring pulses, last-bit margin, logic delay and DATA setup, over every conversion."""
     margins = [item.margin for item in found if item.margin is not None and item.decisions == 10]
     figures = {"ring_pulses_min": min(item.ring_pulses for item in found),
                "ring_pulses_max": max(item.ring_pulses for item in found),
                "decisions_min": min(item.decisions for item in found)}
     if len(margins) == len(found):
         figures["last_bit_margin_ns"] = min(margins) * 1e9
+    paths = [item.logic_path for item in found if item.logic_path is not None]
+    drives = [item.ready_to_drive for item in found if item.ready_to_drive is not None]
+    if len(paths) == len(found) and len(drives) == len(found):
+        figures["ready_to_drive_ns"] = max(drives) * 1e9
+        figures["logic_path_ns"] = max(paths) * 1e9
+        figures["logic_path_ratio"] = max(paths) * 1e9 / logic_ns
+    setups = [item.data_setup for item in found if item.data_setup is not None]
+    if setups:
+        figures["data_setup_ns"] = min(setups) * 1e9
     return figures
 
 
-def figures(bench, table, vdd):
+def figures(bench, table, vdd, logic_ns):
     found = last(conversions.decode(table, vdd), COUNTS[bench])
     codes = [item.code for item in found]
     result = {"conversions": len(found), "completed": sum(code is not None for code in codes)}
-    result |= timing(found)
+    result |= timing(found, logic_ns)
     if bench == "staircase":
         result |= transfer.staircase([item.vin for item in found], codes)
+    elif bench == "spd_change":
+        result |= after_changes(codes)
     elif bench == "ripple":
         result["code_span_lsb"] = transfer.span(codes)
         result["code_mean"] = float(np.mean([code for code in codes if code is not None])) if result["completed"] else math.nan
@@ -51,6 +63,19 @@ def figures(bench, table, vdd):
         filled = [code if code is not None else code_far(codes) for code in codes]
         result["sinad_db"] = sinefit.sinad_db(filled, SINE_CYCLES)
     return result
+
+
+def after_changes(codes):
+    """Codes that DONE flagged wrongly after SPD changes, against the first conversion.
+
+    A conversion cut by an SPD change may be lost, but a flagged code must be right, and so
+    must the last conversion.
+    """
+    reference = codes[0]
+    if reference is None or codes[-1] is None:
+        return {"wrong_codes": float(len(codes)), "last_error_lsb": float(transfer.CODES)}
+    wrong = sum(code is not None and abs(code - reference) > 1 for code in codes)
+    return {"wrong_codes": float(wrong), "last_error_lsb": float(abs(codes[-1] - reference))}
 
 
 def code_far(codes):
@@ -64,12 +89,13 @@ def main(argv):
         return 2
     path = Path(argv[1]) if len(argv) == 2 else Path(os.environ["SIGNOFF_DIR"]) / "waves.txt"
     vdd = float(os.environ.get("SIGNOFF_VDD", "nan"))
-    if not math.isfinite(vdd):
-        print("binas.post: SIGNOFF_VDD is not set", file=sys.stderr)
+    logic_ns = float(os.environ.get("SIGNOFF_LOGIC_NS", "nan"))
+    if not math.isfinite(vdd) or not math.isfinite(logic_ns):
+        print("binas.post: SIGNOFF_VDD and SIGNOFF_LOGIC_NS must be set", file=sys.stderr)
         return 2
     print(f"binas.post: reading {path} for {argv[0]}", file=sys.stderr)
     try:
-        result = figures(argv[0], waves.read(path, SIGNALS), vdd)
+        result = figures(argv[0], waves.read(path, SIGNALS), vdd, logic_ns)
     except ValueError as error:
         print(f"Error: binas.post: {error}", file=sys.stderr)
         return 1

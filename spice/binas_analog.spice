@@ -41,4 +41,29 @@ xring ring_en spd ring_clk vdd vss binas_ring
 
 * Decouple references and supply
 xdecap vrefp vrefn vcm vdd vss binas_decap
+* Estimate the long routes
+ctrack_route track vss 10f  $ estimate, clock block to both switches and the logic
+ctrackb_route trackb vss 10f  $ estimate, clock block to both switches
+cring_route ring_clk vss 10f  $ estimate, ring to comparator
+coutp_route outp vss 5f  $ estimate, comparator to logic
+coutn_route outn vss 5f  $ estimate, comparator to logic
+cready_route ready vss 5f  $ estimate, comparator to logic
+cup8_route up8 vss 5f  $ estimate, logic to the driver row
+cup7_route up7 vss 5f  $ estimate, logic to the driver row
+cup6_route up6 vss 5f  $ estimate, logic to the driver row
+cup5_route up5 vss 5f  $ estimate, logic to the driver row
+cup4_route up4 vss 5f  $ estimate, logic to the driver row
+cup3_route up3 vss 5f  $ estimate, logic to the driver row
+cup2_route up2 vss 5f  $ estimate, logic to the driver row
+cup1_route up1 vss 5f  $ estimate, logic to the driver row
+cup0_route up0 vss 5f  $ estimate, logic to the driver row
+cdn8_route dn8 vss 5f  $ estimate, logic to the driver row
+cdn7_route dn7 vss 5f  $ estimate, logic to the driver row
+cdn6_route dn6 vss 5f  $ estimate, logic to the driver row
+cdn5_route dn5 vss 5f  $ estimate, logic to the driver row
+cdn4_route dn4 vss 5f  $ estimate, logic to the driver row
+cdn3_route dn3 vss 5f  $ estimate, logic to the driver row
+cdn2_route dn2 vss 5f  $ estimate, logic to the driver row
+cdn1_route dn1 vss 5f  $ estimate, logic to the driver row
+cdn0_route dn0 vss 5f  $ estimate, logic to the driver row
 .ends

@@ -17,8 +17,8 @@ def pulse(time, starts, width):
     return level
 
 
-def converter_run(codes, period=100e-9, ring=5e-9, lose=(), pulses=10):
-    """A synthetic run: one warm-up conversion, then one per code, with DATA valid before DONE."""
+def converter_run(codes, period=100e-9, ring=5e-9, lose=(), pulses=10, logic=0.9e-9, data_lead=0.5e-9):
+    """A synthetic run: one warm-up conversion, then one per code, with DATA data_lead before DONE."""
     count = len(codes) + 1
     time = np.arange(0, 10e-9 + count * period + 30e-9, STEP)
     rises = [10e-9 + k * period for k in range(count + 1)]
@@ -35,11 +35,15 @@ def converter_run(codes, period=100e-9, ring=5e-9, lose=(), pulses=10):
         code = codes[k - 1] if k else 0
         for place, bit in enumerate(conversions.BITS):
             if code >> (9 - place) & 1:
-                bits[bit][(time >= flag - 0.5e-9) & (time < rises[k + 1] + 20e-9)] = VDD
+                bits[bit][(time >= flag - data_lead) & (time < rises[k + 1] + 20e-9)] = VDD
         table["vin"][(time >= rises[k]) & (time < rises[k + 1])] = (code - 511.5) * 1.6 / 1024
     table |= bits
     table["ring"] = pulse(time, ring_starts, ring / 2)
     table["ready"] = pulse(time, [start + 1e-9 for start in ring_starts], ring / 2 - 1e-9)
+    table["ready_cell"] = pulse(time, [start + 1.1e-9 for start in ring_starts], ring / 2 - 1e-9)
+    first = [rises[k] + 25e-9 + 0.3e-9 + 1.1e-9 for k in range(count)]
+    table["drive_level"] = pulse(time, [edge + logic for edge in first], 60e-9)
+    table["drive"] = pulse(time, [edge + logic + 0.2e-9 for edge in first], 60e-9)
     table["done"] = pulse(time, done_starts, 40e-9)
     return table
 
@@ -48,6 +52,7 @@ def write(path, table):
     names = ["time", *post.SIGNALS]
     rows = np.column_stack([table[name] for name in names])
     header = " ".join(f"v({name})" if name in ("clk", "done") or name in conversions.BITS else name for name in names)
+    assert len(names) == len(set(names))
     np.savetxt(path, rows, header=header, comments="", fmt="%.9e")
 
 
@@ -79,6 +84,7 @@ def test_post_figures_from_a_file(tmp_path, monkeypatch, capsys):
     codes = [int(np.floor(level / (1.6 / 1024) + 512)) for level in levels]
     write(tmp_path / "waves.txt", converter_run(codes))
     monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    monkeypatch.setenv("SIGNOFF_LOGIC_NS", "0.9")
     assert post.main(["staircase", str(tmp_path / "waves.txt")]) == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(printed["error_lsb"]) <= 0.5
@@ -88,6 +94,7 @@ def test_post_figures_from_a_file(tmp_path, monkeypatch, capsys):
 def test_post_needs_the_whole_record(tmp_path, monkeypatch):
     write(tmp_path / "waves.txt", converter_run([500] * 10))
     monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    monkeypatch.setenv("SIGNOFF_LOGIC_NS", "0.9")
     assert post.main(["staircase", str(tmp_path / "waves.txt")]) == 1
 
 
@@ -105,3 +112,31 @@ def test_a_missing_column_fails():
 def test_a_missing_file_fails(tmp_path):
     with pytest.raises(waves.WaveError):
         waves.read(tmp_path / "none.txt", ["clk"])
+
+
+@pytest.mark.parametrize("logic", [0.9e-9, 0.45e-9])
+def test_logic_path_follows_the_delay(logic):
+    found = conversions.decode(converter_run([100, 600], logic=logic), VDD)
+    figures = post.timing(found, 0.9)
+    assert figures["logic_path_ratio"] == pytest.approx(logic / 0.9e-9, abs=0.02)
+    assert figures["ready_to_drive_ns"] == pytest.approx(logic * 1e9 + 0.3, abs=0.02)
+
+
+@pytest.mark.parametrize("lead", [0.5e-9, -0.3e-9])
+def test_data_setup_keeps_its_sign(lead):
+    found = conversions.decode(converter_run([100, 600, 300], data_lead=lead), VDD)
+    assert post.timing(found, 0.9)["data_setup_ns"] == pytest.approx(lead * 1e9, abs=0.02)
+
+
+def test_post_needs_the_logic_delay(tmp_path, monkeypatch):
+    write(tmp_path / "waves.txt", converter_run([500] * 16))
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    monkeypatch.delenv("SIGNOFF_LOGIC_NS", raising=False)
+    assert post.main(["staircase", str(tmp_path / "waves.txt")]) == 2
+
+
+@pytest.mark.parametrize("codes,wrong,last", [([300, None, None, 300, 301], 0, 1), ([300, 640, None, 300, 300], 1, 0),
+                                              ([300, 300, 300, 300, None], 5, 1024), ([None, 300, 300], 3, 1024)])
+def test_codes_after_spd_changes(codes, wrong, last):
+    figures = post.after_changes(codes)
+    assert figures == {"wrong_codes": wrong, "last_error_lsb": last}

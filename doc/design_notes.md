@@ -28,3 +28,83 @@ so the bottom plate and the top plate come down before the gate reaches 0.
 80 mV of coupling on the turn-on edge lifts the top PMOS gate above VDD and pulls the bottom plate
 below ground. It is 1.945 V at ss_cold and 1.902 V at tt. A slower track edge into the bootstrap,
 or more capacitance on those two nodes, are the candidate fixes.
+
+## Comparator
+
+**Wrong first decision and energy in the bench.** The bench's clock net was named clk, which the
+fixture also drives from the CLK pin through 50 ohm. The comparator clock is now ring_clk.
+
+**Operating point fell back to a transient start.** The fixture's input sources were left
+undriven in the block bench. Both are now tied to VCM there.
+
+**Decision too slow at ff_hot after adding integrating capacitance.** 32 fF on the integrating
+nodes, added for the noise budget, gave 0.63 ns at ff_hot against 0.5 ns. The input pair was
+widened to 20 um, the tail to 8 um, the node capacitors set to 18 fF and the NOR pull-ups widened,
+giving 0.46 ns.
+
+**Energy 9 % over its share.** 435 fJ a decision at tt against 400 fJ. The integrating capacitors
+cost about 130 fJ of it. This is left as it is, because the converter's total power has margin.
+
+**Input capacitance on the top plates.** The 20 um by 0.4 um input pair adds its gate capacitance
+to the top-plate parasitic, and the first staircase at tt showed a gain error of 6.8 %. The gain
+error is reported only, but it narrows the code range at ff_hot (design review R5), so the pair
+size must be revisited with the noise estimate.
+
+## Ring oscillator
+
+**Period spread too wide.** The first ring, with standard-threshold starving devices and MIM loads,
+gave 2.97 between ss_cold and ff_hot against the 2.57 that the two bounds allow. The MIM corner
+alone added about 1.25. LVT starving devices with MOS gate loads brought the ratio to 2.13.
+
+**Longer starving devices alone did nothing.** Without a load capacitor the stage load was only
+about 5 fF, so the period barely moved. Gate loads were added.
+
+**Idle current read too high.** The measurement window started while a starved node was still
+settling after the stop. It was moved later, and hvt PMOS in the clock driver and mode buffer cut
+the ff_hot leakage from 337 nA to 149 nA.
+
+**Deck arithmetic.** `.meas param=` failed with "insertnumber" in a deck that also has a `.control`
+block, and `>` inside a `.control` block is taken as output redirection. The ring deck computes
+its figures with `meas` inside the control block and compares with `gt` and `lt`.
+
+## CDAC, drivers and decoupling
+
+**VDD decoupling measured 0.3 pF instead of 20 pF.** The MOS capacitor had its drain on the plate
+and its gate on vss. The gate now sits on the supply node, and source, drain and body on vss.
+
+**No AC result in the decoupling bench.** `.meas ac` in this ngspice accepted neither vi()/ii()
+nor imag(). The capacitance is now taken from the charge of a 10 mV step, and the series
+resistance from the peak current.
+
+**Singular operating point at the bridge node.** The LSB-side node of each split array has only
+capacitors on it. Every deck that holds the array starts it at VCM with `.ic`. In silicon the
+charge left on that node at power-up sets a fixed offset that nothing clears, so a reset switch to
+VCM during track is listed as an open item.
+
+**Residuals of 0.27 and 0.29 LSB on bits 8 and 7 at ss_cold.** The VCM switches and the VREFP PMOS
+were weak at ss_cold (VCM PMOS well on VDD, 0.8 V of body bias), and the plates parked at VCM
+recovered slowly from the kick of each move. The PMOS wells moved to VREFP, the VCM NMOS grew from
+3 um to 4 um a unit and its PMOS shrank from 1 um to 0.5 um, giving 0.027 LSB.
+
+**VREFP path over its delay share.** Logic edge to plate is 0.62 ns at ss_cold and 0.35 ns at ff_hot
+against 0.6 and 0.25 ns. Doubling the NAND pull-down bought 0.01 to 0.02 ns for 0.16 pJ and was
+reverted. The settling row still holds because its window counts from the logic edge.
+
+**Driver energy over its share.** 3.2 pJ a conversion at tt against about 2 pJ. The switch gates
+dominate, and their size is set at ss_cold, where the LVT NMOS to VCM has only 0.82 V of gate drive
+with 0.8 V of body bias.
+
+## Whole converter
+
+**Low-power mode power read 884 uW.** In the power bench the logic is the gate view, and with the
+5 ns time-step ceiling of a 1 us period the kit flip-flops of the step counter missed ready edges.
+Decision flip-flops were then strobed twice, and bit 3 ended with up and dn high together, so its
+driver joined VREFP to VREFN (1.5 mA). A rerun of the same circuit with 0.05 ns steps counted
+correctly, so this was the simulation and not the logic. Every converter deck now caps the time step
+at 0.5 ns, and the power deck at 0.25 ns, and the power bench counts the completed conversions.
+
+**SINAD 56.9 dB at tt against 57 dB.** The first sine64 run at tt gave 0.49 LSB rms of residual
+where an ideal quantizer leaves 0.29 LSB. The DC staircase at tt in fast mode showed an odd,
+S-shaped error of up to 0.94 LSB and a gain error of 6.8 %, which points at a nonlinear capacitance
+on the top plates. The comparator's input pair (20 um by 0.4 um each, about 70 fF of gate) was the
+largest one. The attempts at this row are recorded below.

@@ -1,0 +1,95 @@
+# Binas
+
+Binas is a 10-bit differential SAR ADC hard IP for the SKY130 process. It is the monitor
+converter of an optical-transceiver chip. In fast mode (SPD = 1) it converts at 10 MS/s for the
+laser power and extinction-ratio loops, and in low-power mode (SPD = 0) at 1 MS/s for the
+temperature, supply and RSSI channels. It runs from 1.62 to 1.98 V and -40 to 85 C, with a full
+scale of 1.6 Vpp differential around 0.8 V between VREFP = 1.2 V and VREFN = 0.4 V.
+
+The input is sampled on the top plates of two split-capacitor arrays of cap_mim_m3_1 units
+through bootstrapped NMOS switches, with every bottom plate at VCM. The first decision needs no
+DAC move, so a 9-bit array a side gives 10 bits. Each later step moves one capacitor of each side
+from VCM to opposite references. A StrongARM comparator makes the ten decisions, timed by a gated
+current-starved ring oscillator that runs only during the conversion. The SAR register and the VCM
+decode are SystemVerilog, co-simulated in ngspice through d_cosim.
+
+```
+            +-------------+   top_p  +-------------------+
+ VINP ----->| bootstrap P |--------->| split CDAC, P     |<---- 9 drivers P <--+
+            +-------------+          +-------------------+                    |
+            +-------------+   top_n  +-------------------+                    |  up[8:0]
+ VINN ----->| bootstrap N |--------->| split CDAC, N     |<---- 9 drivers N <--+  dn[8:0]
+            +-------------+          +-------------------+                    |
+                 ^ track                  | top_p, top_n                      |
+ CLK ---->+-------------+                 v                             +-----------+
+ EN  ---->| clock       |-- ring_en ->+ ring +-- clk -->+ comparator +->| SAR logic |--> DATA[9:0]
+          +-------------+     ^        +------+         +------------+  | (d_cosim) |--> DONE
+ SPD ------------------------ |---------^         outp, outn, ready     +-----------+
+                              +------------------------- stop ------------------+
+ VREFP, VREFN, VCM, VDD -> decoupling, references to the drivers
+```
+
+## Results
+
+The table is filled from the whole sign-off run named under it. Every figure is from the
+schematic: no block is drawn yet, so nothing is extracted, and the model is not built yet.
+
+RESULTS_TABLE
+
+## Using it
+
+You need the tools of this machine: ngspice 45 with d_cosim and `vlnggen`, Verilator, Yosys with
+read_slang, Python 3 with numpy and pytest, the sky130A PDK under `$PDK_ROOT`, and `signoff`, the
+project's sign-off tool. Only a run whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN`
+means that every failing item stands in `signoff/pending`.
+
+Set up and run one conversion run (the DC staircase) at a corner:
+
+```
+make sim CORNER=tt MODE=fast
+```
+
+Run everything that CI runs (build, unit tests and `signoff run`):
+
+```
+make check
+```
+
+| Target | What it does |
+|---|---|
+| `make sim` | DC staircase at CORNER (tt, ss_cold, ff_hot) in MODE (fast, slow) |
+| `make fit` | 64-conversion sine and its four-parameter fit at CORNER |
+| `make test` | unit tests of the measurement code |
+| `make check` | build, tests and the whole sign-off run |
+
+The targets model-sndr, dnl, cdac-gds, drc, lvs, pex, logic and datasheet come with their parts,
+which are listed in `signoff/pending`.
+
+## Pins
+
+| Pin | Direction | Level | Function |
+|---|---|---|---|
+| VDD, VSS | supply | 1.62 to 1.98 V | |
+| VREFP, VREFN, VCM | reference input | 1.2, 0.4, 0.8 V | |
+| VINP, VINN | analog input | 0.4 to 1.2 V | |
+| CLK | input | CMOS | High for 25 ns is the track phase; its falling edge starts a conversion |
+| EN | input | CMOS | 0 resets the logic, stops the ring and parks the drivers at VCM |
+| SPD | input | CMOS | 1 is fast mode (10 MS/s), 0 is low-power mode (1 MS/s) |
+| DATA[9:0] | output | CMOS | Offset binary, 512 just above zero differential input |
+| DONE | output | CMOS | Rises when a conversion completes, after every DATA pin has settled |
+
+DATA is loaded half a ring cycle after the last decision, and DONE is driven from a copy of that
+load strobe delayed by a kit delay cell, so you can register DATA on the rising edge of DONE.
+CLK rising always ends a conversion: an unfinished one is aborted without DONE.
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| spice/ | one subcircuit a file: the seven leaf cells, binas_analog, binas_adc and the co-simulated logic view |
+| rtl/ | binas_sar.sv and the d_cosim wrapper binas_cosim.sv |
+| synth/, scripts/ | the Yosys script and the generator of the logic's gate view for the power bench |
+| bench/ | ngspice decks, each including bench/fixture.spice |
+| binas/ | the sine fit, transfer figures and code reader, with tests in tests/ |
+| signoff/ | binas.toml, the locked limits and the list of open items |
+| doc/ | the design review table and the design notes |
