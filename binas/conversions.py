@@ -19,7 +19,7 @@ class Conversion:
     decisions: int = 0
     ring_pulses: int = 0
     ready_to_drive: float = None
-    logic_path: float = None
+    cell_delay: float = None
     data_setup: float = None
 
     @property
@@ -42,7 +42,7 @@ def at(time, values, when):
 
 
 def first_move(waves, half, ready, end):
-    """Delays from the first ready to the bit-8 driver control: at the pins, and bridge to bridge.
+    """Delays from the first ready to the bit-8 driver control: the whole path, and its kit cells alone.
 
     drive and drive_level are the sums of up8 and dn8, at the kit buffer outputs and at the
     dac_bridge outputs; exactly one of the pair rises after D9.
@@ -53,7 +53,7 @@ def first_move(waves, half, ready, end):
     entered = [edge for edge in crossings(time, waves["ready_cell"], half, True) if edge > ready]
     if not moved or not left or not entered:
         return None, None
-    return moved[0] - ready, left[0] - entered[0]
+    return moved[0] - ready, (entered[0] - ready) + (moved[0] - left[0])
 
 
 def setup(waves, half, start, flag, end):
@@ -93,10 +93,11 @@ def decode(waves, vdd):
         inside = lambda edges: edges[(edges > item.start) & (edges < item.end)]
         decisions = inside(ready)
         item.decisions, item.ring_pulses = len(decisions), len(inside(ring))
+        # Take D0 as the tenth decision, so that a spare ring pulse after it does not count
+        if len(decisions) >= 10:
+            item.last_decision = float(decisions[9])
         if len(decisions):
-            item.last_decision = float(decisions[-1])
-        if len(decisions):
-            item.ready_to_drive, item.logic_path = first_move(waves, half, decisions[0], item.end)
+            item.ready_to_drive, item.cell_delay = first_move(waves, half, decisions[0], item.end)
         flags = inside(done)
         if len(flags):
             item.code = sum(int(at(time, waves[bit], flags[0]) > half) << (9 - place) for place, bit in enumerate(BITS))

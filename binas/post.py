@@ -28,18 +28,19 @@ def last(found, count):
 
 def timing(found, logic_ns):
     """Ring pulses, last-bit margin, logic delay and DATA setup, over every conversion."""
-    margins = [item.margin for item in found if item.margin is not None and item.decisions == 10]
+    margins = [item.margin for item in found if item.margin is not None]
     figures = {"ring_pulses_min": min(item.ring_pulses for item in found),
                "ring_pulses_max": max(item.ring_pulses for item in found),
                "decisions_min": min(item.decisions for item in found)}
     if len(margins) == len(found):
         figures["last_bit_margin_ns"] = min(margins) * 1e9
-    paths = [item.logic_path for item in found if item.logic_path is not None]
-    drives = [item.ready_to_drive for item in found if item.ready_to_drive is not None]
-    if len(paths) == len(found) and len(drives) == len(found):
-        figures["ready_to_drive_ns"] = max(drives) * 1e9
-        figures["logic_path_ns"] = max(paths) * 1e9
-        figures["logic_path_ratio"] = max(paths) * 1e9 / logic_ns
+    # Hold the whole ready-to-driver delay against logic_ns plus the kit cells on the path
+    ratios = [item.ready_to_drive * 1e9 / (logic_ns + item.cell_delay * 1e9) for item in found if item.ready_to_drive is not None]
+    if len(ratios) == len(found):
+        figures["ready_to_drive_ns"] = max(item.ready_to_drive for item in found) * 1e9
+        figures["cell_delay_ns"] = max(item.cell_delay for item in found) * 1e9
+        figures["logic_delay_ratio_min"] = min(ratios)
+        figures["logic_delay_ratio_max"] = max(ratios)
     setups = [item.data_setup for item in found if item.data_setup is not None]
     if setups:
         figures["data_setup_ns"] = min(setups) * 1e9

@@ -62,8 +62,9 @@ from a second reading of the plan, which was not simulated by the reviewers.
      - serious
      - CLK rising clears the conversion state, stops the ring through ring enable and returns
        the drivers to VCM.
-     - Not built yet: the logic bench and the transistor run with SPD changed mid-conversion
-       are open items of signoff/pending.
+     - spd_change bench at tt: SPD falls in one conversion and returns in a later one with a
+       100 ns clock (rows spd_change_flags and spd_change_recovery). The logic bench with SPD
+       and EN changes in every phase is an open item of signoff/pending.
    * - R7
      - A ring biased by a poly resistor ran at 3.9 ns at ss with res low while the comparator
        and logic stayed slow.
@@ -76,7 +77,8 @@ from a second reading of the plan, which was not simulated by the reviewers.
      - serious
      - logic_ns is the d_cosim delay, the dac_bridge ramps are 0.1 ns and the adc_bridge delays
        1 ps, all set in the co-simulated view.
-     - Not measured yet: the ready-to-driver delay figure is an open item of signoff/pending.
+     - staircase at every corner and in both modes prints the bridge-to-bridge logic delay over
+       logic_ns (row logic_delay, 0.9 to 1.1) and the pin-to-pin ready_to_drive_ns.
    * - R9
      - A fault on a model row reruns 30 model runs and added about 30 minutes to CI.
      - serious
@@ -112,5 +114,6 @@ from a second reading of the plan, which was not simulated by the reviewers.
      - serious
      - The DONE pin is driven from a copy of the load strobe delayed by a kit delay cell, so
        every DATA pin settles before DONE rises.
-     - Not measured yet: a DATA-to-DONE setup figure at the pins and the flow's check are open
-       items of signoff/pending.
+     - staircase at every corner and in both modes prints the time from the last DATA pin change
+       to DONE rising at the pins (row data_setup, at least 0.2 ns). The flow's check of the
+       same constraint is an open item of signoff/pending.

@@ -77,6 +77,13 @@ def test_a_lost_conversion_has_no_code():
 def test_an_extra_ring_pulse_is_counted():
     found = conversions.decode(converter_run([100, 200], pulses=11), VDD)
     assert max(item.ring_pulses for item in found) == 11
+    assert found[1].margin == pytest.approx(75e-9 - 0.3e-9 - 9 * 5e-9 - 1e-9, abs=2 * STEP)
+
+
+def test_a_short_conversion_has_no_margin():
+    found = conversions.decode(converter_run([100, 200], pulses=9), VDD)
+    assert found[1].margin is None
+    assert "last_bit_margin_ns" not in post.timing(found, 0.9)
 
 
 def test_post_figures_from_a_file(tmp_path, monkeypatch, capsys):
@@ -118,7 +125,8 @@ def test_a_missing_file_fails(tmp_path):
 def test_logic_path_follows_the_delay(logic):
     found = conversions.decode(converter_run([100, 600], logic=logic), VDD)
     figures = post.timing(found, 0.9)
-    assert figures["logic_path_ratio"] == pytest.approx(logic / 0.9e-9, abs=0.02)
+    assert figures["cell_delay_ns"] == pytest.approx(0.3, abs=0.02)
+    assert figures["logic_delay_ratio_max"] == pytest.approx((logic * 1e9 + 0.3) / 1.2, abs=0.02)
     assert figures["ready_to_drive_ns"] == pytest.approx(logic * 1e9 + 0.3, abs=0.02)
 
 

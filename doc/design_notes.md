@@ -108,3 +108,24 @@ where an ideal quantizer leaves 0.29 LSB. The DC staircase at tt in fast mode sh
 S-shaped error of up to 0.94 LSB and a gain error of 6.8 %, which points at a nonlinear capacitance
 on the top plates. The comparator's input pair (20 um by 0.4 um each, about 70 fF of gate) was the
 largest one. The attempts at this row are recorded below.
+
+**An eleventh ring pulse at ss_cold in fast mode.** Near zero input (codes 510 and 513) the residual
+at the D0 decision is small, so the comparator decides late. The stop signal then passes the logic
+(logic_ns is 1.8 ns at ss_cold) and the kit cells, and reaches ring enable after the window in which
+the ring's enable latch may clear, so one more full pulse is fired. The logic ignores it, since the
+step counter saturates at ten and no strobe is decoded there, but it breaks the rule of exactly ten
+pulses (design review R10) and costs energy. The fix planned is to stop the ring from the
+comparator's ready directly: the logic flags the last cycle a whole cycle early, and binas_clock
+sets a stop latch on the tenth ready and clears it on track. It is an open item until then.
+
+**Last-bit margin lost with a spare pulse.** The code reader first took the last ready edge of a
+window as D0, and left out any conversion with more than ten, so the figure vanished at ss_cold.
+D0 is now the tenth ready edge of its conversion.
+
+Attempt 1 narrowed the comparator's input pair from 20 um by 0.4 um to 8 um by 0.3 um (2.4 um2 of
+gate, offset sigma near 3 mV by the pair's area). The decision time stayed within its share (0.65,
+0.99 and 0.47 ns at tt, ss_cold and ff_hot), the comparator's energy fell from 435 to 326 fJ a
+decision at tt, the staircase error at tt fell from 0.94 to 0.69 LSB, the gain error from 6.8 % to
+4.2 %, and SINAD at tt rose from 56.9 to 59.7 dB (sine64 at tt in the whole sign-off run of this
+change). The input-referred noise of the smaller pair is not estimated yet; it comes with the
+model bench.
