@@ -70,15 +70,18 @@ from a second reading of the plan, which was not simulated by the reviewers.
        and logic stayed slow.
      - serious
      - The ring bias is made of transistors only, so the period follows the transistor corner.
-     - ring bench at every corner (rows ring_period_low and ring_period_high); the crossings
-       are run outside CI.
+     - ring bench at every corner (rows ring_period_low and ring_period_high). The ring bench
+       was also run once outside CI at ss with res low, ff with res high and ff at 85 C and
+       1.62 V, and held both bounds (5.80, 2.72 and 3.76 ns); the other blocks' crossings are
+       listed in signoff/pending.
    * - R8
      - dac_bridge has ramp times only, so logic_ns as a ramp carried half the routed bound.
      - serious
      - logic_ns is the d_cosim delay, the dac_bridge ramps are 0.1 ns and the adc_bridge delays
        1 ps, all set in the co-simulated view.
-     - staircase at every corner and in both modes prints the bridge-to-bridge logic delay over
-       logic_ns (row logic_delay, 0.9 to 1.1) and the pin-to-pin ready_to_drive_ns.
+     - staircase at every corner and in both modes prints the delay from ready to the bit-8
+       driver control over logic_ns plus the measured delays of the kit cells on that path (rows
+       logic_delay_low and logic_delay_high, 0.9 to 1.1).
    * - R9
      - A fault on a model row reruns 30 model runs and added about 30 minutes to CI.
      - serious
@@ -90,7 +93,8 @@ from a second reading of the plan, which was not simulated by the reviewers.
      - minor
      - binas_ring lets enable fall only while the NAND's feedback input is low.
      - staircase counting ring pulses in every conversion (rows ring_pulses_min and
-       ring_pulses_max, exactly ten).
+       ring_pulses_max, exactly ten). Still open at ss_cold in fast mode, where a late D0
+       decision near zero input lets one spare pulse through (listed in signoff/pending).
    * - R11
      - At Vin = 1.2 V the boosted gate sits near 2.5 to 2.85 V over a grounded bulk, against a
        1.98 V rule on every terminal pair.
@@ -98,7 +102,8 @@ from a second reading of the plan, which was not simulated by the reviewers.
      - The rule covers gate to source, gate to drain and drain to source; the switch's gate to
        bulk is exempt while its channel is on.
      - bootstrap bench at Vin = 1.2 V printing ron_1v2_ohm and vpair_max_v (rows bootstrap_ron
-       and bootstrap_pair_voltage).
+       and bootstrap_pair_voltage). It holds at ss_cold (1.945 V) and tt, and is open at ff_hot
+       (2.056 V, listed in signoff/pending).
    * - C1
      - With DATA clocked by DONE and D0 captured by the ready edge that also sets DONE, static
        timing checks the path a conversion late, so the flow may delay D0 past DONE and the

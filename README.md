@@ -31,10 +31,35 @@ decode are SystemVerilog, co-simulated in ngspice through d_cosim.
 
 ## Results
 
-The table is filled from the whole sign-off run named under it. Every figure is from the
-schematic: no block is drawn yet, so nothing is extracted, and the model is not built yet.
+The figures come from the whole sign-off run (`make check` through `.ci/run`) of commit dd3a2ff
+in a clean clone, all from the schematic with estimated wire loads. The last-bit margin at
+ss_cold and the ready-to-driver ratio were recomputed on that run's waveforms by the code reader
+of the present commit, and the low-power power comes from `signoff sim power --at spd=0` at tt
+with the present time-step limit. Where a cell gives two figures they are fast mode and
+low-power mode. Rows marked open stand in `signoff/pending`.
 
-RESULTS_TABLE
+| Row | Limit | tt | ss_cold | ff_hot | Status |
+|---|---|---|---|---|---|
+| DC staircase error after offset and gain fit | at most 1.5 LSB | 0.69, 0.67 | 0.56, 0.56 | 0.60, 0.60 | met |
+| Last bit decided before the next track phase | at least 15 ns | 39.9 | 18.8 | 49.0 | met |
+| 64-conversion sine-fit SINAD, 4.53125 MHz, -1 dBFS | at least 57 dB | 59.7 | 59.3 | 59.7 | met |
+| Code span with 100 mVpp at 2.3 MHz on VDD | at most 2 LSB | 0, 0 | 0, 0 | 1, 1 | met |
+| Supply and reference power, fast mode | at most 300 uW | 196 | | | met |
+| Supply and reference power, low-power mode | at most 40 uW | 20.4 | | | met |
+| Model SNDR, DNL, missing codes, agreement | | | | | open, no model yet |
+| Logic bench, reset test, routing and slack | | | | | open, not built yet |
+| Bit residual at its next decision | at most 0.25 LSB | 0.005 | 0.027 | 0.016 | met |
+| Ring period margin to the bit-cycle sum | at least 0 ns | 0.23 | 0.35 | 0.27 | met |
+| Ring period margin to the last-bit bound | at least 0 ns | 2.62 | 0.50 | 3.58 | met |
+| Ring pulses in every conversion | exactly 10 | 10, 10 | 11, 10 | 10, 10 | open at ss_cold |
+| Comparator decision-time margin, half LSB | at least 0 ns | 0.15 | 0.31 | 0.03 | met |
+| Bootstrap Ron, worst of 0.4 to 1.2 V | at most 200 ohm | 114 | 111 | 114 | met |
+| Bootstrap largest terminal-pair voltage | at most 1.98 V | 1.90 | 1.95 | 2.06 | open at ff_hot |
+| Ready-to-driver delay over logic_ns and cells | 0.9 to 1.1 | 1.05 to 1.07 | 1.03 to 1.04 | 1.07 to 1.09 | met |
+| DATA settled before DONE rises at the pins | at least 0.2 ns | 0.36 | 0.24 | 0.26 | met |
+| Codes flagged wrongly while SPD changes | 0 | 0 | | | met |
+| Offset, untrimmed (reported only) | | -0.01, -0.08 LSB | -0.03 LSB | 0.05 LSB | |
+| Gain error, untrimmed (reported only) | | 4.2 % | 3.6 % | 5.0 % | |
 
 ## Using it
 
