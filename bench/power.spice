@@ -34,10 +34,10 @@ cd0 d0 0 10f
 cdone done 0 10f
 
 * Average over eight whole conversions after two for start-up
-* Cap the time step at 0.5 ns: with the 5 ns steps of low-power mode the kit flip-flops of the
+* Cap the time step at 0.25 ns: with 0.5 ns or 5 ns steps in low-power mode the kit flip-flops of the
 * gate view missed ready edges and left up and dn high together on one bit.
 .param from_s={clk_delay+2*period} to_s={clk_delay+10*period}
-.tran {period/200} {to_s} 0 0.5n
+.tran {period/200} {to_s} 0 0.25n
 .meas tran p_vdd avg par('-v(vdd)*i(vvdd)') from={from_s} to={to_s}
 .meas tran p_vrefp avg par('-v(vrefp)*i(vvrefp)') from={from_s} to={to_s}
 .meas tran p_vrefn avg par('-v(vrefn)*i(vvrefn)') from={from_s} to={to_s}

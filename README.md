@@ -34,8 +34,7 @@ decode are SystemVerilog, co-simulated in ngspice through d_cosim.
 The figures come from the whole sign-off run (`make check` through `.ci/run`) of commit dd3a2ff
 in a clean clone, all from the schematic with estimated wire loads. The last-bit margin at
 ss_cold and the ready-to-driver ratio were recomputed on that run's waveforms by the code reader
-of the present commit, and the low-power power comes from `signoff sim power --at spd=0` at tt
-with the present time-step limit. Where a cell gives two figures they are fast mode and
+of the present commit. Where a cell gives two figures they are fast mode and
 low-power mode. Rows marked open stand in `signoff/pending`.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |

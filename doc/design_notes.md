@@ -101,7 +101,11 @@ with 0.8 V of body bias.
 Decision flip-flops were then strobed twice, and bit 3 ended with up and dn high together, so its
 driver joined VREFP to VREFN (1.5 mA). A rerun of the same circuit with 0.05 ns steps counted
 correctly, so this was the simulation and not the logic. Every converter deck now caps the time step
-at 0.5 ns, and the power bench counts the completed conversions.
+at 0.5 ns, the power deck at 0.25 ns, and the power bench counts the completed conversions. With
+a 0.5 ns cap the power bench in low-power mode still read 139 uW (VREFP 85 uW) although all eight
+conversions completed, while 0.25 ns gave 20.4 uW. That the gate view's result depends on the
+step cap is not understood yet, so a gate-level run with a finer step and a look for a real race
+in the step counter are listed as an open item.
 
 **SINAD 56.9 dB at tt against 57 dB.** The first sine64 run at tt gave 0.49 LSB rms of residual
 where an ideal quantizer leaves 0.29 LSB. The DC staircase at tt in fast mode showed an odd,
