@@ -14,7 +14,7 @@ import numpy as np
 
 from . import conversions, sinefit, transfer, waves
 
-SIGNALS = ["clk", "done", "ready", "ring", "vin", "ready_cell", "drive_level", "drive", *conversions.BITS]
+SIGNALS = ["clk", "done", "ready", "ring", "vin", "ready_cell", "drive_level", "drive", "overlap", *conversions.BITS]
 COUNTS = {"staircase": 16, "sine64": 64, "ripple": 32, "spd_change": 8}
 SINE_CYCLES = 29 / 64
 
@@ -47,13 +47,30 @@ def timing(found, logic_ns):
     return figures
 
 
+def overlap_ns(table, vdd):
+    """Time in ns during which some bit has both up and dn above half the supply, over the whole run.
+
+    table["overlap"] is, at each time point, the larger over the bits of the lower of up and dn.
+    """
+    time, level = table["time"], table["overlap"]
+    rises = conversions.crossings(time, level, vdd / 2, True)
+    falls = conversions.crossings(time, level, vdd / 2, False)
+    if level[0] > vdd / 2:
+        rises = np.concatenate([[time[0]], rises])
+    if level[-1] > vdd / 2:
+        falls = np.concatenate([falls, [time[-1]]])
+    return float(np.sum(falls - rises)) * 1e9
+
+
 def figures(bench, table, vdd, logic_ns):
     found = last(conversions.decode(table, vdd), COUNTS[bench])
     codes = [item.code for item in found]
     result = {"conversions": len(found), "completed": sum(code is not None for code in codes)}
     result |= timing(found, logic_ns)
+    result["drive_overlap_ns"] = overlap_ns(table, vdd)
     if bench == "staircase":
         result |= transfer.staircase([item.vin for item in found], codes)
+        result |= transfer.straddles([item.vin for item in found], codes)
     elif bench == "spd_change":
         result |= after_changes(codes)
     elif bench == "ripple":

@@ -19,12 +19,16 @@ def fit4(samples, cycles, rounds=30):
 
     Starts from the three-parameter fit at the given frequency. Returns a dict with amplitude,
     phase (of a cosine), offset, cycles (per sample) and residual (the samples less the fit).
+    Raises ValueError for a record with no signal, a fit that does not converge within rounds,
+    and a fit whose frequency leaves the start by half a bin or more.
     """
     samples = np.asarray(samples, float)
     if len(samples) < 8:
         raise ValueError(f"{len(samples)} samples are too few for a four-parameter fit")
     if not np.all(np.isfinite(samples)):
         raise ValueError("a sample is not a finite number")
+    if np.ptp(samples) == 0:
+        raise ValueError("the record is constant, so it holds no sine to fit")
     index = np.arange(len(samples))
     a, b, c = fit3(samples, cycles)
     omega = 2 * math.pi * cycles
@@ -34,12 +38,19 @@ def fit4(samples, cycles, rounds=30):
                                  index * (-a * np.sin(phase) + b * np.cos(phase))])
         (a, b, c, step), *_ = np.linalg.lstsq(basis, samples, rcond=None)
         omega += step
+        if not math.isfinite(omega):
+            raise ValueError("the four-parameter fit diverged")
         if abs(step) < 1e-13:
             break
+    else:
+        raise ValueError(f"the four-parameter fit did not converge in {rounds} rounds")
+    found = omega / (2 * math.pi)
+    if abs(found - cycles) * len(samples) >= 0.5:
+        raise ValueError(f"the fitted frequency left its start by {abs(found - cycles) * len(samples):.3g} bins")
     phase = omega * index
     model = a * np.cos(phase) + b * np.sin(phase) + c
     return {"amplitude": math.hypot(a, b), "phase": math.atan2(-b, a), "offset": c,
-            "cycles": omega / (2 * math.pi), "residual": samples - model}
+            "cycles": found, "residual": samples - model}
 
 
 def sinad_db(samples, cycles):

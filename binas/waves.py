@@ -7,6 +7,9 @@ from pathlib import Path
 import numpy as np
 
 
+NUMBER = re.compile(r"[-+]?\d\.\d+e[-+]\d+")
+
+
 class WaveError(ValueError):
     """A waveform file that cannot be trusted."""
 
@@ -14,12 +17,16 @@ class WaveError(ValueError):
 def read(path, names):
     """Columns of a wrdata file written with wr_singlescale and wr_vecnames, by name.
 
-    Every requested name must be present, every row complete and numeric, and time must rise.
+    Every requested name must be present, every row complete, every value in wrdata's exponent
+    form, and time must rise. A file that does not end in a line break was cut while written.
     """
     path = Path(path)
     if not path.is_file():
         raise WaveError(f"{path}: no such waveform file")
-    lines = path.read_text(errors="replace").splitlines()
+    text = path.read_text(errors="replace")
+    if not text.endswith("\n"):
+        raise WaveError(f"{path}: the last line has no line break, so the file was cut")
+    lines = text.splitlines()
     if len(lines) < 3:
         raise WaveError(f"{path}: {len(lines)} lines, too short to hold a waveform")
     header = [re.sub(r"^v\((.*)\)$", r"\1", word.lower()) for word in lines[0].split()]
@@ -33,10 +40,9 @@ def read(path, names):
         words = line.split()
         if len(words) != len(header):
             raise WaveError(f"{path}:{number}: {len(words)} values where the header has {len(header)}")
-        try:
-            values = [float(word) for word in words]
-        except ValueError:
-            raise WaveError(f"{path}:{number}: a value that is not a number") from None
+        if not all(NUMBER.fullmatch(word) for word in words):
+            raise WaveError(f"{path}:{number}: a value that is not a number in exponent form")
+        values = [float(word) for word in words]
         if not all(math.isfinite(value) for value in values):
             raise WaveError(f"{path}:{number}: a value that is not finite")
         rows.append(values)

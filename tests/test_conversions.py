@@ -45,6 +45,7 @@ def converter_run(codes, period=100e-9, ring=5e-9, lose=(), pulses=10, logic=0.9
     table["drive_level"] = pulse(time, [edge + logic for edge in first], 60e-9)
     table["drive"] = pulse(time, [edge + logic + 0.2e-9 for edge in first], 60e-9)
     table["done"] = pulse(time, done_starts, 40e-9)
+    table["overlap"] = np.zeros_like(time)
     return table
 
 
@@ -105,10 +106,18 @@ def test_post_needs_the_whole_record(tmp_path, monkeypatch):
     assert post.main(["staircase", str(tmp_path / "waves.txt")]) == 1
 
 
-@pytest.mark.parametrize("name", ["waves_truncated.txt", "waves_garbled.txt", "waves_backwards.txt"])
-def test_broken_files_fail(name):
-    with pytest.raises(waves.WaveError):
+@pytest.mark.parametrize("name,reason", [("waves_truncated.txt", "values where"), ("waves_garbled.txt", "exponent"),
+                                         ("waves_backwards.txt", "does not rise"), ("waves_cut_value.txt", "was cut")])
+def test_broken_files_fail(name, reason):
+    with pytest.raises(waves.WaveError, match=reason):
         waves.read(CASES / name, ["clk", "done"])
+
+
+def test_a_value_cut_short_fails_even_with_a_line_break(tmp_path):
+    text = (CASES / "waves_cut_value.txt").read_text() + "\n"
+    (tmp_path / "waves.txt").write_text(text)
+    with pytest.raises(waves.WaveError, match="exponent"):
+        waves.read(tmp_path / "waves.txt", ["clk", "done"])
 
 
 def test_a_missing_column_fails():
@@ -148,3 +157,22 @@ def test_post_needs_the_logic_delay(tmp_path, monkeypatch):
 def test_codes_after_spd_changes(codes, wrong, last):
     figures = post.after_changes(codes)
     assert figures == {"wrong_codes": wrong, "last_error_lsb": last}
+
+
+@pytest.mark.parametrize("widths", [(1e-9, 3e-9), (3e-9, 1e-9)])
+def test_overlap_adds_every_pulse(widths):
+    table = converter_run([100, 600])
+    table["overlap"] = pulse(table["time"], [50e-9], widths[0]) + pulse(table["time"], [150e-9], widths[1])
+    assert post.overlap_ns(table, VDD) == pytest.approx(4.0, abs=0.1)
+
+
+def test_overlap_below_half_supply_does_not_count():
+    table = converter_run([100, 600])
+    table["overlap"] = 0.45 * pulse(table["time"], [50e-9], 5e-9)
+    assert post.overlap_ns(table, VDD) == 0
+
+
+def test_overlap_at_the_ends_counts():
+    table = converter_run([100])
+    table["overlap"] = pulse(table["time"], [0.0], 2e-9) + pulse(table["time"], [table["time"][-1] - 2e-9], 5e-9)
+    assert post.overlap_ns(table, VDD) == pytest.approx(4.0, abs=0.1)

@@ -56,3 +56,26 @@ def test_a_garbled_sample_fails():
     samples[10] = math.nan
     with pytest.raises(ValueError):
         sinefit.fit4(samples, CYCLES)
+
+
+def test_a_constant_record_fails():
+    with pytest.raises(ValueError, match="constant"):
+        sinefit.sinad_db(np.full(64, 512.0), CYCLES)
+
+
+def test_a_start_one_bin_off_fails():
+    codes = np.floor(sine(64, 0.891 * 512, 512.0))
+    with pytest.raises(ValueError):
+        sinefit.sinad_db(codes, 30 / 64)
+
+
+def test_a_fit_that_cannot_converge_fails():
+    codes = np.floor(sine(64, 0.891 * 512, 512.0))
+    with pytest.raises(ValueError, match="converge"):
+        sinefit.fit4(codes, CYCLES, rounds=1)
+
+
+def test_quantized_sine_converges_near_its_start():
+    codes = np.floor(sine(64, 0.891 * 512, 512.0))
+    fit = sinefit.fit4(codes, CYCLES)
+    assert abs(fit["cycles"] - CYCLES) * 64 < 0.01
