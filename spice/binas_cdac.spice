@@ -3,8 +3,9 @@
 .subckt binas_cdac top_p top_n botp8 botp7 botp6 botp5 botp4 botp3 botp2 botp1 botp0
 + botn8 botn7 botn6 botn5 botn4 botn3 botn2 botn1 botn0 vss
 
-* Units are 3 x 3 um, about 20 fF and 0.15 % sigma. Each is its own instance so that
-* every unit draws its own mismatch.
+* Units are 3 x 3 um, about 20 fF. Each is its own instance so that every unit draws its own
+* mismatch. The drawn array is layout/cdac.py; its extraction carries the wiring capacitance,
+* so this schematic has none.
 
 * Place P side MSB group
 xcp8_0 top_p botp8 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
@@ -40,7 +41,7 @@ xcp5_1 top_p botp5 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 xcp4_0 top_p botp4 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 
 * Bridge P side
-xcp_bridge top_p lsb_p sky130_fd_pr__cap_mim_m3_1 w=3 l=3  $ one unit and no termination keep the LSB group exactly binary
+xcp_bridge lsb_p top_p sky130_fd_pr__cap_mim_m3_1 w=3 l=3  $ one unit and no termination keep the LSB group exactly binary; top plate on lsb_p, so its met3 plate loads top_p
 
 * Place P side LSB group
 xcp3_0 lsb_p botp3 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
@@ -93,7 +94,7 @@ xcn5_1 top_n botn5 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 xcn4_0 top_n botn4 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 
 * Bridge N side
-xcn_bridge top_n lsb_n sky130_fd_pr__cap_mim_m3_1 w=3 l=3  $ one unit and no termination keep the LSB group exactly binary
+xcn_bridge lsb_n top_n sky130_fd_pr__cap_mim_m3_1 w=3 l=3  $ one unit and no termination keep the LSB group exactly binary; top plate on lsb_n, so its met3 plate loads top_n
 
 * Place N side LSB group
 xcn3_0 lsb_n botn3 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
@@ -112,7 +113,7 @@ xcn1_0 lsb_n botn1 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 xcn1_1 lsb_n botn1 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 xcn0_0 lsb_n botn0 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 
-* Fill the 8 x 12 core and its ring with dummies
+* Fill the 8 x 12 core (two units a half, as the bridges sit north of it) and its ring with dummies
 xcdummy0 vss vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 xcdummy1 vss vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 xcdummy2 vss vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
@@ -159,32 +160,7 @@ xcdummy42 vss vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 xcdummy43 vss vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 xcdummy44 vss vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 xcdummy45 vss vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-
-* Estimate top plate wiring
-ctop_p top_p vss 15f  $ estimate: met4 straps over one half, switch and comparator wiring
-ctop_n top_n vss 15f  $ estimate: met4 straps over one half, switch and comparator wiring
-clsb_p lsb_p vss 3f  $ estimate: short met4 strap inside the LSB group
-clsb_n lsb_n vss 3f  $ estimate: short met4 strap inside the LSB group
-
-* Estimate bottom plates to substrate
-* Each is 0.5 fF a met3 plate plus 4 fF of route to the driver row.
-cbotp8 botp8 vss 12f  $ estimate
-cbotp7 botp7 vss 8f  $ estimate
-cbotp6 botp6 vss 6f  $ estimate
-cbotp5 botp5 vss 5f  $ estimate
-cbotp4 botp4 vss 4.5f  $ estimate
-cbotp3 botp3 vss 8f  $ estimate
-cbotp2 botp2 vss 6f  $ estimate
-cbotp1 botp1 vss 5f  $ estimate
-cbotp0 botp0 vss 4.5f  $ estimate
-cbotn8 botn8 vss 12f  $ estimate
-cbotn7 botn7 vss 8f  $ estimate
-cbotn6 botn6 vss 6f  $ estimate
-cbotn5 botn5 vss 5f  $ estimate
-cbotn4 botn4 vss 4.5f  $ estimate
-cbotn3 botn3 vss 8f  $ estimate
-cbotn2 botn2 vss 6f  $ estimate
-cbotn1 botn1 vss 5f  $ estimate
-cbotn0 botn0 vss 4.5f  $ estimate
+xcdummy46 vss vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xcdummy47 vss vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 
 .ends binas_cdac
