@@ -9,7 +9,7 @@ LIBERTY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_
 PYTHON ?= python3
 RTL := rtl/binas_sar.sv rtl/binas_cosim.sv
 
-.PHONY: all cosim gates sim fit test check clean
+.PHONY: all cosim gates sim fit test check clean cdac-gds drc lvs pex cdac-png
 
 all: cosim gates
 
@@ -40,6 +40,25 @@ sim: all
 # Sine fit of 64 conversions
 fit: all
 	signoff sim signoff/binas.toml sine64 --corner $(CORNER)
+
+# Drawn CDAC array and its checks
+PYTHON_EXE ?= python3
+CDAC := signoff/binas_cdac.toml
+
+cdac-gds: build/gds/binas_cdac.gds
+
+build/gds/binas_cdac.gds: layout/cdac.py
+	mkdir -p build/gds
+	$(PYTHON_EXE) layout/cdac.py $@
+
+drc: cdac-gds
+	signoff run $(CDAC) --only drc
+
+lvs: cdac-gds
+	signoff run $(CDAC) --only lvs
+
+pex: cdac-gds
+	signoff run $(CDAC) --only pex
 
 test:
 	$(PYTHON) -m pytest -q tests
