@@ -40,11 +40,12 @@ MIM_TO_M3 = 1.35   # capm to any met3 that is not its own plate
 TRACK_W = 0.4      # bottom-plate track width (takes a via2 with 0.1 um enclosure)
 TRACK_PITCH = 0.7
 STRAP_W = 0.5      # met4 strap and bar width between pads
-BRIDGE_NECK = 1.0  # width of the bridge plate's met3 neck to its via row (trims the bridge to its target)
+BRIDGE_NECK = 0.6  # width of the bridge plate's met3 neck to its via row (trims the bridge to its target)
 STUB = (1.0, 2.0)  # y of a plate's stub to its track, from the capm's south edge (narrow, so that it is no wide met3)
 SHIELD = 1.35      # capm of the top core row to the vss shield under the bridge
 BRIDGE_UP = 3.1    # top core row's capm to the bridge's capm (the shield lies between)
-NECK = 3.0        # the bridge plate's met3 neck: its via row lies NECK - 0.36 um north of the capm
+BRIDGE_ENC = 0.14  # the bridge plate's enclosure of its capm (trims the bridge to its target)
+NECK = 4.0        # the bridge plate's met3 neck: its via row lies NECK - 0.36 um north of the capm
 STUB_S = 0.97      # met4 stub south of a column's first pad, so that it sees the strap that the others see
 ROWS = 8
 
@@ -94,10 +95,10 @@ class Drawing:
             self.box(PIN[layer], x1, y1, x2, y2)
         self.top.shapes(self.layout.layer(*LABEL[layer])).insert(db.DText(text, db.DTrans((x1 + x2) / 2, (y1 + y2) / 2)))
 
-    def unit(self, x, y):
+    def unit(self, x, y, enc=ENC):
         """One MIM unit, capm lower-left at (x, y): capm, plate, the 6 x 6 via3 array and the met4 pad."""
         self.box(CAPM, x, y, x + CAP, y + CAP)
-        self.box(MET3, x - ENC, y - ENC, x + CAP + ENC, y + CAP + ENC)
+        self.box(MET3, x - enc, y - enc, x + CAP + enc, y + CAP + enc)
         for i in range(6):
             for j in range(6):
                 self.box(VIA3, x + 0.4 + 0.4 * i, y + 0.4 + 0.4 * j, x + 0.6 + 0.4 * i, y + 0.6 + 0.4 * j)
@@ -179,9 +180,9 @@ def draw():
         d.box(layer, x1, y1, x2, y2)
         d.box(layer, *(lambda a, b: (a, y1, b, y2))(*mirror_x(x1, x2)))
 
-    def both_unit(xu, yu):
-        d.unit(xu, yu)
-        d.unit(width - xu - CAP, yu)
+    def both_unit(xu, yu, enc=ENC):
+        d.unit(xu, yu, enc)
+        d.unit(width - xu - CAP, yu, enc)
 
     def both_tie(xu, yu, side, link=True):
         d.plate_tie(xu, yu, side, link)
@@ -274,7 +275,7 @@ def draw():
     # lies between it and the LSB plates of row 7, since any coupling from top_p to a bottom plate
     # adds to that bit; the shield's ends run north through the empty channel tops to the north row.
     xb = (xcol["L0"] + CAP + xcol["L1"]) / 2 - CAP / 2
-    both_unit(xb, y_bridge)
+    both_unit(xb, y_bridge, BRIDGE_ENC)
     neck = (xb + CAP / 2 - BRIDGE_NECK / 2, xb + CAP / 2 + BRIDGE_NECK / 2)
     both(MET3, neck[0], y_bridge + CAP, neck[1], y_bridge + CAP + NECK)
     vias = int((BRIDGE_NECK - 0.2 + 0.2) // 0.4)
