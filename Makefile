@@ -11,7 +11,7 @@ RTL := rtl/binas_sar.sv rtl/binas_cosim.sv
 
 .PHONY: all cosim gates sim fit test check clean cdac-gds drc lvs pex cdac-png
 
-all: cosim gates
+all: cosim gates cdac-gds
 
 # Co-simulated logic for d_cosim
 cosim: build/cosim/binas_cosim.so
@@ -71,6 +71,7 @@ test:
 
 check: all test
 	signoff run signoff/binas.toml
+	signoff run $(CDAC)
 
 clean:
 	rm -rf build
