@@ -133,3 +133,31 @@ decision at tt, the staircase error at tt fell from 0.94 to 0.69 LSB, the gain e
 4.2 %, and SINAD at tt rose from 56.9 to 59.7 dB (sine64 at tt in the whole sign-off run of this
 change). The input-referred noise of the smaller pair is not estimated yet; it comes with the
 model bench.
+
+## CDAC layout
+
+Figures are from the extracted array (layout/cdac.py, `signoff run signoff/binas_cdac.toml`).
+
+**Bottom-plate tracks must keep 1.34 um from every other capm.** Magic's capm.11 takes any met3
+that is not a unit's own plate as unrelated, so a track can't pass between two units 1.54 um
+apart. The tracks therefore run only in channels between column pairs, 2.7 um plus 0.7 um a
+track wide, and each column's runs of one bit take tracks from the column outwards, so that no
+track crosses another. A plate's stub is 1 um high, or plate and stub would be wide met3 (0.4 um
+spacing).
+
+**Bridge plate next to LSB plates: bit 3 up by 0.37 LSB.** With the bridge inside the LSB pair,
+its met3 plate (top_p) sat 1.14 um from the plates of bits 1 and 3, and 0.3 fF from top_p to
+botp3 counts at full weight (0.69 LSB a fF, as for any bottom plate). The bridge now sits north
+of the LSB pair behind a vss met3 shield, and the couplings from top_p to the LSB plates fell to
+0.02 to 0.03 fF.
+
+**Bridge trim.** The LSB side is exact when the bridge is one unit plus a fifteenth of the
+LSB node's other capacitance (20.94 + 0.23 fF). The bridge's fringe was 0.5 fF above a unit's,
+mostly from the header and via row over its north edge; a 4 um neck to the via row, a 0.6 um
+wide neck and a 0.14 um plate enclosure brought it to 21.21 fF. Bit 8 is left 0.09 LSB light on
+each side (0.105 LSB differential at tt): about half is the remaining bridge excess, the rest
+0.004 fF a unit of fringe and 0.06 fF from top_n to the P side's bit-8 track.
+
+**The kit's MIM mismatch is 0.47 % um over the root of the area in the combined models**, which
+signoff loads (sw_mm_cmim), with the 0.15 um of sw_cap_mim_dw: about 0.15 % a unit. The
+libs.ref model file says 2.8 % um, but it is not the one simulated.
