@@ -16,8 +16,10 @@ and one met3 track per bit goes on to the south edge, where its pin is.
 
 The unit follows Magic's sky130::sky130_fd_pr__cap_mim_m3_1_draw for w = l = 3: capm 3 x 3 um, met3
 enclosing it by 0.2 um, a 6 x 6 array of 0.2 um via3 at 0.4 um pitch under a 2.61 um met4 pad, and
-for the units whose bottom plate ties to met4 (dummies and the bridge), a row of via3 in a 1.46 um
-met3 extension beside the capm with met4 over it.
+for the dummies, whose plates tie together on met4, a row of via3 in a 1.66 um met3 extension beside
+the capm with met4 over it. The bridge of each side sits north of its L pair, behind a vss met3
+shield, with its capm on lsb_p and its plate reaching the top_p header through a narrow met3 neck
+and a via3 row; the neck's length and width and the plate's enclosure trim the bridge.
 """
 import sys
 
