@@ -77,9 +77,18 @@ nor imag(). The capacitance is now taken from the charge of a 10 mV step, and th
 resistance from the peak current.
 
 **Singular operating point at the bridge node.** The LSB-side node of each split array has only
-capacitors on it. Every deck that holds the array starts it at VCM with `.ic`. In silicon the
-charge left on that node at power-up sets a fixed offset that nothing clears, so a reset switch to
-VCM during track is listed as an open item.
+capacitors on it, so every deck that holds the array starts it at VCM with `.ic`. An earlier
+version of this note said that the charge left on the node at power-up sets a fixed offset. That
+was wrong, and no reset is fitted. The charge on the node (Q) is the same in track and in hold,
+because nothing but capacitors touches it. During track the top plate is held at the input and
+every bottom plate at VCM, so Q only moves the bridge node's own voltage, by Q over the node's
+capacitance, and the top-plate charge is sampled with that voltage already in place. When the
+sampling switch opens and the bottom plates move, the network is linear, so the top plate moves
+exactly as it would with Q = 0. Q therefore adds nothing to the comparator input at any
+decision, and a slow leak only shifts the node between conversions, where track sets the top
+plate again. A reset switch released with track, before the sampling switch opens, would do
+harm: the result would then depend on the input at two instants. If a reset is ever needed, it
+must open after the sampling switch, identically on both sides.
 
 **Residuals of 0.27 and 0.29 LSB on bits 8 and 7 at ss_cold.** The VCM switches and the VREFP PMOS
 were weak at ss_cold (VCM PMOS well on VDD, 0.8 V of body bias), and the plates parked at VCM
