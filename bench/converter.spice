@@ -3,6 +3,11 @@
 .include ../spice/binas_analog.spice
 .include ../spice/binas_adc.spice
 
+* Solve with KLU and cap the time step by mode
+* Low-power mode takes a 2 ns cap: the staircase gave the same codes as with 0.5 ns.
+.option klu
+.param step_cap={spd > 0.5 ? 0.5n : 2n}
+
 * Converter under test
 xadc vinp vinn clk en spd vrefp vrefn vcm d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 done vdd 0 binas_adc
 

@@ -11,7 +11,7 @@ vinp vinp_src 0 dc {vcm+0.3}
 vinn vinn_src 0 dc {vcm-0.3}
 
 * Run one warm-up conversion, then 32
-.tran {period/200} {clk_delay+33*period+track_ns*1n+1n} 0 0.5n
+.tran {period/200} {clk_delay+33*period+track_ns*1n+1n} 0 {step_cap}
 
 .include waves.spice
 .end

@@ -43,7 +43,7 @@ vinn vinn_src 0 pwl(0 {vcm-level1/2}
 + {clk_delay+16*period} {vcm-level15/2} {clk_delay+16*period+1n} {vcm-level16/2}
 + )
 
-.tran {period/200} {clk_delay+17*period+track_ns*1n+1n} 0 0.5n
+.tran {period/200} {clk_delay+17*period+track_ns*1n+1n} 0 {step_cap}
 
 .include waves.spice
 .end
