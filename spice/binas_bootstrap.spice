@@ -13,14 +13,14 @@ Cgate_est gate vss 3f  $ estimate: gate wiring
 
 * Precharge the capacitor during hold
 XMcharge vdd gate top top sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ refills the capacitor well within the 75 ns hold
-XMbottom bottom late vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ holds the bottom plate while the gate charges
+XMbottom bottom late vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ holds the bottom plate near ground against the gate charging current
 
 * Release the bottom plate after the boost starts
 XMslow_p slow trackb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26  $ long, sets the release delay with the load below
 XMslow_load vss slow vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ gate load, also damps the kick from trackb
 XMslow_n slow trackb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ quick reset as the gate falls
-XMlate_p late slow vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58  $ drives the 3 um reset device
-XMlate_n late slow vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ drives the 3 um reset device
+XMlate_p late slow vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ grounds the bottom plate before the gate falls at turn-off
+XMlate_n late slow vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ releases the reset device
 
 * Connect the capacitor across gate and input
 XMtop top pgate gate top sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ sets the gate rise, slow enough for the bottom reset to hold
@@ -30,6 +30,7 @@ XMinput in gate bottom vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd
 XMpgate_up pgate track vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ turns the top switch off before the gate falls
 XMpgate_start pgate track bottom vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ starts the boost gently, so the bottom plate stays at ground
 XMpgate_hold pgate gate bottom vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ holds the top switch on at high input
+XMpgate_load vss pgate vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ about 9 fF, damps the kick from track while pgate sits at vdd
 
 * Discharge the gate through a cascode
 XMcascode gate vdd mid vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ keeps the boosted gate off the lower device, twice its width so mid follows the gate down

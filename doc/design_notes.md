@@ -24,10 +24,24 @@ plate, and the cascode's middle node fell faster than the gate. The gate-off dev
 from 3 um to 1.5 um, the cascode widened to 4 um, and the first stage of the delay made faster,
 so the bottom plate and the top plate come down before the gate reaches 0.
 
-**Still open at ff_hot: 2.056 V across a terminal pair at Vin = 1.2 V.** With VDD at 1.98 V, 30 to
-80 mV of coupling on the turn-on edge lifts the top PMOS gate above VDD and pulls the bottom plate
-below ground. It is 1.945 V at ss_cold and 1.902 V at tt. A slower track edge into the bootstrap,
-or more capacitance on those two nodes, are the candidate fixes.
+**2.056 V across a terminal pair at ff_hot, Vin = 1.2 V.** With VDD at 1.98 V every device whose
+terminals span the rails sits exactly at the 1.98 V rule, so a few millivolts of coupling on a
+switching edge break it. It is 1.945 V at ss_cold and 1.902 V at tt. The worst pair was the reset
+device of the bottom plate: the charge that fills the switch gate returns through that device, so
+the bottom plate fell to -64 mV while its gate sat at VDD. The attempts on this row are listed
+below, with vpair_max_v at tt, ss_cold and ff_hot from `signoff sim ... bootstrap` on the
+schematic.
+
+| Attempt | Change | tt | ss_cold | ff_hot | Ron, worst corner |
+|---|---|---|---|---|---|
+| 1 | Bottom reset 3 to 6 um, its pull-up 1.5 to 3 um, 9 fF MOS load on pgate | 1.860 V | 1.946 V | 2.033 V | 114 ohm |
+
+Attempt 1 halved the bottom-plate dip (-25 mV) and took the pgate overshoot from track down by
+a third. The pull-up of the reset driver had to double with the reset device, or the bottom plate
+came down after the gate at turn-off and the charge device saw 2.0 V at ss_cold. Pedestal
+(-20 mV at ff_hot), track error and hold drift (0.03 LSB) stayed where they were. What remains
+at ff_hot is the switch gate dipping to -35 mV when trackb falls, the delay node overshooting
+VDD by 45 mV when trackb rises, and the supply bounce of the bench.
 
 ## Comparator
 
