@@ -38,7 +38,9 @@ bpgate_hold v_pgate_hold 0 v=max(max(abs(v(xdut.gate)-v(xdut.bottom)), abs(v(xdu
 bcascode v_cascode 0 v=max(max(abs(v(vdd)-v(xdut.mid)), abs(v(vdd)-v(xdut.gate))), abs(v(xdut.gate)-v(xdut.mid)))
 bgate_off v_gate_off 0 v=max(max(abs(v(trackb)-0), abs(v(trackb)-v(xdut.mid))), abs(v(xdut.mid)-0))
 bpgate_load v_pgate_load 0 v=abs(v(xdut.pgate))
-bpair pair 0 v=max(max(max(max(max(v(v_sw), v(v_charge)), max(v(v_bottom), v(v_slow_p))), max(max(v(v_slow_n), v(v_late_p)), max(v(v_late_n), v(v_top)))), max(max(max(v(v_input), v(v_pgate_up)), max(v(v_pgate_start), v(v_pgate_hold))), max(v(v_cascode), v(v_gate_off)))), v(v_pgate_load))
+bmid_load v_mid_load 0 v=abs(v(vdd)-v(xdut.mid))
+bdec v_dec 0 v=abs(v(xdut.vdec))
+bpair pair 0 v=max(max(max(max(max(max(v(v_sw), v(v_charge)), max(v(v_bottom), v(v_slow_p))), max(max(v(v_slow_n), v(v_late_p)), max(v(v_late_n), v(v_top)))), max(max(max(v(v_input), v(v_pgate_up)), max(v(v_pgate_start), v(v_pgate_hold))), max(v(v_cascode), v(v_gate_off)))), v(v_pgate_load)), max(v(v_mid_load), v(v_dec)))
 berror error 0 v=v(out)-v(vinp)
 
 .tran 20p 800n
