@@ -10,6 +10,7 @@ XCboost top bottom sky130_fd_pr__cap_mim_m3_1 w=12 l=12  $ about 290 fF, about 1
 Ctop_est top vss 12f  $ estimate: n-wells of the three boosted PMOS and wiring
 Cbottom_est bottom vss 8f  $ estimate: met3 bottom plate and wiring
 Cgate_est gate vss 3f  $ estimate: gate wiring
+XCgate_load gate vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3  $ about 20 fF, halves the dip that trackb and pgate couple onto the floating gate, costs 25 ohm of Ron
 
 * Precharge the capacitor during hold
 XMcharge vdd gate top top sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ refills the capacitor well within the 75 ns hold

@@ -35,6 +35,8 @@ schematic.
 | Attempt | Change | tt | ss_cold | ff_hot | Ron, worst corner |
 |---|---|---|---|---|---|
 | 1 | Bottom reset 3 to 6 um, its pull-up 1.5 to 3 um, 9 fF MOS load on pgate | 1.860 V | 1.946 V | 2.033 V | 114 ohm |
+| 2 | Delay pull-up 0.84/0.5 to 0.42/0.25 um, pgate load 17 fF, PMOS load on mid, 4 pF local decap behind 20 ohm | 1.847 V | 1.935 V | 2.023 V | 116 ohm |
+| 3 | 20 fF MIM load on the switch gate | 1.840 V | 1.814 V | 2.017 V | 141 ohm |
 
 Attempt 1 halved the bottom-plate dip (-25 mV) and took the pgate overshoot from track down by
 a third. The pull-up of the reset driver had to double with the reset device, or the bottom plate
@@ -42,6 +44,31 @@ came down after the gate at turn-off and the charge device saw 2.0 V at ss_cold.
 (-20 mV at ff_hot), track error and hold drift (0.03 LSB) stayed where they were. What remains
 at ff_hot is the switch gate dipping to -35 mV when trackb falls, the delay node overshooting
 VDD by 45 mV when trackb rises, and the supply bounce of the bench.
+
+Attempt 2 took the delay node's overshoot from 45 mV to 16 mV, because the shorter pull-up
+couples less of trackb for the same strength, and the local decap held VDD within 5 mV of its
+level (it rang to 2.008 V before). The switch gate still dipped to -28 mV. Pedestal spread was
+0.62 LSB at ff_hot and hold drift 0.08 LSB.
+
+Attempt 3 loads the switch gate, which floats between the gate-off device letting go and the top
+switch closing, so the same coupled charge moves it half as far (-21 mV). Ron rose to 141 ohm at
+ss_cold, the pedestal spread fell to 0.38 LSB at ff_hot, the track error stayed near 2e-5 LSB and
+the hold drift at or below 0.11 LSB. The clock bench still meets its rows with this load: ring
+enable follows the gate turn-off by 0.136 ns at ff_hot (0.166 ns before). This is the version
+kept.
+
+A slower trackb into the gate-off device (a 10 um res_high_po with a MOS load) was also run on
+top of attempt 2. It brought the gate dip to -7 mV and the figure to 2.003 V, but the slower
+turn-off made the pedestal depend on the input (bow of 3.1 LSB at ff_hot, 2.6 LSB at tt), so it
+was not kept.
+
+The row stays unmet at ff_hot, and the bootstrap alone cannot meet it. The clock block's trackb
+overshoots VDD by 11 mV when CLK rises, before any bootstrap node moves, so the gate-off device
+sees 1.991 V whatever the bootstrap does (a 50 fF load on trackb moved it by 1.5 mV). Every other
+device that spans the rails sees its own few millivolts of coupling above 1.98 V. A 1.98 V rule at
+a 1.98 V supply leaves no room for any edge, so the remaining 37 mV at ff_hot (1.6 % of the
+supply) can only be closed by a clamp of the clock outputs or by a different reading of the rule
+for devices that sit between the rails.
 
 ## Comparator
 
