@@ -91,6 +91,33 @@ to the top-plate parasitic, and the first staircase at tt showed a gain error of
 error is reported only, but it narrows the code range at ff_hot (design review R5), so the pair
 size must be revisited with the noise estimate.
 
+**Offset over 30 mismatch samples.** The offset bench bisects on the first decision of a fresh
+run, from plus and minus 40 mV down to 10 uV, with the inputs behind the 0.65 pF top plates. It
+prints offset_mv, the differential input (inp minus inn) at which the decision flips, so outp wins
+when the input exceeds it. A 2 mV step added on inp moved it to -1.997 mV. At tt the 30 seeds gave
+a mean of 0.33 mV and a sigma of 3.79 mV, so the three-sigma figure is 11.7 mV against 15 mV.
+Each sample costs about 5 s of CPU.
+
+**Noise estimate over budget at tt and ff_hot.** The noise bench holds a copy of the comparator at
+the middle of its integration phase: clock high, the integrating nodes fed at 3/4 VDD through
+1 MH inductors, the inputs floating on the 0.65 pF top plates. The .noise output across the
+integrating nodes is divided by the gain from the comparator inputs, and the density is weighted
+by the sinc squared of a window as long as the integration (clock edge to the integrating nodes'
+common mode at VDD/2, timed on a clocked copy in the same deck), from 1 kHz up. That window has a
+noise bandwidth of 1/(2T). The input pair makes nearly all of it (about 6.5 nV/rtHz white).
+
+| Corner at 85 C | Window | Noise |
+|---|---|---|
+| tt | 177 ps | 358 uV |
+| ss_cold | 248 ps | 327 uV |
+| ff_hot | 133 ps | 386 uV |
+
+Feeding the integrating nodes at 0.9 or 0.625 of VDD instead of 0.75 moved the tt figure by less
+than 5 uV. The poly resistor that feeds the inputs in the other comparator benches was left out of
+the noise copy, because its thermal noise is the sampling noise, which has its own budget. With
+386 uV in place of 350 uV the expected total is 0.63 mV, which still leaves SNDR near 58 dB, but the
+row is missed until the input pair is revisited.
+
 ## Ring oscillator
 
 **Period spread too wide.** The first ring, with standard-threshold starving devices and MIM loads,
