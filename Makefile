@@ -9,7 +9,7 @@ LIBERTY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_
 PYTHON ?= python3
 RTL := rtl/binas_sar.sv rtl/binas_cosim.sv
 
-.PHONY: all cosim gates sim fit test check clean
+.PHONY: all cosim gates sim fit test check crossings clean
 
 all: cosim gates
 
@@ -40,6 +40,18 @@ sim: all
 # Sine fit of 64 conversions
 fit: all
 	signoff sim signoff/binas.toml sine64 --corner $(CORNER)
+
+# Block benches at the crossings, outside CI
+CROSSINGS := ss_cold_hv,ff_hot_lv,ss_cold_rlow,ff_hot_rhigh
+BLOCK_BENCHES := bootstrap clock comparator ring settling decap comparator_offset comparator_noise
+CORES ?= 3
+
+crossings:
+	status=0; \
+	signoff sim crossings/binas_crossings.toml $(BLOCK_BENCHES) --corner $(CROSSINGS) -j $(CORES) --out build/crossings || status=1; \
+	echo "settling at ss_cold_hv with the window that the ring leaves"; \
+	signoff sim crossings/binas_crossings.toml settling --corner ss_cold_hv --at window=1.18e-9 --out build/crossings_settling || status=1; \
+	exit $$status
 
 test:
 	$(PYTHON) -m pytest -q tests

@@ -72,8 +72,9 @@ from a second reading of the plan, which was not simulated by the reviewers.
      - The ring bias is made of transistors only, so the period follows the transistor corner.
      - ring bench at every corner (rows ring_period_low and ring_period_high). The ring bench
        was also run once outside CI at ss with res low, ff with res high and ff at 85 C and
-       1.62 V, and held both bounds (5.80, 2.72 and 3.76 ns); the other blocks' crossings are
-       listed in signoff/pending.
+       1.62 V, and held both bounds (5.80, 2.72 and 3.76 ns). `make crossings` runs every block
+       bench at the four crossings; at ss, -40 C and 1.98 V the ring's 3.65 ns is shorter than the
+       slow-process sum, which the bench's tt bound does not catch (Binas crossings).
    * - R8
      - dac_bridge has ramp times only, so logic_ns as a ramp carried half the routed bound.
      - serious
@@ -102,8 +103,8 @@ from a second reading of the plan, which was not simulated by the reviewers.
      - The rule covers gate to source, gate to drain and drain to source; the switch's gate to
        bulk is exempt while its channel is on.
      - bootstrap bench at Vin = 1.2 V printing ron_1v2_ohm and vpair_max_v (rows bootstrap_ron
-       and bootstrap_pair_voltage). It holds at ss_cold (1.945 V) and tt, and is open at ff_hot
-       (2.056 V, listed in signoff/pending).
+       and bootstrap_pair_voltage). It holds at ss_cold (1.814 V) and tt, and is open at ff_hot
+       (2.017 V after three recorded attempts, listed in signoff/pending).
    * - C1
      - With DATA clocked by DONE and D0 captured by the ready edge that also sets DONE, static
        timing checks the path a conversion late, so the flow may delay D0 past DONE and the

@@ -85,6 +85,7 @@ make check
 | `make fit` | 64-conversion sine and its four-parameter fit at CORNER |
 | `make test` | unit tests of the measurement code |
 | `make check` | build, tests and the whole sign-off run |
+| `make crossings` | the block benches at the four crossings, outside CI (Binas crossings) |
 
 The targets model-sndr, dnl, cdac-gds, drc, lvs, pex, logic and datasheet come with their parts,
 which are listed in `signoff/pending`.
@@ -116,4 +117,5 @@ CLK rising always ends a conversion: an unfinished one is aborted without DONE.
 | bench/ | ngspice decks, each including bench/fixture.spice |
 | binas/ | the sine fit, transfer figures and code reader, with tests in tests/ |
 | signoff/ | binas.toml, the locked limits and the list of open items |
+| crossings/ | the configuration of the crossings, which CI does not run |
 | doc/ | the design review table and the design notes |
