@@ -30,7 +30,7 @@ It runs the eight block benches (bootstrap, clock, comparator, ring, settling, d
 comparator_offset and comparator_noise) at the four crossings on three cores (set CORES to change
 that), then the settling bench once more at ss_cold_hv with the window that the ring leaves there
 (see below). The results are in build/crossings and build/crossings_settling, and the target exits
-non-zero when any row is missed. It takes about 7 minutes on three cores (20 CPU minutes, half of
+non-zero when any row is missed. It takes about 9 minutes on three cores (22 CPU minutes, half of
 them the 120 offset samples).
 
 ## Results

@@ -41,9 +41,11 @@ schematic.
 Attempt 1 halved the bottom-plate dip (-25 mV) and took the pgate overshoot from track down by
 a third. The pull-up of the reset driver had to double with the reset device, or the bottom plate
 came down after the gate at turn-off and the charge device saw 2.0 V at ss_cold. Pedestal
-(-20 mV at ff_hot), track error and hold drift (0.03 LSB) stayed where they were. What remains
-at ff_hot is the switch gate dipping to -35 mV when trackb falls, the delay node overshooting
-VDD by 45 mV when trackb rises, and the supply bounce of the bench.
+(-20 mV at ff_hot), track error and hold drift (0.03 LSB) stayed where they were. The bootstrap
+bench's pair list was extended with every device that these attempts add (the MOS loads and the
+decap), so none of them escapes the rule. What remains at ff_hot is the switch gate dipping to
+-35 mV when trackb falls, the delay node overshooting VDD by 45 mV when trackb rises, and the
+supply bounce of the bench.
 
 Attempt 2 took the delay node's overshoot from 45 mV to 16 mV, because the shorter pull-up
 couples less of trackb for the same strength, and the local decap held VDD within 5 mV of its
