@@ -28,6 +28,9 @@ gates: build/logic/binas_logic_gates.spice
 build/logic/binas_sar.json: rtl/binas_sar.sv synth/binas_sar.tcl
 	mkdir -p build/logic
 	LIBERTY=$(LIBERTY) OUT=build/logic TMPDIR=/tmp yosys -q -l build/logic/yosys.log -c synth/binas_sar.tcl
+	# A latch and an and2 mapped in place of the kit clock gate would pass the netlist, so count the cells
+	@grep -Eq '^ +10 +[0-9.]+ +sky130_fd_sc_hd__dlclkp_1$$' build/logic/binas_sar.stat \
+		|| (echo "binas_sar.stat: expected 10 sky130_fd_sc_hd__dlclkp_1 cells"; exit 1)
 
 build/logic/binas_logic_gates.spice: build/logic/binas_sar.json scripts/logic_spice.py
 	$(PYTHON) scripts/logic_spice.py $< $@

@@ -2,12 +2,13 @@
 
 module binas_cosim (
     input  logic [4:0]  in_bits,
-    output logic [29:0] out_bits
+    output logic [30:0] out_bits
 );
 
     logic [8:0] up;
     logic [8:0] dn;
     logic       stop;
+    logic       last;
     logic       done;
     logic [9:0] data;
 
@@ -20,10 +21,11 @@ module binas_cosim (
         .up    (up),
         .dn    (dn),
         .stop  (stop),
+        .last  (last),
         .done  (done),
         .data  (data)
     );
 
-    assign out_bits = {data, done, stop, dn, up};
+    assign out_bits = {data, done, last, stop, dn, up};
 
 endmodule

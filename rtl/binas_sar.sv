@@ -9,35 +9,37 @@ module binas_sar (
     output logic [8:0] up,
     output logic [8:0] dn,
     output logic       stop,
+    output logic       last,
     output logic       done,
     output logic [9:0] data
 );
 
     logic       clear_n;
-    logic [3:0] step;
-    logic [9:0] strobe;
     logic [9:0] bit_p;
     logic [9:0] bit_n;
+    logic [9:0] decided;
+    logic [9:0] enable;
+    logic [9:0] strobe;
 
     // Clear the conversion on track or disable
     assign clear_n = en & ~track;
 
-    // Count ready pulses on the falling edge, so a strobe select never moves while ready is high
-    always_ff @(negedge ready or negedge clear_n)
-        if (!clear_n)
-            step <= 4'd0;
-        else if (step != 4'd10)
-            step <= step + 4'd1;
+    // Open one bit at a time, D9 first
+    assign decided = bit_p | bit_n;
+    assign enable  = {~decided[9], decided[9:1] & ~decided[8:0]};
 
-    // Decode one strobe per decision, D9 first
-    always_comb
-        for (int k = 0; k < 10; k++)
-            strobe[k] = ready & (step == 4'(9 - k));
-
-    // Capture each decision on its own strobe
+    // Capture each decision on its own gated copy of ready
+    // The gate's latch follows the enable only while ready is low, so the enable that a capture
+    // changes reaches the next bit only with the next ready pulse.
     for (genvar k = 0; k < 10; k++) begin : g_bit
         logic decided_p;
         logic decided_n;
+
+        binas_clock_gate gate (
+            .clock  (ready),
+            .enable (enable[k]),
+            .gated  (strobe[k])
+        );
 
         always_ff @(posedge strobe[k] or negedge clear_n)
             if (!clear_n) begin
@@ -56,21 +58,46 @@ module binas_sar (
     assign dn = bit_p[9:1];
     assign up = bit_n[9:1];
 
-    // Stop the ring once D0 is in
-    assign stop = bit_p[0] | bit_n[0];
+    // Flag the last cycle and the end of the conversion
+    assign last = decided[1];
+    assign stop = decided[0];
 
-    // Flag completion half a ring cycle after D0, on the falling edge of the tenth ready
-    always_ff @(negedge ready or negedge clear_n)
+    // Raise done and load the result on the capture of D0
+    always_ff @(posedge decided[0] or negedge clear_n)
         if (!clear_n)
             done <= 1'b0;
-        else if (step == 4'd9)
+        else
             done <= 1'b1;
 
-    // Load the result on done, kept through the next track phase
-    always_ff @(posedge done or negedge en)
+    always_ff @(posedge decided[0] or negedge en)
         if (!en)
             data <= 10'd0;
         else
             data <= bit_p;
+
+endmodule
+
+// Clock gate of one SAR bit
+module binas_clock_gate (
+    input  logic clock,
+    input  logic enable,
+    output logic gated
+);
+
+`ifdef SYNTHESIS
+    sky130_fd_sc_hd__dlclkp_1 kit_gate (
+        .CLK  (clock),
+        .GATE (enable),
+        .GCLK (gated)
+    );
+`else
+    logic held;
+
+    always_latch
+        if (!clock)
+            held = enable;
+
+    assign gated = clock & held;
+`endif
 
 endmodule

@@ -10,7 +10,7 @@ from pathlib import Path
 KIT = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 SUPPLIES = {"VGND": "vss", "VNB": "vss", "VPWR": "vdd", "VPB": "vdd"}
 INPUTS = ["track", "en", "outp", "outn", "ready"]
-DRIVES = [f"up{i}" for i in range(8, -1, -1)] + [f"dn{i}" for i in range(8, -1, -1)] + ["stop"]
+DRIVES = [f"up{i}" for i in range(8, -1, -1)] + [f"dn{i}" for i in range(8, -1, -1)] + ["stop", "last"]
 RESULT = [f"d{i}" for i in range(9, -1, -1)]
 
 
@@ -48,6 +48,10 @@ def core_lines(netlist, ports):
         for pin in ports[kind]:
             if pin in SUPPLIES:
                 nodes.append(SUPPLIES[pin])
+                continue
+            # Leave the unused side of a tie cell open
+            if pin not in cell["connections"] and kind == "sky130_fd_sc_hd__conb_1":
+                nodes.append(f"n{count}_{pin.lower()}_open")
                 continue
             if pin not in cell["connections"]:
                 sys.exit(f"logic_spice: {name} ({kind}) has no connection on {pin}")

@@ -2,7 +2,9 @@
 set liberty $::env(LIBERTY)
 set out $::env(OUT)
 
-yosys read_slang rtl/binas_sar.sv --top binas_sar
+# Read the clock-gate cell as a black box, then the RTL with its kit instances
+yosys read_liberty -lib -ignore_miss_func $liberty
+yosys read_slang -D SYNTHESIS rtl/binas_sar.sv --top binas_sar
 yosys synth -top binas_sar -flatten
 
 # Map to kit cells
