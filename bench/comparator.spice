@@ -36,13 +36,40 @@ xneg inp2 inn2 ring_clk outp2 outn2 ready2 vdd2 vss binas_comparator
 xlp1 outp1 vss vss vdd vdd lp1 sky130_fd_sc_hd__buf_1
 xln1 outn1 vss vss vdd vdd ln1 sky130_fd_sc_hd__buf_1
 xlr1 ready1 vss vss vdd vdd lr1 sky130_fd_sc_hd__buf_1
+cready1 ready1 vss 8f  $ estimate, the ring and clock block inputs with their route
 xlp2 outp2 vss vss vdd vdd lp2 sky130_fd_sc_hd__buf_1
 xln2 outn2 vss vss vdd vdd ln2 sky130_fd_sc_hd__buf_1
 xlr2 ready2 vss vss vdd vdd lr2 sky130_fd_sc_hd__buf_1
+cready2 ready2 vss 8f  $ estimate, the ring and clock block inputs with their route
 cwire_clk ring_clk vss 10f  $ estimate, clock route from the ring
 
-.tran 5p 15n
+* Hold a long comparison for inputs of 0 and 1 uV
+* The ring waits for ready, so a tiny input keeps the clock high until the latch resolves.
+vck_long ck_long_src 0 pulse(0 {vdd} 2n 0.1n 0.1n 20n 40n)
+rck_long ck_long_src ck_long_in 50
+xck_long_buf ck_long_in vss vss vdd vdd ring_clk_long sky130_fd_sc_hd__buf_2
+cwire_clk_long ring_clk_long vss 10f  $ estimate, clock route from the ring
+vtop_tiny top_tiny 0 {vcm+1u}
+xrp3 vcm inp3 vss sky130_fd_pr__res_high_po_0p35 l=100
+xrn3 vcm inn3 vss sky130_fd_pr__res_high_po_0p35 l=100
+xrp4 top_tiny inp4 vss sky130_fd_pr__res_high_po_0p35 l=100
+xrn4 vcm inn4 vss sky130_fd_pr__res_high_po_0p35 l=100
+xcp3 inp3 vss sky130_fd_pr__cap_mim_m3_1 w=18.3 l=18.3
+xcn3 inn3 vss sky130_fd_pr__cap_mim_m3_1 w=18.3 l=18.3
+xcp4 inp4 vss sky130_fd_pr__cap_mim_m3_1 w=18.3 l=18.3
+xcn4 inn4 vss sky130_fd_pr__cap_mim_m3_1 w=18.3 l=18.3
+xzero inp3 inn3 ring_clk_long outp3 outn3 ready3 vdd vss binas_comparator
+xmicro inp4 inn4 ring_clk_long outp4 outn4 ready4 vdd vss binas_comparator
+xlp3 outp3 vss vss vdd vdd lp3 sky130_fd_sc_hd__buf_1
+xln3 outn3 vss vss vdd vdd ln3 sky130_fd_sc_hd__buf_1
+xlr3 ready3 vss vss vdd vdd lr3 sky130_fd_sc_hd__buf_1
+xlp4 outp4 vss vss vdd vdd lp4 sky130_fd_sc_hd__buf_1
+xln4 outn4 vss vss vdd vdd ln4 sky130_fd_sc_hd__buf_1
+xlr4 ready4 vss vss vdd vdd lr4 sky130_fd_sc_hd__buf_1
+
+.tran 5p 23n
 .save v(ring_clk) v(outp1) v(outn1) v(ready1) v(outp2) v(outn2) v(ready2) v(vdd1) v(vdd2) i(vmeter1) i(vmeter2)
++ v(ring_clk_long) v(outp3) v(outn3) v(outp4) v(outn4) v(ready4)
 
 * Measure the decision time
 .meas tran tdec_pos trig v(ring_clk) val={vdd/2} rise=1 targ v(ready1) val={vdd/2} rise=1
@@ -70,5 +97,18 @@ cwire_clk ring_clk vss 10f  $ estimate, clock route from the ring
 .meas tran e_pos integ par('v(vdd1)*i(vmeter1)') from=7.5n to=13.5n
 .meas tran e_neg integ par('v(vdd2)*i(vmeter2)') from=7.5n to=13.5n
 .meas tran energy_fj param='(e_pos + e_neg)/2*1e15'
+
+
+* Peak of the losing output through the long comparison, as a share of vdd
+* The losing output is the one with the lower peak, so both outputs rising once fails the row.
+.meas tran peak_p3 max v(outp3) from=2n to=22n
+.meas tran peak_n3 max v(outn3) from=2n to=22n
+.meas tran peak_p4 max v(outp4) from=2n to=22n
+.meas tran peak_n4 max v(outn4) from=2n to=22n
+.meas tran loser_zero_vdd param='min(peak_p3, peak_n3)/vdd'
+.meas tran loser_micro_vdd param='min(peak_p4, peak_n4)/vdd'
+.meas tran loser_peak_vdd param='max(loser_zero_vdd, loser_micro_vdd)'
+.meas tran tdec_micro trig v(ring_clk_long) val={vdd/2} rise=1 targ v(ready4) val={vdd/2} rise=1
+.meas tran tdec_micro_ns param='tdec_micro*1e9'
 
 .end
