@@ -40,10 +40,10 @@ rmode mode_src ring_spd 50
 
 * Meter the ring supply
 vmeter vdd vdd_ring 0
-xring ring_en ring_spd ring_clk vdd_ring vss binas_ring
+xring ring_en ring_spd ready ring_clk vdd_ring vss binas_ring
 cwire_clk ring_clk vss 10f  $ estimate, clock route to the comparator
 
-* Load with the comparator at half an LSB
+* Load with the comparator at half an LSB, whose ready the ring waits for
 vtop_hi top_hi 0 {vcm+0.4m}
 vtop_lo top_lo 0 {vcm-0.4m}
 xrp top_hi inp vss sky130_fd_pr__res_high_po_0p35 l=100

@@ -37,7 +37,7 @@ xdrive_n0 dn0 up0 botn0 vrefp vrefn vcm vdd vss binas_driver units=1
 xcompare top_p top_n ring_clk outp outn ready vdd vss binas_comparator
 
 * Time the bit cycles
-xring ring_en spd ring_clk vdd vss binas_ring
+xring ring_en spd ready ring_clk vdd vss binas_ring
 
 * Decouple references and supply
 xdecap vrefp vrefn vcm vdd vss binas_decap

@@ -1,6 +1,6 @@
 * Binas ring oscillator
 
-.subckt binas_ring enable spd clk vdd vss
+.subckt binas_ring enable spd ready clk vdd vss
 
 * Buffer the mode pin
 XMspdinvp spdb spd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ minimum drive, static input
@@ -25,11 +25,36 @@ XMkfn runb run vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd
 XMkbp run runb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ weak keeper feedback
 XMkbn run runb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ weak keeper feedback
 
-* Gate the ring with the latched enable
-XMnandp1 n0 run vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ unstarved, so clk rises one gate after enable
-XMnandp2 n0 fb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ unstarved
-XMnandn1 n0 run nand1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ series pair, twice the inverter nmos
-XMnandn2 nand1 fb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ series pair
+* Delay ready by two starved stages, so the wait tracks the ring's own corner
+XMrdinvp readyb ready vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ minimum load on the comparator
+XMrdinvn readyb ready vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ minimum load on the comparator
+XMswap readyd1 readyb spa vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ copy of a delay stage
+XMswan readyd1 readyb sna vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ copy of a delay stage
+XMpsa spa vss vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ copy of a delay stage
+XMpfa spa spdb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.65 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ copy of a delay stage
+XMnsa sna vdd vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ copy of a delay stage
+XMnfa sna spdon vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ copy of a delay stage
+XMloada vss readyd1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=1.65 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ copy of a delay stage
+XMswbp readydb readyd1 spb vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ copy of a delay stage
+XMswbn readydb readyd1 snb vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ copy of a delay stage
+XMpsb spb vss vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ copy of a delay stage
+XMpfb spb spdb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.65 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ copy of a delay stage
+XMnsb snb vdd vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ copy of a delay stage
+XMnfb snb spdon vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ copy of a delay stage
+XMloadb vss readydb vss vss sky130_fd_pr__nfet_01v8 w=1 l=1.65 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ copy of a delay stage
+
+* Gate the ring with the latched enable and the delayed ready
+* n0 falls (clk rises) on fb high as before. It rises (clk falls) only once fb is low and the
+* delayed ready is high; with fb low and the delayed ready low it keeps its state through clk,
+* so a late decision stretches the high phase and the reset's low time is never cut.
+XMgp1 n0 run vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ unstarved, so clk falls one gate after the stop
+XMgp2 gp2 fb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ series pair, twice the width of a single pull-up
+XMgp3 n0 readydb gp2 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ series pair
+XMgp4 n0 clk gp2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ holds n0 high after clk falls
+XMgn1 n0 run gn1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ series pair, twice the inverter nmos
+XMgn2 gn1 fb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ series pair
+XMgn3 gn1 readydb gn3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ holds n0 low while the decision is pending
+XMgn4 gn3 clk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ holds only
 
 * Delay stage 1
 XMsw1p n1 n0 sp1 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ switch, the starvers set the delay
