@@ -4,7 +4,7 @@
 .include bench/fixture.spice
 
 * Block under test
-xdut clk en stop track trackb ring_en vdd 0 binas_clock
+xdut clk en stop ready last track trackb ring_en vdd 0 binas_clock
 cring ring_en 0 5f  $ ring enable input
 
 * Load track and trackb with both bootstraps and the logic input cell
@@ -21,11 +21,31 @@ clogic track_logic 0 5f  $ logic input
 vstop_in stop_in 0 pwl(0 0 80n 0 80.2n {vdd} 111n {vdd} 111.2n 0)
 xstop stop_in 0 0 vdd vdd stop sky130_fd_sc_hd__buf_2
 
+* Fire ten ready pulses in the third conversion, with last rising inside the ninth
+* Ring enable must fall on the tenth (D0) and stay low, never on the ninth (D1).
+.param first=240n step=6n
+vready_in ready_in 0 pwl(0 0
++ {first+0*step} 0 {first+0*step+0.2n} {vdd} {first+0*step+2n} {vdd} {first+0*step+2.2n} 0
++ {first+1*step} 0 {first+1*step+0.2n} {vdd} {first+1*step+2n} {vdd} {first+1*step+2.2n} 0
++ {first+2*step} 0 {first+2*step+0.2n} {vdd} {first+2*step+2n} {vdd} {first+2*step+2.2n} 0
++ {first+3*step} 0 {first+3*step+0.2n} {vdd} {first+3*step+2n} {vdd} {first+3*step+2.2n} 0
++ {first+4*step} 0 {first+4*step+0.2n} {vdd} {first+4*step+2n} {vdd} {first+4*step+2.2n} 0
++ {first+5*step} 0 {first+5*step+0.2n} {vdd} {first+5*step+2n} {vdd} {first+5*step+2.2n} 0
++ {first+6*step} 0 {first+6*step+0.2n} {vdd} {first+6*step+2n} {vdd} {first+6*step+2.2n} 0
++ {first+7*step} 0 {first+7*step+0.2n} {vdd} {first+7*step+2n} {vdd} {first+7*step+2.2n} 0
++ {first+8*step} 0 {first+8*step+0.2n} {vdd} {first+8*step+2n} {vdd} {first+8*step+2.2n} 0
++ {first+9*step} 0 {first+9*step+0.2n} {vdd} {first+9*step+2n} {vdd} {first+9*step+2.2n} 0)
+rready ready_in ready_r 50
+xready ready_r 0 0 vdd vdd ready sky130_fd_sc_hd__buf_1
+vlast_in last_in 0 pwl(0 0 {first+8*step+0.8n} 0 {first+8*step+1n} {vdd} 312n {vdd} 312.2n 0)
+xlast last_in 0 0 vdd vdd last sky130_fd_sc_hd__buf_2
+clast last 0 5f  $ route from the logic
+
 * Take the later gate turn-off, on the low input side
 bgate_n gate_n 0 v=v(xboot_n.gate)-v(vinn)
 
-.tran 10p 240n
-.save v(clk) v(track) v(trackb) v(ring_en) v(stop) v(gate_n) i(vvdd)
+.tran 10p 340n
+.save v(clk) v(track) v(trackb) v(ring_en) v(stop) v(gate_n) v(ready) v(last) i(vvdd)
 
 * CLK fall to track fall and to ring enable
 .meas tran t_track trig v(clk) val={vdd/2} fall=1 targ v(track) val={vdd/2} fall=1
@@ -45,6 +65,17 @@ bgate_n gate_n 0 v=v(xboot_n.gate)-v(vinn)
 .meas tran t_clk_off trig v(clk) val={vdd/2} rise=1 td=200n targ v(ring_en) val={vdd/2} fall=1 td=200n
 .meas tran stop_to_off_ns param='t_stop*1e9'
 .meas tran clk_to_off_ns param='t_clk_off*1e9'
+* D0's ready to ring enable fall, negative if D1's ready fired it
+.meas tran t_d0 when v(ready)={vdd/2} rise=10
+.meas tran t_ready_off when v(ring_en)={vdd/2} fall=1 td=230n
+.meas tran ready_to_off_ns param='(t_ready_off-t_d0)*1e9'
+.meas tran en_after_d0 find v(ring_en) at={first+9*step+5n}
+.meas tran held_off param='en_after_d0 < vdd/2 ? 1 : 0'
+
+* Ring enable again in the next conversion, after track has cleared the latch
+.meas tran t_restart when v(ring_en)={vdd/2} rise=1 td=330n
+.meas tran restart_ns param='(t_restart-335n)*1e9'
+
 * Supply current at rest, late in the hold phase
 .meas tran i_idle avg i(vvdd) from=60n to=78n
 .meas tran idle_supply_ua param='-i_idle*1e6'

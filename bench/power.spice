@@ -11,9 +11,9 @@ vinn vinn_src 0 dc {vcm} sin({vcm} {-sine_peak/2} {sine_hz})
 
 * Converter, with the logic supply measured apart
 xanalog vinp vinn clk en spd vrefp vrefn vcm up8 up7 up6 up5 up4 up3 up2 up1 up0 dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0
-+ stop track outp outn ready vdd 0 binas_analog
++ stop last track outp outn ready vdd 0 binas_analog
 vlogic_supply vdd vdd_logic 0
-xlogic track en outp outn ready up8 up7 up6 up5 up4 up3 up2 up1 up0 dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0 stop done
+xlogic track en outp outn ready up8 up7 up6 up5 up4 up3 up2 up1 up0 dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0 stop last done
 + d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 vdd_logic 0 binas_logic
 
 * Start the bridge nodes of the split arrays at VCM

@@ -1,8 +1,8 @@
 * Binas analog core
-.subckt binas_analog vinp vinn clk en spd vrefp vrefn vcm up8 up7 up6 up5 up4 up3 up2 up1 up0 dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0 stop track outp outn ready vdd vss
+.subckt binas_analog vinp vinn clk en spd vrefp vrefn vcm up8 up7 up6 up5 up4 up3 up2 up1 up0 dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0 stop last track outp outn ready vdd vss
 
 * Derive track phases and ring enable
-xclock clk en stop track trackb ring_en vdd vss binas_clock
+xclock clk en stop ready last track trackb ring_en vdd vss binas_clock
 
 * Sample on the top plates
 xsample_p vinp top_p track trackb vdd vss binas_bootstrap
@@ -47,7 +47,8 @@ ctrackb_route trackb vss 10f  $ estimate, clock block to both switches
 cring_route ring_clk vss 10f  $ estimate, ring to comparator
 coutp_route outp vss 5f  $ estimate, comparator to logic
 coutn_route outn vss 5f  $ estimate, comparator to logic
-cready_route ready vss 5f  $ estimate, comparator to logic
+cready_route ready vss 5f  $ estimate, comparator to logic, ring and clock block
+clast_route last vss 5f  $ estimate, logic to the clock block
 cup8_route up8 vss 5f  $ estimate, logic to the driver row
 cup7_route up7 vss 5f  $ estimate, logic to the driver row
 cup6_route up6 vss 5f  $ estimate, logic to the driver row
