@@ -35,25 +35,16 @@ xdecap vrefp vrefn vcm vdd 0 binas_decap
 * Meter the driver supply
 vmeter vdd vdd_driver 0
 
-* Drivers, N side with up and dn swapped
-xdp8 up8 dn8 botp8 vrefp vrefn vcm vdd_driver 0 binas_driver units=16
-xdn8 dn8 up8 botn8 vrefp vrefn vcm vdd_driver 0 binas_driver units=16
-xdp7 up7 dn7 botp7 vrefp vrefn vcm vdd_driver 0 binas_driver units=8
-xdn7 dn7 up7 botn7 vrefp vrefn vcm vdd_driver 0 binas_driver units=8
-xdp6 up6 dn6 botp6 vrefp vrefn vcm vdd_driver 0 binas_driver units=4
-xdn6 dn6 up6 botn6 vrefp vrefn vcm vdd_driver 0 binas_driver units=4
-xdp5 up5 dn5 botp5 vrefp vrefn vcm vdd_driver 0 binas_driver units=2
-xdn5 dn5 up5 botn5 vrefp vrefn vcm vdd_driver 0 binas_driver units=2
-xdp4 up4 dn4 botp4 vrefp vrefn vcm vdd_driver 0 binas_driver units=1
-xdn4 dn4 up4 botn4 vrefp vrefn vcm vdd_driver 0 binas_driver units=1
-xdp3 up3 dn3 botp3 vrefp vrefn vcm vdd_driver 0 binas_driver units=8
-xdn3 dn3 up3 botn3 vrefp vrefn vcm vdd_driver 0 binas_driver units=8
-xdp2 up2 dn2 botp2 vrefp vrefn vcm vdd_driver 0 binas_driver units=4
-xdn2 dn2 up2 botn2 vrefp vrefn vcm vdd_driver 0 binas_driver units=4
-xdp1 up1 dn1 botp1 vrefp vrefn vcm vdd_driver 0 binas_driver units=2
-xdn1 dn1 up1 botn1 vrefp vrefn vcm vdd_driver 0 binas_driver units=2
-xdp0 up0 dn0 botp0 vrefp vrefn vcm vdd_driver 0 binas_driver units=1
-xdn0 dn0 up0 botn0 vrefp vrefn vcm vdd_driver 0 binas_driver units=1
+* Drivers, one for both plates of each bit
+xd8 up8 dn8 botp8 botn8 vrefp vrefn vcm vdd_driver 0 binas_driver units=16
+xd7 up7 dn7 botp7 botn7 vrefp vrefn vcm vdd_driver 0 binas_driver units=8
+xd6 up6 dn6 botp6 botn6 vrefp vrefn vcm vdd_driver 0 binas_driver units=4
+xd5 up5 dn5 botp5 botn5 vrefp vrefn vcm vdd_driver 0 binas_driver units=2
+xd4 up4 dn4 botp4 botn4 vrefp vrefn vcm vdd_driver 0 binas_driver units=1
+xd3 up3 dn3 botp3 botn3 vrefp vrefn vcm vdd_driver 0 binas_driver units=8
+xd2 up2 dn2 botp2 botn2 vrefp vrefn vcm vdd_driver 0 binas_driver units=4
+xd1 up1 dn1 botp1 botn1 vrefp vrefn vcm vdd_driver 0 binas_driver units=2
+xd0 up0 dn0 botp0 botn0 vrefp vrefn vcm vdd_driver 0 binas_driver units=1
 
 * Buffer the logic outputs
 xbup8 logic_up8 0 0 vdd vdd up8 sky130_fd_sc_hd__buf_2

@@ -11,27 +11,16 @@ xsample_n vinn top_n track trackb vdd vss binas_bootstrap
 * Split capacitor arrays
 xcdac top_p top_n botp8 botp7 botp6 botp5 botp4 botp3 botp2 botp1 botp0 botn8 botn7 botn6 botn5 botn4 botn3 botn2 botn1 botn0 vss binas_cdac
 
-* Drive P bottom plates, down on dn
-xdrive_p8 up8 dn8 botp8 vrefp vrefn vcm vdd vss binas_driver units=16
-xdrive_p7 up7 dn7 botp7 vrefp vrefn vcm vdd vss binas_driver units=8
-xdrive_p6 up6 dn6 botp6 vrefp vrefn vcm vdd vss binas_driver units=4
-xdrive_p5 up5 dn5 botp5 vrefp vrefn vcm vdd vss binas_driver units=2
-xdrive_p4 up4 dn4 botp4 vrefp vrefn vcm vdd vss binas_driver units=1
-xdrive_p3 up3 dn3 botp3 vrefp vrefn vcm vdd vss binas_driver units=8
-xdrive_p2 up2 dn2 botp2 vrefp vrefn vcm vdd vss binas_driver units=4
-xdrive_p1 up1 dn1 botp1 vrefp vrefn vcm vdd vss binas_driver units=2
-xdrive_p0 up0 dn0 botp0 vrefp vrefn vcm vdd vss binas_driver units=1
-
-* Drive N bottom plates, controls swapped
-xdrive_n8 dn8 up8 botn8 vrefp vrefn vcm vdd vss binas_driver units=16
-xdrive_n7 dn7 up7 botn7 vrefp vrefn vcm vdd vss binas_driver units=8
-xdrive_n6 dn6 up6 botn6 vrefp vrefn vcm vdd vss binas_driver units=4
-xdrive_n5 dn5 up5 botn5 vrefp vrefn vcm vdd vss binas_driver units=2
-xdrive_n4 dn4 up4 botn4 vrefp vrefn vcm vdd vss binas_driver units=1
-xdrive_n3 dn3 up3 botn3 vrefp vrefn vcm vdd vss binas_driver units=8
-xdrive_n2 dn2 up2 botn2 vrefp vrefn vcm vdd vss binas_driver units=4
-xdrive_n1 dn1 up1 botn1 vrefp vrefn vcm vdd vss binas_driver units=2
-xdrive_n0 dn0 up0 botn0 vrefp vrefn vcm vdd vss binas_driver units=1
+* Drive both bottom plates of each bit, P down and N up on dn
+xdrive8 up8 dn8 botp8 botn8 vrefp vrefn vcm vdd vss binas_driver units=16
+xdrive7 up7 dn7 botp7 botn7 vrefp vrefn vcm vdd vss binas_driver units=8
+xdrive6 up6 dn6 botp6 botn6 vrefp vrefn vcm vdd vss binas_driver units=4
+xdrive5 up5 dn5 botp5 botn5 vrefp vrefn vcm vdd vss binas_driver units=2
+xdrive4 up4 dn4 botp4 botn4 vrefp vrefn vcm vdd vss binas_driver units=1
+xdrive3 up3 dn3 botp3 botn3 vrefp vrefn vcm vdd vss binas_driver units=8
+xdrive2 up2 dn2 botp2 botn2 vrefp vrefn vcm vdd vss binas_driver units=4
+xdrive1 up1 dn1 botp1 botn1 vrefp vrefn vcm vdd vss binas_driver units=2
+xdrive0 up0 dn0 botp0 botn0 vrefp vrefn vcm vdd vss binas_driver units=1
 
 * Compare the top plates
 xcompare top_p top_n ring_clk outp outn ready vdd vss binas_comparator
