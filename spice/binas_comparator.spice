@@ -14,8 +14,8 @@ XCxp xp vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3  $ 18 fF, brings the node to abou
 XCxn xn vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3  $ matched to XCxp
 
 * Regenerate
-XMlnp lp ln xp vss sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ long enough that its offset divided by the pair gain stays near 2 mV
-XMlnn ln lp xn vss sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ matched to XMlnp
+XMlnp lp ln xp vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ area for an offset near 2 mV after the pair gain, short for a fast split
+XMlnn ln lp xn vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ matched to XMlnp
 XMlpp lp ln vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ same area as the latch nmos, short for a fast split
 XMlpn ln lp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ matched to XMlpp
 
@@ -44,10 +44,16 @@ XMopn outp outpb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.12
 XMon outn outnb vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ matched to XMop
 XMonn outn outnb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ matched to XMopn
 
-* Raise ready from either sense node
-XMrd1 ready outpb vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ output drive into a heavier load, so ready trails both outputs
-XMrd2 ready outnb vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ as XMrd1
-XMrd3 ready outpb rd1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ series pair, falls in the reset
-XMrd4 rd1 outnb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ series pair
+* Raise ready from either sense node, two stages behind the outputs
+* ready clocks the logic's decision flip-flops, so it trails outp and outn by the kit
+* flip-flop's setup time at every corner.
+XMrd1 early outpb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26  $ light, drives one inverter
+XMrd2 early outnb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26  $ as XMrd1
+XMrd3 early outpb rd1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26  $ series pair, falls in the reset
+XMrd4 rd1 outnb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26  $ series pair
+XMrd5 readyb early vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26  $ delay stage
+XMrd6 readyb early vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ delay stage
+XMrd7 ready readyb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ drives the logic, ring and clock block inputs
+XMrd8 ready readyb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ drives the logic, ring and clock block inputs
 
 .ends binas_comparator
