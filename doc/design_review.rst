@@ -5,7 +5,10 @@ The plan was reviewed before design work by reviewers who had no part in it. The
 concrete cases through the plan by hand. Each finding below was answered in the design, and
 the last column names the bench or row of the sign-off configuration that covers it, or says
 why none does yet. Rows R1 to R11 come from the first review of the plan. Rows C1 and C2 come
-from a second reading of the plan, which was not simulated by the reviewers.
+from a second reading of the plan, which was not simulated by the reviewers. Rows R12 and R13
+come from the review of the first build, which ran short decks of the comparator and kit cells.
+Rows V1 to V3 come from a review of the first version of the bit-cycle change that answers R12
+and R13, made before that version was built; the reviewer simulated the cases named.
 
 .. list-table::
    :header-rows: 1
@@ -91,10 +94,11 @@ from a second reading of the plan, which was not simulated by the reviewers.
    * - R10
      - Ring enable falling during the NAND's active edge gave a runt pulse after DONE.
      - minor
-     - binas_ring lets enable fall only while the NAND's feedback input is low.
+     - binas_ring lets enable fall only while the NAND's feedback input is low. binas_clock
+       clears ring enable from D0's own ready, which falls inside that window, so a late D0
+       decision can no longer let a spare pulse through.
      - staircase counting ring pulses in every conversion (rows ring_pulses_min and
-       ring_pulses_max, exactly ten). Still open at ss_cold in fast mode, where a late D0
-       decision near zero input lets one spare pulse through (listed in signoff/pending).
+       ring_pulses_max, exactly ten); capture bench printing ring pulses per conversion.
    * - R11
      - At Vin = 1.2 V the boosted gate sits near 2.5 to 2.85 V over a grounded bulk, against a
        1.98 V rule on every terminal pair.
@@ -109,10 +113,11 @@ from a second reading of the plan, which was not simulated by the reviewers.
        timing checks the path a conversion late, so the flow may delay D0 past DONE and the
        converter keeps nine bits.
      - serious
-     - D0 is captured on the rising edge of the tenth ready, and the result is loaded on the
-       falling edge of that ready, half a ring cycle later.
-     - The co-simulated benches see the RTL order only. The same-conversion timing constraint
-       and a gate-level run with delays wait for the flow, an open item of signoff/pending.
+     - D0 is captured on its own gated copy of ready, and DONE and the result are loaded on the
+       rise of bit 0 decided, an OR gate after the D0 flip-flops, in the same conversion.
+     - The capture bench runs the gate view with kit cells as transistors and counts completed
+       conversions. The flow's check of the same constraint is an open item of
+       signoff/pending.
    * - C2
      - DATA leaves its flip-flops a clock-to-output delay after DONE rises, so a user who
        registers DATA on DONE can capture the old code or a mixture.
@@ -122,3 +127,47 @@ from a second reading of the plan, which was not simulated by the reviewers.
      - staircase at every corner and in both modes prints the time from the last DATA pin change
        to DONE rising at the pins (row data_setup, at least 0.2 ns). The flow's check of the
        same constraint is an open item of signoff/pending.
+   * - R12
+     - At ss_cold a decision at about 14 uV raised ready just after ring_clk fell, as a 0.56 ns
+       pulse too short to pass the strobe decode, while the step counter still advanced, so the
+       bit's capacitor stayed at VCM.
+     - serious
+     - binas_ring holds ring_clk high until a copy of ready delayed by two of its own starved
+       stages, so no decision is cut short. The step counter is gone: each bit's flip-flops are
+       clocked by ready through a kit clock gate that is enabled only for the next undecided
+       bit, so the capture and the advance are one event. D0's capture stops the ring.
+     - capture bench with the logic as kit transistors, residues of 5 to 50 uV and 0.3 V at
+       every corner (row capture_bits_left, no bit left at VCM); it also prints ring pulses per
+       conversion and ready's shortest high and low. Ring bench with ready from its comparator
+       load (rows ring_period_low, ring_period_high and ring_runt).
+   * - R13
+     - At 1 uV or less the losing comparator output rose to 0.81 V in the common-mode dip at tt,
+       so both flip-flops of a bit could capture 1 and the driver then joined VREFP to VREFN.
+     - serious
+     - The outputs are driven by sense devices that conduct only once the latch nodes split.
+       binas_driver turns VREFP on only for up alone, VREFN only for dn alone and VCM only for
+       neither, and every switch off when both are high.
+     - comparator bench at 0 and 1 uV (row comparator_loser, at most 0.3 VDD); every converter
+       deck prints drive_overlap_ns; the capture bench prints bits_both_driven. The power bench
+       at a 0.05 ns step is not run yet (open item of signoff/pending).
+   * - V1
+     - A fast stop formed as last AND ready fired on D1's ready, which is still high when last
+       rises, so the ring stopped after nine comparisons at every corner.
+     - fatal
+     - binas_clock latches last only while ready is low, so only D0's ready sets its stop latch.
+     - clock bench with ten ready pulses and last rising inside the ninth (ready_to_off_ns
+       positive, held_off); ring pulses in the staircase and capture benches.
+   * - V2
+     - Holding the comparator result until the next comparison made ready's low time a runt of
+       135 to 411 ps, under the 400 ps that the clock-gate hand-off needs at ss_cold.
+     - fatal
+     - The comparator still resets with ring_clk, and the ring waits for ready instead, so
+       ready stays low for at least the ring's low phase.
+     - capture bench printing ready_low_min_ns and ready_high_min_ns at every corner.
+   * - V3
+     - A latch and an AND gate written in RTL map to dlxtn_1 and and2_0, not to a clock-gate
+       cell.
+     - moderate
+     - sky130_fd_sc_hd__dlclkp_1 is instantiated by name under SYNTHESIS, with a behavioural
+       model for Verilator.
+     - make gates fails unless build/logic/binas_sar.stat lists ten dlclkp_1 cells.

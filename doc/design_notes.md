@@ -50,6 +50,35 @@ to the top-plate parasitic, and the first staircase at tt showed a gain error of
 error is reported only, but it narrows the code range at ff_hot (design review R5), so the pair
 size must be revisited with the noise estimate.
 
+**Losing output at 0.41 VDD through the common-mode dip.** With the cross-coupled NOR output
+latch, an input of 0 or 1 uV holds both latch nodes near mid-supply for up to nanoseconds, and the
+losing output rose to 0.41 VDD at ff_hot (comparator bench with inputs of 0 and 1 uV), enough for
+both decision flip-flops of a bit to capture 1 (design review R13). The outputs are now driven from
+two sense devices, each with its gate on one latch node and its source on the other, so neither
+conducts until the nodes have split by a threshold. The losing output stays below 0.02 VDD at
+every corner.
+
+**Decision 0.59 ns at ff_hot with split sensing.** The first version pulled each output up through
+a PMOS from the opposite latch node, so it waited for that node to recover towards VDD, which gave
+0.59 ns at ff_hot against 0.5 ns. An LVT NMOS onto a precharged node with a weak keeper gave
+0.55 ns. The latch devices were then redrawn from 2 um by 0.3 um to 4 um by 0.15 um, the same
+gate area and so about the same offset, which gave 0.43 ns.
+
+**A decision flip-flop missed its capture in the gate-level bench.** ready left the comparator
+only 40 ps after outp and outn. In a trial of the capture bench at reltol 2e-3 at tt, one
+flip-flop saw its data 0.18 ns before its gated clock, about the kit's setup time, and kept 0, so
+the same bit was taken again on the next ready and the ring gave eleven pulses. At the default
+tolerance every bit was captured, but the margin was too thin to trust. ready now passes two more
+inverters and trails the outputs by 77, 101 and 159 ps at ff_hot, tt and ss_cold, and the capture
+bench shows at least 0.22, 0.37 and 0.68 ns of setup at the flip-flops. The decision time to ready
+is 0.48, 0.63 and 1.01 ns, and the energy is 398 fJ a decision at tt (319 fJ before these three
+changes).
+
+**The gate view needs the default tolerance.** At reltol 2e-3 the capture bench put the kit
+cells' edges on steps of about 0.3 ns, outp appeared at the same time point as the ring_clk edge
+that started the comparison, and conversions gave 7 to 13 ring pulses. The bench runs at the
+default tolerance.
+
 ## Ring oscillator
 
 **Period spread too wide.** The first ring, with standard-threshold starving devices and MIM loads,
@@ -66,6 +95,38 @@ the ff_hot leakage from 337 nA to 149 nA.
 **Deck arithmetic.** `.meas param=` failed with "insertnumber" in a deck that also has a `.control`
 block, and `>` inside a `.control` block is taken as output redirection. The ring deck computes
 its figures with `meas` inside the control block and compares with `gt` and `lt`.
+
+**Period 0.12 to 0.19 ns longer with the wait for ready.** The NAND that closes the ring became
+an eight-device gate that keeps its state through clk while the delayed ready is low, and its
+extra drains load n0. The fast period is 3.80, 5.99 and 2.81 ns at tt, ss_cold and ff_hot, with
+0.35, 0.54 and 0.36 ns above the bit-cycle sum and 2.50, 0.31 and 3.49 ns below the last-bit
+bound. The two delay stages for ready raise the energy from 374 to 477 fJ a cycle at tt.
+
+## Clock block
+
+**The latched copy of last was high from the start at ss_cold.** The first latch held its node
+with a weak keeper against the clocked inverter. At ss_cold the operating point settled with the
+keeper ahead, so the first ready of a conversion stopped the ring, and 34 uA flowed at rest. The
+keeper is now a clocked inverter that conducts only while ready is high, so nothing fights.
+
+**Ring enable fell 0.84 ns after D0's ready at ss_cold.** The stop latch's pull-ups were 0.5 um
+long. Minimum devices, still three times weaker than the set pair and the clear device, give
+0.22, 0.35 and 0.16 ns at tt, ss_cold and ff_hot, well inside the ring's stop window.
+
+## Logic
+
+**read_slang rejected the clock-gate instance.** It was named cell, a SystemVerilog keyword.
+
+**Tie cell with an open output.** done loads a constant, which Yosys maps to a conb_1 with its LO
+pin unused, and scripts/logic_spice.py stopped on the missing connection. The unused side of a tie
+cell is now left open.
+
+**The capture bench is slow to start.** ngspice spends about 55 s expanding the gate view before
+the transient, because its expansion time grows faster than the number of kit MOSFETs: 800 of them
+inside 200 buf_1 cells took 15 s and 1600 took 54 s, while 800 MOSFETs at the top level took 7 s
+(runs of the signoff deck with only the tran length changed, on this machine). Each conversion then
+costs about 20 s. The bench therefore runs four conversions (5, -14 and 50 uV and -0.3 V) with KLU,
+about 2.5 CPU minutes at tt, over the two minutes aimed at.
 
 ## CDAC, drivers and decoupling
 
@@ -114,7 +175,8 @@ at 0.5 ns, the power deck at 0.25 ns, and the power bench counts the completed c
 a 0.5 ns cap the power bench in low-power mode still read 139 uW (VREFP 85 uW) although all eight
 conversions completed, while 0.25 ns gave 20.4 uW. That the gate view's result depends on the
 step cap is not understood yet, so a gate-level run with a finer step and a look for a real race
-in the step counter are listed as an open item.
+in the step counter are listed as an open item. The step counter has since been removed, and the
+finer-step run is still open.
 
 **SINAD 56.9 dB at tt against 57 dB.** The first sine64 run at tt gave 0.49 LSB rms of residual
 where an ideal quantizer leaves 0.29 LSB. The DC staircase at tt in fast mode showed an odd,
@@ -123,13 +185,14 @@ on the top plates. The comparator's input pair (20 um by 0.4 um each, about 70 f
 largest one. The attempts at this row are recorded below.
 
 **An eleventh ring pulse at ss_cold in fast mode.** Near zero input (codes 510 and 513) the residual
-at the D0 decision is small, so the comparator decides late. The stop signal then passes the logic
-(logic_ns is 1.8 ns at ss_cold) and the kit cells, and reaches ring enable after the window in which
-the ring's enable latch may clear, so one more full pulse is fired. The logic ignores it, since the
-step counter saturates at ten and no strobe is decoded there, but it breaks the rule of exactly ten
-pulses (design review R10) and costs energy. The fix planned is to stop the ring from the
-comparator's ready directly: the logic flags the last cycle a whole cycle early, and binas_clock
-sets a stop latch on the tenth ready and clears it on track. It is an open item until then.
+at the D0 decision is small, so the comparator decides late. The stop signal then passed the logic
+(logic_ns is 1.8 ns at ss_cold) and the kit cells, and reached ring enable after the window in which
+the ring's enable latch may clear, so one more full pulse was fired (design review R10). binas_clock
+now sets a stop latch from D0's own ready and a copy of last that it latches while ready is low, and
+clears ring enable 0.35 ns after that ready at ss_cold. The ring holds ring_clk high until a delayed
+copy of ready, so its window stays open at least that long after any decision. The staircase at
+ss_cold in fast mode now counts ten pulses in every conversion. The logic's stop remains as a
+second path.
 
 **Last-bit margin lost with a spare pulse.** The code reader first took the last ready edge of a
 window as D0, and left out any conversion with more than ten, so the figure vanished at ss_cold.
