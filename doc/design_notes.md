@@ -24,10 +24,53 @@ plate, and the cascode's middle node fell faster than the gate. The gate-off dev
 from 3 um to 1.5 um, the cascode widened to 4 um, and the first stage of the delay made faster,
 so the bottom plate and the top plate come down before the gate reaches 0.
 
-**Still open at ff_hot: 2.056 V across a terminal pair at Vin = 1.2 V.** With VDD at 1.98 V, 30 to
-80 mV of coupling on the turn-on edge lifts the top PMOS gate above VDD and pulls the bottom plate
-below ground. It is 1.945 V at ss_cold and 1.902 V at tt. A slower track edge into the bootstrap,
-or more capacitance on those two nodes, are the candidate fixes.
+**2.056 V across a terminal pair at ff_hot, Vin = 1.2 V.** With VDD at 1.98 V every device whose
+terminals span the rails sits exactly at the 1.98 V rule, so a few millivolts of coupling on a
+switching edge break it. It is 1.945 V at ss_cold and 1.902 V at tt. The worst pair was the reset
+device of the bottom plate: the charge that fills the switch gate returns through that device, so
+the bottom plate fell to -64 mV while its gate sat at VDD. The attempts on this row are listed
+below, with vpair_max_v at tt, ss_cold and ff_hot from `signoff sim ... bootstrap` on the
+schematic.
+
+| Attempt | Change | tt | ss_cold | ff_hot | Ron, worst corner |
+|---|---|---|---|---|---|
+| 1 | Bottom reset 3 to 6 um, its pull-up 1.5 to 3 um, 9 fF MOS load on pgate | 1.860 V | 1.946 V | 2.033 V | 114 ohm |
+| 2 | Delay pull-up 0.84/0.5 to 0.42/0.25 um, pgate load 17 fF, PMOS load on mid, 4 pF local decap behind 20 ohm | 1.847 V | 1.935 V | 2.023 V | 116 ohm |
+| 3 | 20 fF MIM load on the switch gate | 1.840 V | 1.814 V | 2.017 V | 141 ohm |
+
+Attempt 1 halved the bottom-plate dip (-25 mV) and took the pgate overshoot from track down by
+a third. The pull-up of the reset driver had to double with the reset device, or the bottom plate
+came down after the gate at turn-off and the charge device saw 2.0 V at ss_cold. Pedestal
+(-20 mV at ff_hot), track error and hold drift (0.03 LSB) stayed where they were. The bootstrap
+bench's pair list was extended with every device that these attempts add (the MOS loads and the
+decap), so none of them escapes the rule. What remains at ff_hot is the switch gate dipping to
+-35 mV when trackb falls, the delay node overshooting VDD by 45 mV when trackb rises, and the
+supply bounce of the bench.
+
+Attempt 2 took the delay node's overshoot from 45 mV to 16 mV, because the shorter pull-up
+couples less of trackb for the same strength, and the local decap held VDD within 5 mV of its
+level (it rang to 2.008 V before). The switch gate still dipped to -28 mV. Pedestal spread was
+0.62 LSB at ff_hot and hold drift 0.08 LSB.
+
+Attempt 3 loads the switch gate, which floats between the gate-off device letting go and the top
+switch closing, so the same coupled charge moves it half as far (-21 mV). Ron rose to 141 ohm at
+ss_cold, the pedestal spread fell to 0.38 LSB at ff_hot, the track error stayed near 2e-5 LSB and
+the hold drift at or below 0.11 LSB. The clock bench still meets its rows with this load: ring
+enable follows the gate turn-off by 0.136 ns at ff_hot (0.166 ns before). This is the version
+kept.
+
+A slower trackb into the gate-off device (a 10 um res_high_po with a MOS load) was also run on
+top of attempt 2. It brought the gate dip to -7 mV and the figure to 2.003 V, but the slower
+turn-off made the pedestal depend on the input (bow of 3.1 LSB at ff_hot, 2.6 LSB at tt), so it
+was not kept.
+
+The row stays unmet at ff_hot, and the bootstrap alone cannot meet it. The clock block's trackb
+overshoots VDD by 11 mV when CLK rises, before any bootstrap node moves, so the gate-off device
+sees 1.991 V whatever the bootstrap does (a 50 fF load on trackb moved it by 1.5 mV). Every other
+device that spans the rails sees its own few millivolts of coupling above 1.98 V. A 1.98 V rule at
+a 1.98 V supply leaves no room for any edge, so the remaining 37 mV at ff_hot (1.6 % of the
+supply) can only be closed by a clamp of the clock outputs or by a different reading of the rule
+for devices that sit between the rails.
 
 ## Comparator
 
@@ -49,6 +92,33 @@ cost about 130 fJ of it. This is left as it is, because the converter's total po
 to the top-plate parasitic, and the first staircase at tt showed a gain error of 6.8 %. The gain
 error is reported only, but it narrows the code range at ff_hot (design review R5), so the pair
 size must be revisited with the noise estimate.
+
+**Offset over 30 mismatch samples.** The offset bench bisects on the first decision of a fresh
+run, from plus and minus 40 mV down to 10 uV, with the inputs behind the 0.65 pF top plates. It
+prints offset_mv, the differential input (inp minus inn) at which the decision flips, so outp wins
+when the input exceeds it. A 2 mV step added on inp moved it to -1.997 mV. At tt the 30 seeds gave
+a mean of 0.33 mV and a sigma of 3.79 mV, so the three-sigma figure is 11.7 mV against 15 mV.
+Each sample costs about 5 s of CPU.
+
+**Noise estimate over budget at tt and ff_hot.** The noise bench holds a copy of the comparator at
+the middle of its integration phase: clock high, the integrating nodes fed at 3/4 VDD through
+1 MH inductors, the inputs floating on the 0.65 pF top plates. The .noise output across the
+integrating nodes is divided by the gain from the comparator inputs, and the density is weighted
+by the sinc squared of a window as long as the integration (clock edge to the integrating nodes'
+common mode at VDD/2, timed on a clocked copy in the same deck), from 1 kHz up. That window has a
+noise bandwidth of 1/(2T). The input pair makes nearly all of it (about 6.5 nV/rtHz white).
+
+| Corner at 85 C | Window | Noise |
+|---|---|---|
+| tt | 177 ps | 358 uV |
+| ss_cold | 248 ps | 327 uV |
+| ff_hot | 133 ps | 386 uV |
+
+Feeding the integrating nodes at 0.9 or 0.625 of VDD instead of 0.75 moved the tt figure by less
+than 5 uV. The poly resistor that feeds the inputs in the other comparator benches was left out of
+the noise copy, because its thermal noise is the sampling noise, which has its own budget. With
+386 uV in place of 350 uV the expected total is 0.63 mV, which still leaves SNDR near 58 dB, but the
+row is missed until the input pair is revisited.
 
 ## Ring oscillator
 
