@@ -6,8 +6,8 @@
 XMtail tail clk vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ wide, so the pair sees nearly all of vcm and ff_hot decides in 0.5 ns
 
 * Sense the inputs
-XMinp xp inp tail vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.3 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ 2.4 um2 keeps offset sigma near 3 mV with a third of the gate load on the top plate
-XMinn xn inn tail vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.3 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ matched to XMinp
+XMinp xp inp tail vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.2 ad=3.48 as=3.48 pd=24.58 ps=24.58  $ 2.4 um2 keeps offset sigma near 3.7 mV, and the short channel gives the gm that holds noise near 0.3 mV at 85 C
+XMinn xn inn tail vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.2 ad=3.48 as=3.48 pd=24.58 ps=24.58  $ matched to XMinp
 
 * Load the integrating nodes
 XCxp xp vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3  $ 18 fF, brings the node to about 40 fF for the noise budget

@@ -240,3 +240,16 @@ each side (0.105 LSB differential at tt): about half is the remaining bridge exc
 **The kit's MIM mismatch is 0.47 % um over the root of the area in the combined models**, which
 signoff loads (sw_mm_cmim), with the 0.15 um of sw_cap_mim_dw: about 0.15 % a unit. The
 libs.ref model file says 2.8 % um, but it is not the one simulated.
+
+## Comparator noise and the ff crossing
+
+**Noise estimate over its budget.** With the input pair at 8 um by 0.3 um, the .noise estimate at
+85 C (comparator_noise) gave 358 uV at tt and 386 uV at ff_hot against the plan's 350 uV, and the
+decision for half an LSB took 0.511 ns at ff with res and cap high against 0.5 ns, because the
+integrating MIM capacitors are at cap high there. Both point at too little gm in the pair for its
+current. The pair was reshaped to 12 um by 0.2 um, the same 2.4 um2 of gate, so the offset and the
+top-plate load stay where they were. Noise fell to 295, 265 and 325 uV at tt, ss_cold and ff_hot,
+and the decision margin rose to 0.27, 0.42 and 0.11 ns; at the four crossings noise is 272 to
+306 uV and the smallest decision margin 0.081 ns (ff, res and cap high). The offset over 30
+fixed-seed samples at tt is 3.7 mV sigma, 11.4 mV at three sigma (schematic, `signoff sim` of
+comparator, comparator_noise and comparator_offset, and `make crossings` benches run singly).
