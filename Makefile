@@ -9,7 +9,7 @@ LIBERTY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_
 PYTHON ?= python3
 RTL := rtl/binas_sar.sv rtl/binas_cosim.sv
 
-.PHONY: all cosim gates sim fit test check clean cdac-gds drc lvs pex cdac-png crossings
+.PHONY: all cosim gates sim fit test check clean cdac-gds drc lvs pex cdac-png crossings reference
 
 all: cosim gates cdac-gds
 
@@ -71,7 +71,7 @@ pex: cdac-gds
 
 # Block benches at the crossings, outside CI
 CROSSINGS := ss_cold_hv,ff_hot_lv,ss_cold_rlow,ff_hot_rhigh
-BLOCK_BENCHES := bootstrap clock comparator ring settling decap comparator_offset comparator_noise
+BLOCK_BENCHES := bootstrap clock comparator ring capture settling decap comparator_offset comparator_noise
 CORES ?= 3
 
 crossings:
@@ -80,6 +80,11 @@ crossings:
 	echo "settling at ss_cold_hv with the window that the ring leaves"; \
 	signoff sim crossings/binas_crossings.toml settling --corner ss_cold_hv --at window=1.18e-9 --out build/crossings_settling || status=1; \
 	exit $$status
+
+# The DC staircase at tighter tolerance in both modes at tt, outside CI; its codes go to
+# build/reference/spec/staircase_reference/*/post.log
+reference: all
+	signoff sim reference/binas_reference.toml staircase_reference --corner tt --at spd=0,1 --samples 0 -j 2 --out build/reference
 
 test:
 	$(PYTHON) -m pytest -q tests

@@ -36,8 +36,8 @@ cdone done 0 10f
 * Average over eight whole conversions after two for start-up
 * Cap the time step at 0.25 ns: with 0.5 ns or 5 ns steps in low-power mode the kit flip-flops of the
 * gate view missed ready edges and left up and dn high together on one bit.
-.param from_s={clk_delay+2*period} to_s={clk_delay+10*period}
-.tran {period/200} {to_s} 0 0.25n
+.param from_s={clk_delay+2*period} to_s={clk_delay+10*period} power_cap=0.25n
+.tran {period/200} {to_s} 0 {power_cap}
 .meas tran p_vdd avg par('-v(vdd)*i(vvdd)') from={from_s} to={to_s}
 .meas tran p_vrefp avg par('-v(vrefp)*i(vvrefp)') from={from_s} to={to_s}
 .meas tran p_vrefn avg par('-v(vrefn)*i(vvrefn)') from={from_s} to={to_s}
@@ -47,6 +47,12 @@ cdone done 0 10f
 .meas tran logic_uw param='p_logic*1e6'
 .meas tran logic_share_pct param='100*p_logic/(abs(p_vdd)+abs(p_vrefp)+abs(p_vrefn)+abs(p_vcm))'
 .meas tran energy_pj param='power_uw*period*1e6'
+
+* Take the lower of up and dn on every bit, then the highest of those, and time it above VDD/2
+bovl overlap 0 v=max(max(max(min(v(up8),v(dn8)), min(v(up7),v(dn7))), max(min(v(up6),v(dn6)), min(v(up5),v(dn5)))),
++ max(max(max(min(v(up4),v(dn4)), min(v(up3),v(dn3))), max(min(v(up2),v(dn2)), min(v(up1),v(dn1)))), min(v(up0),v(dn0))))
+.meas tran overlap_s integ par('v(overlap) > vdd/2 ? 1 : 0') from=0 to={to_s}
+.meas tran drive_overlap_ns param='overlap_s*1e9'
 
 * Check that all eight conversions completed
 .meas tran done_eighth when v(done)={vdd/2} rise=8 from={from_s}

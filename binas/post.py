@@ -119,6 +119,10 @@ def main(argv):
         return 1
     for name, value in result.items():
         print(f"{name} = {value:.6g}")
+    if argv[0] == "staircase":
+        # The codes go to the log, for comparing runs of the same levels at other settings
+        found = last(conversions.decode(waves.read(path, SIGNALS), vdd), COUNTS["staircase"])
+        print("binas.post: codes " + " ".join(str(item.code) for item in found), file=sys.stderr)
     return 0
 
 

@@ -1,14 +1,16 @@
 Binas design review
 ===================
 
-The plan was reviewed before design work by reviewers who had no part in it. They worked
+The plan was reviewed before design work by separate review runs that had no part in it. They traced
 concrete cases through the plan by hand. Each finding below was answered in the design, and
 the last column names the bench or row of the sign-off configuration that covers it, or says
 why none does yet. Rows R1 to R11 come from the first review of the plan. Rows C1 and C2 come
-from a second reading of the plan, which was not simulated by the reviewers. Rows R12 and R13
+from a second reading of the plan, which was not simulated. Rows R12 and R13
 come from the review of the first build, which ran short decks of the comparator and kit cells.
 Rows V1 to V3 come from a review of the first version of the bit-cycle change that answers R12
-and R13, made before that version was built; the reviewer simulated the cases named.
+and R13, made before that version was built; the review simulated the cases named. Rows V4 to V6
+come from a second review of the revised change, also before it was built; it estimated V5 by
+hand and simulated the other two cases.
 
 .. list-table::
    :header-rows: 1
@@ -172,3 +174,80 @@ and R13, made before that version was built; the reviewer simulated the cases na
      - sky130_fd_sc_hd__dlclkp_1 is instantiated by name under SYNTHESIS, with a behavioural
        model for Verilator.
      - make gates fails unless build/logic/binas_sar.stat lists ten dlclkp_1 cells.
+   * - V4
+     - In the second version the fast stop was a pulse from D0's ready only, so once ready fell
+       the ring could start again and give an eleventh pulse, most likely at ss_cold with a
+       D0 residue under 0.1 mV.
+     - moderate
+     - binas_clock holds the stop in a set-reset latch: D0's ready sets it through the latched
+       copy of last, and gated (track or EN low) clears it.
+     - clock bench (held_off after the ninth and tenth ready); staircase rows ring_pulses_min
+       and ring_pulses_max (exactly ten) at every corner and in both modes; the capture bench
+       prints ring pulses per conversion.
+   * - V5
+     - The extra gating in the ring's loop was estimated to lengthen the ss_cold period from
+       5.8 ns to 6.0 to 6.3 ns, which would leave the last bit 14.5 to 17 ns of a 15 ns budget.
+     - serious
+     - The ring was simulated with the wait in its loop before any retuning: the period rose by
+       0.12 to 0.19 ns, to 5.99 ns at ss_cold, 0.31 ns inside the ring bench's last-bit bound
+       of 6.3 ns, so the starving devices were left as drawn.
+     - ring bench at every corner (rows ring_period_low and ring_period_high); sine64 at ss_cold
+       (row last_bit_margin).
+   * - V6
+     - The latch that holds last in binas_clock was drawn without a keeper, so its state would
+       leak away in a long low-power conversion.
+     - minor
+     - A clocked feedback inverter holds the latch while ready is high.
+     - clock bench in both modes; staircase and ripple in low-power mode (rows ring_pulses_min
+       and ring_pulses_max).
+   * - R14
+     - DONE's setup to the DATA pins holds in the co-simulated view, whose logic has one delay,
+       but nothing checks it on gates with their own delays.
+     - serious
+     - The setup becomes a timing constraint of binas_sar's flow.
+     - staircase row data_setup on the co-simulated view at every corner and in both modes; the
+       flow's check is an open item of signoff/pending (done_setup_gates), as the flow is not
+       built yet.
+   * - R15
+     - Staircase levels one LSB from the ideal transitions sat within a quarter LSB of the real
+       ones, so solver settings alone moved codes; the ripple bench's DC level sat on an ideal
+       transition.
+     - moderate
+     - The staircase levels sit at the centres of codes of the converter's own fitted transfer at
+       each corner and mode, half an LSB either side of the transitions into 256, 512 and 768,
+       and the ripple bench holds its input on the fitted transition nearest 0.6 V
+       (bench/transfer_fit.spice states the gain and offset).
+     - staircase prints straddle_min_lsb and straddle_max_lsb; the tighter-tolerance reference
+       (make reference) gives the same codes at tt.
+   * - R16
+     - The staircase's error after a free gain fit passed a stuck, an inverted or a half-gain
+       converter.
+     - serious
+     - error_lsb is the whole code range unless the fitted gain lies between 0.8 and 1.2.
+     - unit tests of a stuck, an inverted, a half-gain and a double-gain staircase.
+   * - R17
+     - A constant record, a sine fit that does not converge or leaves its start frequency, and a
+       waveform file cut inside its last value gave figures instead of errors.
+     - serious
+     - The sine fit raises on a constant record, on no convergence and on a frequency half a bin
+       or more from its start; the waveform reader requires a final newline and numbers in
+       exponent form.
+     - unit tests, one for each case.
+   * - R18
+     - The whole sign-off took 86 minutes on eight cores.
+     - serious
+     - KLU in the transient decks, only the code reader's nodes saved, a 2 ns step cap in
+       low-power mode, one shared driver decode a bit, and levels that keep codes off
+       transitions; each change checked against the staircase's codes (design notes, Run time).
+     - the time of the whole CI run on eight cores; the tighter-tolerance reference.
+   * - R19
+     - The design note said that the charge left on the bridge node of each split array at
+       power-up sets a fixed offset, and listed a reset switch to VCM during track.
+     - minor
+     - Only capacitors touch the bridge node, so its charge is the same in track and hold; in a
+       linear network it moves the top plate in hold exactly as it would with no charge, so it
+       adds nothing at any decision. The note was corrected and no reset fitted; a reset
+       released before the sampling switch opens would make the result depend on the input at
+       two instants.
+     - analysis in the design notes (CDAC, drivers and decoupling); no bench varies the node's
+       starting charge.

@@ -276,6 +276,54 @@ decision at tt, the staircase error at tt fell from 0.94 to 0.69 LSB, the gain e
 change). The input-referred noise of the smaller pair is not estimated yet; it comes with the
 model bench.
 
+**Staircase codes moved with solver settings.** With `.option klu` in place of Sparse 1.3, one code
+of the staircase at tt in fast mode moved from 780 to 779, and a 5 ns step cap in low-power mode
+moved one more (earlier circuit, staircase at tt run singly). Both levels sat within a quarter of an
+LSB of a real transition: they were placed one LSB from the ideal transitions into 256, 512 and 768,
+but the converter's gain is 4 to 5 % high, so the real transitions lie elsewhere, and round-off
+alone decided those codes (design review R15). The levels are now set at the centres of codes of
+the converter's own fitted transfer at each corner and mode (bench/transfer_fit.spice, gain and
+offset from the staircase runs with the earlier levels): 90, 150, 210, 255, 256, 330, 420, 511,
+512, 600, 680, 767, 768, 840, 900 and 935, so each transition into 256, 512 and 768 has a level half
+an LSB either side. At tt and ss_cold in both modes every code is the one aimed at (staircase,
+schematic with the extracted array, `signoff sim` run singly on this change). At ff_hot the level
+for 768 gives 769 in both modes, a real integral error of about half an LSB at the bit-8 carry, so
+error_lsb reads 0.88 there. The ripple bench holds its input on the transition nearest 0.6 V of the
+same fitted transfer (into 914, 911 and 916 at tt, ss_cold and ff_hot).
+
+**Power bench step.** The power figures come from the gate view, whose kit flip-flops once missed
+ready edges at coarse steps (above). With the step counter gone and the clock gates in, the power
+bench at tt in fast mode gave 214.28 uW with the 0.25 ns cap and 213.70 uW with a 0.05 ns cap, 0.3 %
+apart, with all eight conversions done and no bit with up and dn high together in either run
+(power, `signoff sim` at tt with power_cap set, schematic with the extracted array).
+
+## Run time
+
+**The sign-off took 86 minutes on eight cores.** The converter decks spend most of their time
+evaluating transistor models (about 700 MOSFETs with the kit cells of the logic), and sine64, the
+low-power benches and the power bench run the longest. Each change below was checked against the
+codes of the staircase.
+
+| Change | Staircase at tt, CPU | Codes |
+|---|---|---|
+| Sparse 1.3, reltol 1e-3 (before) | 466 s, 163,752 iterations | reference |
+| `.option klu` | 354 s | one code moved, on a level that sat on a transition |
+| and `.save` of the nodes the code reader uses | 328 s | as with KLU |
+| and `.option bypass` | slower, 272,000 iterations | not kept |
+| Low-power mode, cap 0.5 ns to 2 ns | 740 s to 566 s | unchanged |
+| Low-power mode, cap 5 ns | 524 s | one code moved, not kept |
+
+These times are single runs of the earlier circuit at tt with other runs on the machine, so they
+compare within a column only. The drivers now share one interlocked decode between the P and N
+plates of a bit, 19 MOSFETs a plate instead of 26.
+
+**Tighter-tolerance reference.** The staircase deck is also kept at reltol 1e-4 with Sparse 1.3
+and a 0.5 ns cap in both modes (Binas reference, `make reference`, outside CI). On the present
+circuit and levels at tt it gave exactly the 16 codes of the signed-off settings in both modes
+(KLU, reltol 1e-3, and a cap of 0.5 ns in fast mode and 2 ns in low-power mode): 90, 150, 210, 255,
+256, 330, 420, 511, 512, 600, 680, 767, 768, 840, 900 and 935 (`signoff sim` of the reference and
+of the staircase, schematic with the extracted array, on this change).
+
 ## CDAC layout
 
 Figures are from the extracted array (layout/cdac.py, `signoff run signoff/binas_cdac.toml`).
