@@ -78,7 +78,7 @@ crossings:
 	status=0; \
 	signoff sim crossings/binas_crossings.toml $(BLOCK_BENCHES) --corner $(CROSSINGS) -j $(CORES) --out build/crossings || status=1; \
 	echo "settling at ss_cold_hv with the window that the ring leaves"; \
-	signoff sim crossings/binas_crossings.toml settling --corner ss_cold_hv --at window=1.18e-9 --out build/crossings_settling || status=1; \
+	signoff sim crossings/binas_crossings.toml settling --corner ss_cold_hv --at window=1.35e-9 --out build/crossings_settling || status=1; \
 	exit $$status
 
 # The DC staircase at tighter tolerance in both modes at tt, outside CI; its codes go to

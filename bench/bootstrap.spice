@@ -4,8 +4,11 @@
 .include bench/fixture.spice
 
 * Drive the switch from the clock block
-xclock clk en stop track trackb ring_en vdd 0 binas_clock
+* No conversion runs here, so stop, ready and last stay low.
+xclock clk en stop ready last track trackb ring_en vdd 0 binas_clock
 vstop stop 0 0
+vready ready 0 0
+vlast last 0 0
 cring ring_en 0 5f  $ ring enable input
 
 * Switch under test and one side of the CDAC

@@ -33,10 +33,13 @@ cd1 d1 0 10f
 cd0 d0 0 10f
 cdone done 0 10f
 
-* Average over eight whole conversions after two for start-up
-* Cap the time step at 0.25 ns: with 0.5 ns or 5 ns steps in low-power mode the kit flip-flops of the
-* gate view missed ready edges and left up and dn high together on one bit.
-.param from_s={clk_delay+2*period} to_s={clk_delay+10*period} power_cap=0.25n
+* Average over whole conversions after two for start-up: eight in fast mode, two in low-power mode
+* In low-power mode each conversion is 1 us, nearly all of it idle at the step cap, so the window is
+* kept short. The codes move only the reference draw, about 4 % of the power in fast mode at tt.
+* Cap the time step at 0.25 ns: with a 2 ns cap in low-power mode the gate view did not complete its
+* conversions, and 0.25 ns agrees with 0.05 ns (design notes, Power bench step).
+.param nconv={spd > 0.5 ? 8 : 2} power_cap=0.25n
+.param from_s={clk_delay+2*period} to_s={clk_delay+(2+nconv)*period}
 .tran {period/200} {to_s} 0 {power_cap}
 .meas tran p_vdd avg par('-v(vdd)*i(vvdd)') from={from_s} to={to_s}
 .meas tran p_vrefp avg par('-v(vrefp)*i(vvrefp)') from={from_s} to={to_s}
@@ -54,7 +57,7 @@ bovl overlap 0 v=max(max(max(min(v(up8),v(dn8)), min(v(up7),v(dn7))), max(min(v(
 .meas tran overlap_s integ par('v(overlap) > vdd/2 ? 1 : 0') from=0 to={to_s}
 .meas tran drive_overlap_ns param='overlap_s*1e9'
 
-* Check that all eight conversions completed
-.meas tran done_eighth when v(done)={vdd/2} rise=8 from={from_s}
-.meas tran conversions_done param='done_eighth < to_s ? 8 : 0'
+* Check that every conversion of the window completed
+.meas tran done_last when v(done)={vdd/2} rise={nconv} from={from_s}
+.meas tran conversions_missed param='done_last < to_s ? 0 : nconv'
 .end

@@ -86,9 +86,24 @@ make check
 | `make test` | unit tests of the measurement code |
 | `make check` | build, tests and the whole sign-off run |
 | `make crossings` | the block benches at the four crossings, outside CI (Binas crossings) |
+| `make reference` | the DC staircase at tighter tolerance at tt in both modes, outside CI |
+| `make cdac-gds` | draws the CDAC array, build/gds/binas_cdac.gds |
+| `make drc`, `make lvs`, `make pex` | the array's design-rule check, layout-versus-schematic match and extraction |
+| `make cdac-png` | the picture of the array below |
 
-The targets model-sndr, dnl, cdac-gds, drc, lvs, pex, logic and datasheet come with their parts,
-which are listed in `signoff/pending`.
+The targets model-sndr, dnl, logic and datasheet come with their parts, which are listed in
+`signoff/pending`.
+
+## Layout
+
+The two split capacitor arrays are drawn (layout/cdac.py: 3 um by 3 um cap_mim_m3_1 units in
+interleaved columns inside a ring of dummy units, with a trimmed bridge capacitor on each side), and every converter bench simulates the netlist that `signoff` extracts
+from that drawing, with its wiring capacitance. The other blocks are schematics with estimated
+wire loads. The array's own rows (bit-weight error, top-plate and bridge-node parasitics, DNL over
+mismatch samples) are signed off by `signoff run signoff/binas_cdac.toml`, which `make check` runs
+after the converter's.
+
+![The drawn CDAC array: P side left, N side right](doc/cdac_layout.png)
 
 ## Pins
 
@@ -117,5 +132,7 @@ CLK rising always ends a conversion: an unfinished one is aborted without DONE.
 | bench/ | ngspice decks, each including bench/fixture.spice |
 | binas/ | the sine fit, transfer figures and code reader, with tests in tests/ |
 | signoff/ | binas.toml, the locked limits and the list of open items |
+| layout/ | the generator of the CDAC array's drawing and of its picture |
 | crossings/ | the configuration of the crossings, which CI does not run |
-| doc/ | the design review table and the design notes |
+| reference/ | the configuration of the tighter-tolerance staircase, which CI does not run |
+| doc/ | the design review table, the design notes, the crossings and the array's picture |
