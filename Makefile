@@ -81,10 +81,13 @@ crossings:
 	signoff sim crossings/binas_crossings.toml settling --corner ss_cold_hv --at window=1.35e-9 --out build/crossings_settling || status=1; \
 	exit $$status
 
-# The DC staircase at tighter tolerance in both modes at tt, outside CI; its codes go to
-# build/reference/spec/staircase_reference/*/post.log
+# The DC staircase at tighter tolerance and the power bench at a 0.05 ns step cap, in both modes at
+# tt, outside CI; the staircase codes go to build/reference/spec/staircase_reference/*/post.log
 reference: all
-	signoff sim reference/binas_reference.toml staircase_reference --corner tt --at spd=0,1 --samples 0 -j 2 --out build/reference
+	status=0; \
+	signoff sim reference/binas_reference.toml staircase_reference --corner tt --at spd=0,1 --samples 0 -j 2 --out build/reference || status=1; \
+	signoff sim reference/binas_reference.toml power --corner tt --at spd=0,1 --at power_cap=5e-11 --samples 0 -j 2 --out build/reference_power || status=1; \
+	exit $$status
 
 test:
 	$(PYTHON) -m pytest -q tests

@@ -1,7 +1,8 @@
 * Binas fitted transfer at each sign-off corner, for placing DC levels
 * The converter's own offset and gain from an offset and gain fit of the DC staircase (schematic
-* with the extracted array, run staircase at each corner and in both modes on the commit that added
-* this file, levels one LSB from codes 256, 512 and 768). The fitted code of a differential input v
+* with the extracted array, `signoff sim` of staircase at each corner and in both modes on commit
+* 532d097, whose levels sat one LSB from the ideal transitions into 256, 512 and 768; the gain is the
+* same in both modes to 0.002 %). The fitted code of a differential input v
 * is fit_gain*v/lsb + 511.5 + fit_offset, so code m is centred at (m - 511.5 - fit_offset)*lsb/fit_gain.
 * The corner is told by logic_ns (0.9, 1.8 and 0.6 ns at tt, ss_cold and ff_hot); a crossing takes
 * the values of the corner whose logic_ns band it falls in.

@@ -5,8 +5,8 @@ The plan was reviewed before design work by separate review runs that had no par
 concrete cases through the plan by hand. Each finding below was answered in the design, and
 the last column names the bench or row of the sign-off configuration that covers it, or says
 why none does yet. Rows R1 to R11 come from the first review of the plan. Rows C1 and C2 come
-from a second reading of the plan, which was not simulated. Rows R12 and R13
-come from the review of the first build, which ran short decks of the comparator and kit cells.
+from a second reading of the plan, which was not simulated. Rows R12 to R19
+come from the review of the first build.
 Rows V1 to V3 come from a review of the first version of the bit-cycle change that answers R12
 and R13, made before that version was built; the review simulated the cases named. Rows V4 to V6
 come from a second review of the revised change, also before it was built; it estimated V5 by
@@ -150,9 +150,68 @@ hand and simulated the other two cases.
      - The outputs are driven by sense devices that conduct only once the latch nodes split.
        binas_driver turns VREFP on only for up alone, VREFN only for dn alone and VCM only for
        neither, and every switch off when both are high.
-     - comparator bench at 0 and 1 uV (row comparator_loser, at most 0.3 VDD); every converter
-       deck prints drive_overlap_ns; the capture bench prints bits_both_driven. The power bench
-       at a 0.05 ns step is not run yet (open item of signoff/pending).
+     - comparator bench at 0 and 1 uV at every corner (row comparator_loser, at most 0.3 VDD);
+       every converter deck prints drive_overlap_ns (rows drive_overlap_staircase, _sine64,
+       _ripple, _spd_change and _power, all 0); the capture bench prints bits_both_driven. The
+       power bench at a 0.05 ns step agrees with the signed-off 0.25 ns step at tt in both modes
+       (design notes, Power bench step).
+   * - R14
+     - DONE's setup to the DATA pins holds in the co-simulated view, whose logic has one delay,
+       but nothing checks it on gates with their own delays.
+     - serious
+     - The setup becomes a timing constraint of binas_sar's flow.
+     - staircase row data_setup on the co-simulated view at every corner and in both modes; the
+       flow's check is an open item of signoff/pending (done_setup_gates), as the flow is not
+       built yet.
+   * - R15
+     - With a gain error of 3.6 to 5.0 %, the staircase levels meant to straddle codes 256 and
+       768 landed 9 to 13 codes from the real transitions, and the ripple bench's DC level sat an
+       arbitrary fraction of an LSB from one, which can hide about 1 LSB of ripple error.
+     - moderate
+     - The staircase levels sit at the centres of codes of the converter's own fitted transfer at
+       each corner and mode, half an LSB either side of the transitions into 256, 512 and 768,
+       and the ripple bench holds its input on the fitted transition nearest 0.6 V
+       (bench/transfer_fit.spice states the gain and offset).
+     - staircase at every corner and in both modes prints straddle_min_lsb and
+       straddle_max_lsb, the distances of the levels from the fitted transitions into 256, 512
+       and 768 (0.50 LSB at tt and ss_cold; 0.38 LSB at ff_hot, where the level for 768 gives
+       769); ripple at every corner and in both modes sits on its fitted transition by
+       construction (row supply_ripple).
+   * - R16
+     - With the gain fitted freely, codes stuck at 512 gave an error of 2e-13 LSB, swapped
+       comparator outputs 0.66 LSB and half gain 0.46 LSB, all inside 1.5 LSB.
+     - serious
+     - error_lsb is the whole code range unless the fitted gain lies between 0.8 and 1.2.
+     - unit tests of a stuck, an inverted, a half-gain and a double-gain staircase.
+   * - R17
+     - A constant record gave a SINAD of about -7 dB, a fit started one bin off returned 11.6 dB
+       with a frequency far from its start, and a waveform file cut inside its last value was read
+       (0.805 as 8.05).
+     - moderate
+     - The sine fit raises on a constant record, on no convergence and on a frequency half a bin
+       or more from its start; the waveform reader requires a final newline and numbers in
+       exponent form.
+     - unit tests, one for each case.
+   * - R18
+     - The whole sign-off took 86 minutes on eight cores before the extracted array, the model
+       and the flow; sine64 at ss_cold alone took about 47 CPU minutes.
+     - serious
+     - KLU in the transient decks, only the code reader's nodes saved, a 2 ns step cap in
+       low-power mode, one shared driver decode a bit, and levels that keep codes off
+       transitions; each change checked against the staircase's codes (design notes, Run time).
+     - the time of the whole CI run on eight cores; the tighter-tolerance reference.
+   * - R19
+     - The design note said that the charge left on the bridge node of each split array at
+       power-up sets a fixed offset, and listed a reset switch to VCM during track.
+     - minor
+     - Only capacitors touch the bridge node, so its charge is the same in track and hold; in a
+       linear network it moves the top plate in hold exactly as it would with no charge, so it
+       adds nothing at any decision. The note was corrected and no reset fitted; a reset
+       released before the sampling switch opens would make the result depend on the input at
+       two instants.
+     - analysis in the design notes (CDAC, drivers and decoupling); no bench varies the node's
+       starting charge.
+
    * - V1
      - A fast stop formed as last AND ready fired on D1's ready, which is still high when last
        rises, so the ring stopped after nine comparisons at every corner.
@@ -200,54 +259,3 @@ hand and simulated the other two cases.
      - A clocked feedback inverter holds the latch while ready is high.
      - clock bench in both modes; staircase and ripple in low-power mode (rows ring_pulses_min
        and ring_pulses_max).
-   * - R14
-     - DONE's setup to the DATA pins holds in the co-simulated view, whose logic has one delay,
-       but nothing checks it on gates with their own delays.
-     - serious
-     - The setup becomes a timing constraint of binas_sar's flow.
-     - staircase row data_setup on the co-simulated view at every corner and in both modes; the
-       flow's check is an open item of signoff/pending (done_setup_gates), as the flow is not
-       built yet.
-   * - R15
-     - Staircase levels one LSB from the ideal transitions sat within a quarter LSB of the real
-       ones, so solver settings alone moved codes; the ripple bench's DC level sat on an ideal
-       transition.
-     - moderate
-     - The staircase levels sit at the centres of codes of the converter's own fitted transfer at
-       each corner and mode, half an LSB either side of the transitions into 256, 512 and 768,
-       and the ripple bench holds its input on the fitted transition nearest 0.6 V
-       (bench/transfer_fit.spice states the gain and offset).
-     - staircase prints straddle_min_lsb and straddle_max_lsb; the tighter-tolerance reference
-       (make reference) gives the same codes at tt.
-   * - R16
-     - The staircase's error after a free gain fit passed a stuck, an inverted or a half-gain
-       converter.
-     - serious
-     - error_lsb is the whole code range unless the fitted gain lies between 0.8 and 1.2.
-     - unit tests of a stuck, an inverted, a half-gain and a double-gain staircase.
-   * - R17
-     - A constant record, a sine fit that does not converge or leaves its start frequency, and a
-       waveform file cut inside its last value gave figures instead of errors.
-     - serious
-     - The sine fit raises on a constant record, on no convergence and on a frequency half a bin
-       or more from its start; the waveform reader requires a final newline and numbers in
-       exponent form.
-     - unit tests, one for each case.
-   * - R18
-     - The whole sign-off took 86 minutes on eight cores.
-     - serious
-     - KLU in the transient decks, only the code reader's nodes saved, a 2 ns step cap in
-       low-power mode, one shared driver decode a bit, and levels that keep codes off
-       transitions; each change checked against the staircase's codes (design notes, Run time).
-     - the time of the whole CI run on eight cores; the tighter-tolerance reference.
-   * - R19
-     - The design note said that the charge left on the bridge node of each split array at
-       power-up sets a fixed offset, and listed a reset switch to VCM during track.
-     - minor
-     - Only capacitors touch the bridge node, so its charge is the same in track and hold; in a
-       linear network it moves the top plate in hold exactly as it would with no charge, so it
-       adds nothing at any decision. The note was corrected and no reset fitted; a reset
-       released before the sampling switch opens would make the result depend on the input at
-       two instants.
-     - analysis in the design notes (CDAC, drivers and decoupling); no bench varies the node's
-       starting charge.

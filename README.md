@@ -14,58 +14,76 @@ current-starved ring oscillator that runs only during the conversion. The SAR re
 decode are SystemVerilog, co-simulated in ngspice through d_cosim.
 
 ```
-            +-------------+   top_p  +-------------------+
- VINP ----->| bootstrap P |--------->| split CDAC, P     |<---- 9 drivers P <--+
-            +-------------+          +-------------------+                    |
-            +-------------+   top_n  +-------------------+                    |  up[8:0]
- VINN ----->| bootstrap N |--------->| split CDAC, N     |<---- 9 drivers N <--+  dn[8:0]
-            +-------------+          +-------------------+                    |
-                 ^ track                  | top_p, top_n                      |
- CLK ---->+-------------+                 v                             +-----------+
- EN  ---->| clock       |-- ring_en ->+ ring +-- clk -->+ comparator +->| SAR logic |--> DATA[9:0]
-          +-------------+     ^        +------+         +------------+  | (d_cosim) |--> DONE
- SPD ------------------------ |---------^         outp, outn, ready     +-----------+
-                              +------------------------- stop ------------------+
+            +-------------+   top_p  +-------------------+  bottom plates P
+ VINP ----->| bootstrap P |--------->| split CDAC, P     |<-------------+
+            +-------------+          +-------------------+        +-----------+   up[8:0]
+            +-------------+   top_n  +-------------------+        | 9 drivers |<- dn[8:0] --+
+ VINN ----->| bootstrap N |--------->| split CDAC, N     |<-------| one a bit |             |
+            +-------------+          +-------------------+        +-----------+             |
+                 ^ track                  | top_p, top_n   bottom plates N                  |
+ CLK ---->+-------------+                 v                                           +-----------+
+ EN  ---->| clock       |-- ring_en ->+ ring +-- clk -->+ comparator +--------------->| SAR logic |--> DATA[9:0]
+          +-------------+     ^        +------+         +------------+ outp, outn,    | (d_cosim) |--> DONE
+ SPD ------------------------ |---------^   ^                 |        ready          +-----------+
+                              |             +---- ready ------+                         |  |
+                              +<------------ ready (from the comparator), last, stop ---+--+
  VREFP, VREFN, VCM, VDD -> decoupling, references to the drivers
 ```
 
 ## Results
 
-The figures come from the whole sign-off run (`make check` through `.ci/run`) of commit dd3a2ff
-in a clean clone, all from the schematic with estimated wire loads. The last-bit margin at
-ss_cold and the ready-to-driver ratio were recomputed on that run's waveforms by the code reader
-of the present commit. Where a cell gives two figures they are fast mode and
+The figures come from the whole sign-off run (`.ci/run`, which runs `make check`) of commit
+fac4645 in a clean clone with an empty HOME, which took 40 minutes on eight cores. The converter
+benches (staircase, sine64, ripple, spd_change, power) and the settling bench simulate the drawn
+CDAC array as extracted from its layout, with its wiring capacitance; every other block is a
+schematic with estimated wire loads. Where a cell gives two figures they are fast mode and
 low-power mode. Rows marked open stand in `signoff/pending`.
 
-| Row | Limit | tt | ss_cold | ff_hot | Status |
-|---|---|---|---|---|---|
-| DC staircase error after offset and gain fit | at most 1.5 LSB | 0.69, 0.67 | 0.56, 0.56 | 0.60, 0.60 | met |
-| Last bit decided before the next track phase | at least 15 ns | 39.9 | 18.8 | 49.0 | met |
-| 64-conversion sine-fit SINAD, 4.53125 MHz, -1 dBFS | at least 57 dB | 59.7 | 59.3 | 59.7 | met |
-| Code span with 100 mVpp at 2.3 MHz on VDD | at most 2 LSB | 0, 0 | 0, 0 | 1, 1 | met |
-| Supply and reference power, fast mode | at most 300 uW | 196 | | | met |
-| Supply and reference power, low-power mode | at most 40 uW | 20.4 | | | met |
-| Model SNDR, DNL, missing codes, agreement | | | | | open, no model yet |
-| Logic bench, reset test, routing and slack | | | | | open, not built yet |
-| Bit residual at its next decision | at most 0.25 LSB | 0.005 | 0.027 | 0.016 | met |
-| Ring period margin to the bit-cycle sum | at least 0 ns | 0.23 | 0.35 | 0.27 | met |
-| Ring period margin to the last-bit bound | at least 0 ns | 2.62 | 0.50 | 3.58 | met |
-| Ring pulses in every conversion | exactly 10 | 10, 10 | 11, 10 | 10, 10 | open at ss_cold |
-| Comparator decision-time margin, half LSB | at least 0 ns | 0.15 | 0.31 | 0.03 | met |
-| Bootstrap Ron, worst of 0.4 to 1.2 V | at most 200 ohm | 114 | 111 | 114 | met |
-| Bootstrap largest terminal-pair voltage | at most 1.98 V | 1.90 | 1.95 | 2.06 | open at ff_hot |
-| Ready-to-driver delay over logic_ns and cells | 0.9 to 1.1 | 1.05 to 1.07 | 1.03 to 1.04 | 1.07 to 1.09 | met |
-| DATA settled before DONE rises at the pins | at least 0.2 ns | 0.36 | 0.24 | 0.26 | met |
-| Codes flagged wrongly while SPD changes | 0 | 0 | | | met |
-| Offset, untrimmed (reported only) | | -0.01, -0.08 LSB | -0.03 LSB | 0.05 LSB | |
-| Gain error, untrimmed (reported only) | | 4.2 % | 3.6 % | 5.0 % | |
+| Row | Limit | tt | ss_cold | ff_hot | Netlist | Status |
+|---|---|---|---|---|---|---|
+| DC staircase error after offset and gain fit, levels at code centres | at most 1.5 LSB | 0.00, 0.00 | 0.00, 0.00 | 0.88, 0.88 | extracted array | met |
+| The same at tt with three fixed mismatch seeds | at most 1.5 LSB | 0.82 worst | | | extracted array | met |
+| Last bit decided before the next track phase | at least 15 ns | 39.3 | 18.8 | 48.6 | extracted array | met |
+| 64-conversion sine-fit SINAD, 4.53125 MHz, -1 dBFS | at least 57 dB | 60.2 | 61.0 | 59.5 | extracted array | met |
+| Code span with 100 mVpp at 2.3 MHz on VDD, input on a transition | at most 2 LSB | 1, 1 | 1, 1 | 0, 0 | extracted array | met |
+| Supply and reference power, fast mode | at most 300 uW | 214.3 | | | extracted array, logic as kit transistors | met |
+| Supply and reference power, low-power mode | at most 40 uW | 22.4 | | | extracted array, logic as kit transistors | met |
+| Time with up and dn both high on any bit, every converter deck | 0 ns | 0 | 0 | 0 | extracted array | met |
+| Ring pulses in every conversion | exactly 10 | 10, 10 | 10, 10 | 10, 10 | extracted array | met |
+| DATA settled before DONE rises at the pins | at least 0.2 ns | 0.36, 0.36 | 0.24, 0.24 | 0.26, 0.26 | extracted array | met |
+| Ready-to-driver delay over logic_ns and cells | 0.9 to 1.1 | 1.05 to 1.06 | 1.03 to 1.04 | 1.07 to 1.08 | extracted array | met |
+| Codes flagged wrongly while SPD changes | 0 | 0 | | | extracted array | met |
+| Bits left at VCM, residues of 5 to 50 uV, logic as kit transistors | 0 | 0 | 0 | 0 | schematic | met |
+| Bit residual at its next decision | at most 0.25 LSB | 0.005 | 0.019 | 0.018 | extracted array | met |
+| Ring period margin to the bit-cycle sum | at least 0 ns | 0.35 | 0.54 | 0.34 | schematic | met |
+| Ring period margin to the last-bit bound | at least 0 ns | 2.50 | 0.31 | 3.51 | schematic | met |
+| Comparator decision-time margin, half LSB | at least 0 ns | 0.26 | 0.39 | 0.10 | schematic | met |
+| Comparator losing output at 0 and 1 uV | at most 0.3 VDD | 0.008 | 0.005 | 0.010 | schematic | met |
+| Comparator offset, three sigma of 30 fixed seeds | at most 15 mV | 11.5 | | | schematic | met |
+| Comparator input-referred noise at 85 C, estimate from .noise | at most 350 uV | 291 | 261 | 318 | schematic | met |
+| Bootstrap Ron, worst of 0.4 to 1.2 V | at most 200 ohm | 133 | 141 | 129 | schematic | met |
+| Bootstrap largest terminal-pair voltage | at most 1.98 V | 1.840 | 1.814 | 2.017 | schematic | open at ff_hot |
+| Model SNDR, DNL, missing codes, agreement | | | | | | open, no model yet |
+| Logic bench, reset test, routing and slack | | | | | | open, not built yet |
+| Offset, untrimmed (reported only) | | 0.10 LSB | -0.09 LSB | -0.15, -0.08 LSB | extracted array | |
+| Gain error, untrimmed (reported only) | | 4.5 % | 3.9 % | 5.3 % | extracted array | |
+
+The drawn array's own rows, from `signoff run signoff/binas_cdac.toml` in the same run, all on
+its extracted netlist: largest bit-weight error 0.124 LSB (at most 0.25), top-plate parasitic
+14.5 fF a side (at most 25), bridge-node parasitic 3.59 fF (at most 4), and worst DNL over ten
+fixed MIM mismatch seeds 0.33 LSB (at most 0.5). That configuration ends in SIGNOFF PASS; the
+converter's ends in SIGNOFF OPEN, as every row it misses stands in `signoff/pending`.
 
 ## Using it
 
 You need the tools of this machine: ngspice 45 with d_cosim and `vlnggen`, Verilator, Yosys with
-read_slang, Python 3 with numpy and pytest, the sky130A PDK under `$PDK_ROOT`, and `signoff`, the
-project's sign-off tool. Only a run whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN`
-means that every failing item stands in `signoff/pending`.
+read_slang, Magic, Netgen and KLayout, Python 3 with numpy, pytest and the klayout module (the
+Makefile runs the layout scripts with `$PYTHON_EXE`), the sky130A PDK under `$PDK_ROOT`, and
+`signoff`, the project's sign-off tool, which the project needs and does not contain. Only a
+configuration whose run ends in `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every
+failing item stands in `signoff/pending`. `make check` signs off two configurations, the
+converter's (signoff/binas.toml) and the drawn array's (signoff/binas_cdac.toml), so its output
+holds two such lines.
 
 Set up and run one conversion run (the DC staircase) at a corner:
 
@@ -86,7 +104,7 @@ make check
 | `make test` | unit tests of the measurement code |
 | `make check` | build, tests and the whole sign-off run |
 | `make crossings` | the block benches at the four crossings, outside CI (Binas crossings) |
-| `make reference` | the DC staircase at tighter tolerance at tt in both modes, outside CI |
+| `make reference` | the DC staircase at tighter tolerance and the power bench at a 0.05 ns step, at tt in both modes, outside CI |
 | `make cdac-gds` | draws the CDAC array, build/gds/binas_cdac.gds |
 | `make drc`, `make lvs`, `make pex` | the array's design-rule check, layout-versus-schematic match and extraction |
 | `make cdac-png` | the picture of the array below |
@@ -118,8 +136,8 @@ after the converter's.
 | DATA[9:0] | output | CMOS | Offset binary, 512 just above zero differential input |
 | DONE | output | CMOS | Rises when a conversion completes, after every DATA pin has settled |
 
-DATA is loaded half a ring cycle after the last decision, and DONE is driven from a copy of that
-load strobe delayed by a kit delay cell, so you can register DATA on the rising edge of DONE.
+DATA is loaded when the last decision (D0) has been captured, and DONE is driven from a copy of
+that load strobe delayed by a kit delay cell, so you can register DATA on the rising edge of DONE.
 CLK rising always ends a conversion: an unfinished one is aborted without DONE.
 
 ## Layout of the repository
@@ -128,11 +146,11 @@ CLK rising always ends a conversion: an unfinished one is aborted without DONE.
 |---|---|
 | spice/ | one subcircuit a file: the seven leaf cells, binas_analog, binas_adc and the co-simulated logic view |
 | rtl/ | binas_sar.sv and the d_cosim wrapper binas_cosim.sv |
-| synth/, scripts/ | the Yosys script and the generator of the logic's gate view for the power bench |
+| synth/, scripts/ | the Yosys script and the generator of the logic's gate view for the power and capture benches |
 | bench/ | ngspice decks, each including bench/fixture.spice |
 | binas/ | the sine fit, transfer figures and code reader, with tests in tests/ |
 | signoff/ | binas.toml, the locked limits and the list of open items |
 | layout/ | the generator of the CDAC array's drawing and of its picture |
 | crossings/ | the configuration of the crossings, which CI does not run |
-| reference/ | the configuration of the tighter-tolerance staircase, which CI does not run |
+| reference/ | the configuration of the tighter-tolerance staircase and the fine-step power runs, which CI does not run |
 | doc/ | the design review table, the design notes, the crossings and the array's picture |

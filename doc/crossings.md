@@ -30,15 +30,16 @@ It runs the nine block benches (bootstrap, clock, comparator, ring, capture, set
 comparator_offset and comparator_noise) at the four crossings on three cores (set CORES to change
 that), then the settling bench once more at ss_cold_hv with the window that the ring leaves there
 (see below). The results are in build/crossings and build/crossings_settling, and the target exits
-non-zero when any row is missed. It takes about 20 minutes on three cores, most of it the four
+non-zero when any row is missed. It took about 15 minutes on three cores, most of it the four
 capture runs and the 120 offset samples.
 
 ## Results
 
-All figures are from the schematic, with estimated wire loads, made by `make crossings` on the
-commit that added the capture change and the reshaped comparator pair (the bootstrap row by a
-rerun of that bench after its clock block's ports were corrected, and the second settling run with
-the window below). The comparator noise rows run at 85 C at every crossing, as they do at the
+All figures are from the schematic, with estimated wire loads, made by `make crossings` on commit
+532d097, which merged the capture change and the reshaped comparator pair (the bootstrap rows by a
+rerun of that bench on commit a554fcd, whose bench has its clock block's ports corrected, and the
+second settling run with the window below, at 1.35 ns as in the Makefile of that commit). The
+settling bench simulates the extracted array. The comparator noise rows run at 85 C at every crossing, as they do at the
 corners. The offset is |mean| plus three sigma over 30 fixed-seed samples.
 
 | Block | Figure | Limit | ss_cold_hv | ff_hot_lv | ss_cold_rlow | ff_hot_rhigh |

@@ -1,7 +1,9 @@
 # Binas design notes
 
 Each entry is a failure met while building the design, with its cause and its fix. Figures come
-from schematic simulations run with `signoff sim` at the corner named.
+from simulations run with `signoff sim` at the corner named, on the schematic, with the extracted
+CDAC array in the converter and settling benches once the array was drawn, unless an entry names
+another run.
 
 ## Bootstrap switch
 
@@ -70,7 +72,9 @@ sees 1.991 V whatever the bootstrap does (a 50 fF load on trackb moved it by 1.5
 device that spans the rails sees its own few millivolts of coupling above 1.98 V. A 1.98 V rule at
 a 1.98 V supply leaves no room for any edge, so the remaining 37 mV at ff_hot (1.6 % of the
 supply) can only be closed by a clamp of the clock outputs or by a different reading of the rule
-for devices that sit between the rails.
+for devices that sit between the rails. With the converter's decoupling block (binas_decap) added
+to the bench, to see whether the bench's supply bounce was the cause, ff_hot still gave 2.0186 V,
+so the bench was left as it was.
 
 **Bootstrap bench stopped after the capture change.** The bench drives the switch from binas_clock,
 which gained the ports ready and last in the capture change, and ngspice stopped on too few
@@ -251,8 +255,10 @@ at 0.5 ns, the power deck at 0.25 ns, and the power bench counts the completed c
 a 0.5 ns cap the power bench in low-power mode still read 139 uW (VREFP 85 uW) although all eight
 conversions completed, while 0.25 ns gave 20.4 uW. That the gate view's result depends on the
 step cap is not understood yet, so a gate-level run with a finer step and a look for a real race
-in the step counter are listed as an open item. The step counter has since been removed, and the
-finer-step run is still open.
+in the step counter were listed as an open item. The step counter has since been removed, and the
+finer-step runs close the item (Power bench step, below): coarse steps let the gate view's kit
+cells miss ready edges, which is the simulation and not the logic, since the 0.25 ns and 0.05 ns
+runs agree and both complete every conversion.
 
 **SINAD 56.9 dB at tt against 57 dB.** The first sine64 run at tt gave 0.49 LSB rms of residual
 where an ideal quantizer leaves 0.29 LSB. The DC staircase at tt in fast mode showed an odd,
@@ -306,8 +312,8 @@ conversion and the bench read 16.8 uW. The 0.25 ns cap gave 22.34 uW over eight 
 22.44 uW over two, all done. A 0.05 ns run over the ten conversions of the old window did not
 finish within the bench's 60 minutes, so the comparison in low-power mode is made over two
 conversions after two for start-up, which is now the bench's window in that mode (each conversion
-there is 1 us, nearly all of it idle at the step cap): 0.05 ns gave LOWPOWER_FINE uW against 22.44
-uW (power, `signoff sim` at tt with power_cap and nconv set, schematic with the extracted array).
+there is 1 us, nearly all of it idle at the step cap): 0.05 ns gave 21.99 uW against 22.44
+uW, 2.0 % apart, with both conversions done and no overlap (power, `signoff sim` at tt with power_cap and nconv set, schematic with the extracted array).
 Why the gate view fails at 2 ns was not looked into further; the finer runs show no race.
 
 ## Run time
@@ -329,6 +335,14 @@ codes of the staircase.
 These times are single runs of the earlier circuit at tt with other runs on the machine, so they
 compare within a column only. The drivers now share one interlocked decode between the P and N
 plates of a bit, 19 MOSFETs a plate instead of 26.
+
+**The sign-off now takes 40 minutes.** The clean-clone CI run of commit fac4645 took 2417 s on eight
+cores: 1926 s for the converter's spec check, 468 s for the planted driver fault (two staircase
+runs) and a few seconds for the array's configuration. Its longest runs were sine64 (17.6 to 21.8
+minutes a corner), ripple in low-power mode (14.9 to 17.2), the power bench (10.3 and 12.0) and
+the staircase (5.2 to 9.0), each measured from its run folder's file times with up to eight runs
+at once. The power bench in low-power mode had taken over 40 minutes in the first build; its
+window is now two conversions (Power bench step, above).
 
 **Tighter-tolerance reference.** The staircase deck is also kept at reltol 1e-4 with Sparse 1.3
 and a 0.5 ns cap in both modes (Binas reference, `make reference`, outside CI). On the present
@@ -378,6 +392,7 @@ and the decision margin rose to 0.27, 0.42 and 0.11 ns; at the four crossings no
 fixed-seed samples at tt is 3.7 mV sigma, 11.4 mV at three sigma (schematic, `signoff sim` of
 comparator, comparator_noise and comparator_offset, and `make crossings` benches run singly).
 Merged with the capture change, whose shorter latch devices (4 um by 0.15 um) and output stage
-shorten the integration window, the comparator gives 317.6 uV of noise and a 0.102 ns decision
-margin at ff_hot, a 0.394 ns margin at ss_cold and 11.46 mV of offset at three sigma at tt
-(`signoff sim` of each bench at that corner, schematic).
+shorten the integration window, the comparator gives 291, 261 and 318 uV of noise at tt, ss_cold
+and ff_hot, decision margins of 0.26, 0.39 and 0.10 ns, and 11.46 mV of offset at three sigma at
+tt (the clean-clone CI run of commit fac4645, schematic); at the four crossings noise is 267 to
+302 uV and the smallest decision margin 0.078 ns (`make crossings` on commit 532d097).
