@@ -35,7 +35,7 @@ cdone done 0 10f
 
 * Average over whole conversions after two for start-up: eight in fast mode, two in low-power mode
 * In low-power mode each conversion is 1 us, nearly all of it idle at the step cap, so the window is
-* kept short. The codes move only the reference draw, about 4 % of the power in fast mode at tt.
+* kept short. The codes move mainly the reference draw, about 4 % of the power in fast mode at tt.
 * Cap the time step at 0.25 ns: with a 2 ns cap in low-power mode the gate view did not complete its
 * conversions, and 0.25 ns agrees with 0.05 ns (design notes, Power bench step).
 .param nconv={spd > 0.5 ? 8 : 2} power_cap=0.25n
