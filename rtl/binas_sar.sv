@@ -20,6 +20,8 @@ module binas_sar (
     logic [9:0] decided;
     logic [9:0] enable;
     logic [9:0] strobe;
+    logic       load;
+    logic       done_early;
 
     // Clear the conversion on track or disable
     assign clear_n = en & ~track;
@@ -62,18 +64,35 @@ module binas_sar (
     assign last = decided[1];
     assign stop = decided[0];
 
-    // Raise done and load the result on the capture of D0
-    always_ff @(posedge decided[0] or negedge clear_n)
-        if (!clear_n)
-            done <= 1'b0;
-        else
-            done <= 1'b1;
+    // Form the load strobe in named cells
+    // D0's flip-flop feeds both DATA[0] and this strobe, so the strobe passes a kit delay cell
+    // to give DATA[0] its setup time. The flow defines the load clock on the OR's output.
+    binas_load_gate load_gate (
+        .a (bit_p[0]),
+        .b (bit_n[0]),
+        .x (load)
+    );
 
-    always_ff @(posedge decided[0] or negedge en)
+    // Raise done and load the result on the capture of D0
+    always_ff @(posedge load or negedge clear_n)
+        if (!clear_n)
+            done_early <= 1'b0;
+        else
+            done_early <= 1'b1;
+
+    always_ff @(posedge load or negedge en)
         if (!en)
             data <= 10'd0;
         else
             data <= bit_p;
+
+    // Hold DONE back behind DATA
+    // DATA and done leave flip-flops on the same strobe, so DONE passes a kit delay cell to rise
+    // after every DATA output has settled. The flow times the margin.
+    binas_done_delay done_delay (
+        .a (done_early),
+        .x (done)
+    );
 
 endmodule
 
@@ -98,6 +117,49 @@ module binas_clock_gate (
             held = enable;
 
     assign gated = clock & held;
+`endif
+
+endmodule
+
+// Load strobe of the result
+module binas_load_gate (
+    input  logic a,
+    input  logic b,
+    output logic x
+);
+
+`ifdef SYNTHESIS
+    logic either;
+
+    sky130_fd_sc_hd__or2_2 kit_or (
+        .A (a),
+        .B (b),
+        .X (either)
+    );
+
+    sky130_fd_sc_hd__dlygate4sd1_1 kit_delay (
+        .A (either),
+        .X (x)
+    );
+`else
+    assign x = a | b;
+`endif
+
+endmodule
+
+// Delay of DONE behind DATA
+module binas_done_delay (
+    input  logic a,
+    output logic x
+);
+
+`ifdef SYNTHESIS
+    sky130_fd_sc_hd__dlygate4sd3_1 kit_delay (
+        .A (a),
+        .X (x)
+    );
+`else
+    assign x = a;
 `endif
 
 endmodule

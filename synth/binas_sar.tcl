@@ -12,8 +12,8 @@ yosys dfflibmap -liberty $liberty
 yosys abc -liberty $liberty -dont_use sky130_fd_sc_hd__lpflow_* -dont_use sky130_fd_sc_hd__probe_*
 yosys hilomap -hicell sky130_fd_sc_hd__conb_1 HI -locell sky130_fd_sc_hd__conb_1 LO
 yosys setundef -zero
-yosys splitnets -ports
 yosys opt_clean -purge
+yosys autoname
 
 # Write the netlist
 yosys tee -o $out/binas_sar.stat stat -liberty $liberty

@@ -1,0 +1,27 @@
+# Binas SAR logic, stock flow settings
+
+export DESIGN_NAME = binas_sar
+export DESIGN_NICKNAME = binas_sar
+export PLATFORM = sky130hd
+
+export SYNTH_NETLIST_FILES = $(BINAS_ROOT)/build/logic/binas_sar_hd.v
+export SDC_FILE = $(BINAS_ROOT)/flow/binas_sar.sdc
+
+# Repair at both extreme corners
+export CORNERS = slow fast
+export SLOW_LIB_FILES = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ss_n40C_1v60.lib
+export FAST_LIB_FILES = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ff_100C_1v95.lib
+export HOLD_SLACK_MARGIN = 0.05
+export SETUP_SLACK_MARGIN = 0.05
+
+export CORE_UTILIZATION = 25
+export PLACE_DENSITY = 0.5
+export NUM_CORES = 2
+
+# Keep the delay cells, skip the clock trees, leave the ports to the kit buffers outside
+export PRE_FLOORPLAN_TCL = $(BINAS_ROOT)/flow/keep_delays.tcl
+export PRE_CTS_TCL = $(BINAS_ROOT)/flow/pre_cts.tcl
+export POST_CTS_TCL = $(BINAS_ROOT)/flow/post_cts.tcl
+export SKIP_CTS_REPAIR_TIMING = 1
+export DONT_BUFFER_PORTS = 1
+export BINAS_SDC = $(BINAS_ROOT)/flow/binas_sar.sdc
