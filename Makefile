@@ -9,7 +9,7 @@ LIBERTY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_
 PYTHON ?= python3
 RTL := rtl/binas_sar.sv rtl/binas_cosim.sv
 
-.PHONY: all cosim gates sim fit test check clean cdac-gds drc lvs pex cdac-png crossings reference
+.PHONY: all cosim gates flow logic sim fit test check clean cdac-gds drc lvs pex cdac-png crossings reference
 
 all: cosim gates cdac-gds
 
@@ -22,9 +22,7 @@ build/cosim/binas_cosim.so: $(RTL)
 	# vlnggen names its library after a .v source, and these are .sv, so it writes .so
 	mv build/cosim/.so $@
 
-# Gate view of the logic for the power bench
-gates: build/logic/binas_logic_gates.spice
-
+# Synthesis of the logic
 build/logic/binas_sar.json: rtl/binas_sar.sv synth/binas_sar.tcl
 	mkdir -p build/logic
 	LIBERTY=$(LIBERTY) OUT=build/logic TMPDIR=/tmp yosys -q -l build/logic/yosys.log -c synth/binas_sar.tcl
@@ -32,8 +30,32 @@ build/logic/binas_sar.json: rtl/binas_sar.sv synth/binas_sar.tcl
 	@grep -Eq '^ +10 +[0-9.]+ +sky130_fd_sc_hd__dlclkp_1$$' build/logic/binas_sar.stat \
 		|| (echo "binas_sar.stat: expected 10 sky130_fd_sc_hd__dlclkp_1 cells"; exit 1)
 
-build/logic/binas_logic_gates.spice: build/logic/binas_sar.json scripts/logic_spice.py
+# Icarus's SDF reader takes a dot in an instance name for a scope, so the netlist for the flow has plain names
+build/logic/binas_sar_hd.v: build/logic/binas_sar.json synth/plain_names.py
+	$(PYTHON) synth/plain_names.py build/logic/binas_sar_yosys.v $@
+
+# Placed and routed logic, timed at the slow and fast corners
+ROUTED := build/flow/results/sky130hd/binas_sar/base/6_final.v
+FLOW_FILES := flow/run.sh flow/config.mk flow/binas_sar.sdc flow/report.tcl flow/keep_delays.tcl flow/pre_cts.tcl flow/post_cts.tcl
+
+flow: build/flow/ff_hot.sdf
+
+build/flow/ff_hot.sdf: build/logic/binas_sar_hd.v $(FLOW_FILES)
+	flow/run.sh
+
+# Gate view of the routed logic for the power and capture benches
+gates: build/logic/binas_logic_gates.spice
+
+build/logic/binas_routed.json: build/flow/ff_hot.sdf synth/routed_json.tcl
+	LIBERTY=$(LIBERTY) ROUTED=$(ROUTED) JSON=$@ TMPDIR=/tmp yosys -q -l build/logic/routed.log -c synth/routed_json.tcl
+
+build/logic/binas_logic_gates.spice: build/logic/binas_routed.json scripts/logic_spice.py
 	$(PYTHON) scripts/logic_spice.py $< $@
+
+# Logic bench, reset test and flow figures
+logic: gates
+	bench/logic/run.sh
+	$(PYTHON) flow/figures.py build/flow
 
 # One conversion run at a corner
 sim: all

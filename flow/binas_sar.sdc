@@ -19,10 +19,10 @@ create_clock -name ready -period 2.5 -waveform {0 1.0} [get_ports ready]
 
 # Load strobe of the result, after D0's flip-flops
 create_generated_clock -name load -source [get_ports ready] -divide_by 1 \
-    [get_pins load_gate.kit_or/X]
+    [get_pins load_gate_kit_or/X]
 
 # DONE at its pin, after the delay cell
-create_generated_clock -name done_pin -source [get_pins load_gate.kit_or/X] -divide_by 1 \
+create_generated_clock -name done_pin -source [get_pins load_gate_kit_or/X] -divide_by 1 \
     [get_ports done]
 
 set_propagated_clock [all_clocks]
@@ -58,7 +58,7 @@ set_output_delay -clock ready -min 0 [get_ports {up* dn*}]
 set_output_delay -clock ready 0 [get_ports {stop last}]
 
 # D0 into DATA[0] on the strobe that it raises
-set d0_flops [get_cells -quiet {g_bit[0].decided_p_* g_bit[0].decided_n_*}]
+set d0_flops [get_cells -quiet {g_bit_0__decided_p_* g_bit_0__decided_n_*}]
 if {[llength $d0_flops] != 2} {
     error "binas_sar.sdc: D0's two flip-flops not found"
 }

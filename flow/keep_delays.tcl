@@ -1,4 +1,4 @@
 # Keep the kit delay cells
 
 # The flow removes buffers that synthesis left, and it would take these two for such.
-set_dont_touch [get_cells {load_gate.kit_delay done_delay.kit_delay}]
+set_dont_touch [get_cells {load_gate_kit_delay done_delay_kit_delay}]

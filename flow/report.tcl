@@ -38,4 +38,4 @@ report_worst_slack -min -digits 4 >> $report.rpt
 report_checks -path_delay max -group_path_count 3 -digits 3 > $report.setup.txt
 report_checks -path_delay min -group_path_count 3 -digits 3 > $report.hold.txt
 report_check_types -max_slew -max_capacitance -max_fanout -violators > $report.drv.txt
-write_sdf -divider . -digits 4 $report.sdf
+write_sdf -divider . -include_typ -no_timestamp -digits 4 $report.sdf

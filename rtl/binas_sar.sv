@@ -22,6 +22,7 @@ module binas_sar (
     logic [9:0] strobe;
     logic       load;
     logic       done_early;
+    logic       done_late;
 
     // Clear the conversion on track or disable
     assign clear_n = en & ~track;
@@ -91,8 +92,12 @@ module binas_sar (
     // after every DATA output has settled. The flow times the margin.
     binas_done_delay done_delay (
         .a (done_early),
-        .x (done)
+        .x (done_late)
     );
+
+    // Keep DONE low while EN is low
+    // EN clears DATA at once, and DONE would otherwise still rise out of the delay cell on the cleared code.
+    assign done = done_late & en;
 
 endmodule
 

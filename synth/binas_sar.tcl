@@ -18,4 +18,4 @@ yosys autoname
 # Write the netlist
 yosys tee -o $out/binas_sar.stat stat -liberty $liberty
 yosys write_json $out/binas_sar.json
-yosys write_verilog -noattr $out/binas_sar_hd.v
+yosys write_verilog -noattr $out/binas_sar_yosys.v

@@ -41,6 +41,16 @@ module reset_test;
         unknowns += count;
     endtask
 
+    // Annotate the routed netlist's delays
+`ifdef SDF_SCOPE
+    initial begin
+        string sdf;
+
+        if ($value$plusargs("sdf=%s", sdf))
+            $sdf_annotate(sdf, `SDF_SCOPE);
+    end
+`endif
+
     initial begin
         unknowns = 0;
 

@@ -1,0 +1,207 @@
+// Binas logic bench around the model
+
+`timescale 1ns/1ps
+
+module logic_bench;
+
+    localparam real FULL_SCALE = 1.6;
+    localparam real LSB = FULL_SCALE / 1024.0;
+
+    real        vinp, vinn;
+    real        vrefp = 1.2, vrefn = 0.4, vcm = 0.8;
+    logic       clk, en, spd;
+    logic [9:0] data;
+    logic       done;
+
+    int         failures;
+    int         conversions;
+    int         completed;
+    int         aborted;
+    real        setup_ns;
+    real        data_changed;
+    bit         expect_done;
+    int         done_count;
+
+    typedef enum {CHANGE_EN, CHANGE_SPD, CHANGE_CLK} change_t;
+
+    binas_model adc (
+        .vinp  (vinp),
+        .vinn  (vinn),
+        .vrefp (vrefp),
+        .vrefn (vrefn),
+        .vcm   (vcm),
+        .clk   (clk),
+        .en    (en),
+        .spd   (spd),
+        .data  (data),
+        .done  (done)
+    );
+
+    // Annotate the routed netlist's delays
+`ifdef SDF_SCOPE
+    initial begin
+        string sdf;
+
+        if ($value$plusargs("sdf=%s", sdf))
+            $sdf_annotate(sdf, `SDF_SCOPE);
+    end
+`endif
+
+    // Track the last DATA change
+    always @(data)
+        data_changed = $realtime;
+
+    // Check every code that DONE flags
+    always @(posedge done) begin
+        logic [9:0] expected;
+
+        done_count++;
+        if ($realtime - data_changed < setup_ns) begin
+            failures++;
+            $display("logic_bench: DATA changed %.3f ns pulses_before DONE at %.3f ns", $realtime - data_changed, $realtime);
+        end
+        #0.001;
+        expected = adc.expected;
+        if (data !== expected) begin
+            failures++;
+            $display("logic_bench: code %0d, expected %0d, at %.3f ns", data, expected, $realtime);
+        end
+    end
+
+    // Set a differential input in volts
+    task automatic set_input(input real difference);
+        vinp = vcm + difference / 2.0;
+        vinn = vcm - difference / 2.0;
+    endtask
+
+    // Draw a differential input within the full scale
+    function automatic real random_input();
+        return ($urandom_range(0, 1 << 20) / real'(1 << 20) - 0.5) * FULL_SCALE;
+    endfunction
+
+    // Convert once, with CLK high for 25 ns of the period
+    task automatic convert(input real period, input bit must_complete);
+        int pulses_before;
+
+        pulses_before = done_count;
+        clk = 1'b1;
+        #25;
+        clk = 1'b0;
+        #(period - 25.0);
+        conversions++;
+        if (done_count > pulses_before)
+            completed++;
+        if (must_complete && done_count != pulses_before + 1) begin
+            failures++;
+            $display("logic_bench: %0d DONE pulses in a conversion that must complete, at %.3f ns",
+                     done_count - pulses_before, $realtime);
+        end
+    endtask
+
+    // Disturb one conversion at an offset from CLK falling, then check the next one
+    // A negative offset lands in the track phase.
+    task automatic disturb(input change_t signal, input real offset, input real period);
+        int pulses_before;
+
+        pulses_before = done_count;
+        set_input(random_input());
+        fork
+            begin
+                clk = 1'b1;
+                #25 clk = 1'b0;
+                #(period - 25.0);
+            end
+            begin
+                #(25.0 + offset);
+                case (signal)
+                    CHANGE_EN: begin
+                        en = 1'b0;
+                        #2 en = 1'b1;
+                    end
+                    CHANGE_SPD: spd = ~spd;
+                    CHANGE_CLK: begin
+                        clk = ~clk;
+                        #2 clk = ~clk;
+                    end
+                endcase
+            end
+        join
+        conversions++;
+        if (done_count > pulses_before)
+            completed++;
+        else
+            aborted++;
+
+        // Recover with SPD restored
+        spd = (period < 500.0);
+        set_input(random_input());
+        convert(period, 1'b1);
+    endtask
+
+    initial begin
+        int seed;
+        real period;
+
+        failures = 0;
+        conversions = 0;
+        completed = 0;
+        aborted = 0;
+        done_count = 0;
+        data_changed = 0.0;
+        if (!$value$plusargs("setup_ns=%f", setup_ns))
+            setup_ns = 0.0;
+        if (!$value$plusargs("seed=%d", seed))
+            seed = 1;
+        void'($urandom(seed));
+
+        // Reset, then start in fast mode
+        en = 1'b0;
+        spd = 1'b1;
+        clk = 1'b1;
+        set_input(LSB / 4.0);
+        #100 en = 1'b1;
+        convert(100.0, 1'b0);
+
+        // Convert random inputs in both modes
+        $display("logic_bench: random inputs");
+        for (int i = 0; i < 400; i++) begin
+            set_input(random_input());
+            convert(100.0, 1'b1);
+        end
+        spd = 1'b0;
+        for (int i = 0; i < 40; i++) begin
+            set_input(random_input());
+            convert(1000.0, 1'b1);
+        end
+        spd = 1'b1;
+
+        // Convert a quarter LSB either side of every code edge
+        $display("logic_bench: code edges");
+        for (int code = 1; code < 1024; code++)
+            for (int side = -1; side <= 1; side += 2) begin
+                set_input((code - 512) * LSB + side * LSB / 4.0);
+                convert(100.0, 1'b1);
+            end
+
+        // Change EN, SPD and CLK at every phase of a conversion
+        $display("logic_bench: EN, SPD and CLK changes");
+        for (int mode = 1; mode >= 0; mode--) begin
+            spd = mode;
+            period = mode ? 100.0 : 1000.0;
+            for (real offset = -20.0; offset < (mode ? 72.0 : 970.0); offset += (mode ? 0.25 : 2.5)) begin
+                if (offset > -2.0 && offset < 0.0)
+                    continue;
+                disturb(CHANGE_EN, offset, period);
+                disturb(CHANGE_SPD, offset, period);
+                disturb(CHANGE_CLK, offset, period);
+            end
+            spd = 1'b1;
+        end
+
+        $display("logic_bench: %0d conversions, %0d completed, %0d disturbed ones aborted",
+                 conversions, completed, aborted);
+        $display("failures = %0d", failures);
+        $finish;
+    end
+
+endmodule

@@ -1,0 +1,83 @@
+#!/bin/bash
+# Binas logic bench and reset test
+set -euo pipefail
+
+kit=$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/verilog
+routed=build/flow/results/sky130hd/binas_sar/base/6_final.v
+work=build/logic/bench
+model_scope=logic_bench.adc.sar
+mkdir -p "$work"
+failures=0
+unknowns=0
+
+# Compile one bench, on the RTL or on the routed netlist
+compile() {
+    local name=$1 top=$2 view=$3 scope=$4
+    shift 4
+    if [ "$view" = rtl ]; then
+        iverilog -g2012 -s "$top" -o "$work/$name.vvp" rtl/binas_sar.sv "$@"
+    else
+        iverilog -g2012 -gspecify -ginterconnect -s "$top" -DUNIT_DELAY=#0 -DSDF_SCOPE="$scope" -o "$work/$name.vvp" \
+            -I "$kit" "$kit/primitives.v" "$kit/sky130_fd_sc_hd.v" "$routed" "$@" 2> "$work/$name.compile.log" \
+            || { cat "$work/$name.compile.log"; exit 1; }
+    fi
+}
+
+# Run one bench and take its figure
+simulate() {
+    local name=$1 figure=$2 value
+    shift 2
+    echo "logic: running $name"
+    vvp -n "$work/$name.vvp" "$@" > "$work/$name.log" 2>&1 || { tail -20 "$work/$name.log"; exit 1; }
+    if grep -q 'SDF ERROR' "$work/$name.log"; then
+        grep -m5 'SDF ERROR' "$work/$name.log"
+        echo "logic: $name could not annotate its delays"
+        exit 1
+    fi
+    value=$(sed -n "s/^$figure = \([0-9]*\)$/\1/p" "$work/$name.log")
+    if [ -z "$value" ]; then
+        tail -20 "$work/$name.log"
+        echo "logic: $name printed no $figure"
+        exit 1
+    fi
+    grep -E '^(logic_bench|reset_test):' "$work/$name.log" | grep -v 'outputs known' | tail -5 || true
+    echo "logic: $name gave $figure = $value"
+    echo "$value"  > "$work/$name.figure"
+}
+
+# Copy the delays for Icarus
+# Its SDF reader finds no path for a wire that ends on a top-level port (those wires are under
+# 0.5 ps) and has no typical value in the header, so both are left out of the copy.
+for corner in ss_cold ff_hot; do
+    test -f "build/flow/$corner.sdf" || { echo "logic: build/flow/$corner.sdf is missing (make flow)"; exit 1; }
+    grep -v -E '^ *\((VOLTAGE|TEMPERATURE) |^ *\(INTERCONNECT [^ ]+ [^ .]+ \(' "build/flow/$corner.sdf" > "$work/$corner.sdf"
+done
+
+# Reset test on the RTL and on the routed netlist at both corners
+compile reset_rtl reset_test rtl "" bench/logic/reset_test.sv
+simulate reset_rtl reset_unknowns
+compile reset_routed reset_test routed reset_test.dut bench/logic/reset_test.sv
+for corner in ss_cold ff_hot; do
+    cp "$work/reset_routed.vvp" "$work/reset_$corner.vvp"
+    simulate "reset_$corner" reset_unknowns +sdf=$work/$corner.sdf
+done
+
+# Logic bench around the model, on the RTL and on the routed netlist at both corners
+# The routed runs also require every DATA pin to settle 0.2 ns before DONE.
+compile bench_rtl logic_bench rtl "" bench/logic/logic_bench.sv model/binas_model.sv
+simulate bench_rtl failures
+compile bench_routed logic_bench routed "$model_scope" bench/logic/logic_bench.sv model/binas_model.sv
+for corner in ss_cold ff_hot; do
+    cp "$work/bench_routed.vvp" "$work/bench_$corner.vvp"
+    simulate "bench_$corner" failures +sdf=$work/$corner.sdf +setup_ns=0.2
+done
+
+# Sum the figures
+for name in reset_rtl reset_ss_cold reset_ff_hot; do
+    unknowns=$((unknowns + $(cat "$work/$name.figure")))
+done
+for name in bench_rtl bench_ss_cold bench_ff_hot; do
+    failures=$((failures + $(cat "$work/$name.figure")))
+done
+echo "reset_unknowns = $unknowns"
+echo "failures = $failures"
