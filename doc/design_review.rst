@@ -68,8 +68,8 @@ hand and simulated the other two cases.
      - CLK rising clears the conversion state, stops the ring through ring enable and returns
        the drivers to VCM.
      - spd_change bench at tt: SPD falls in one conversion and returns in a later one with a
-       100 ns clock (rows spd_change_flags and spd_change_recovery). The logic bench with SPD
-       and EN changes in every phase is an open item of signoff/pending.
+       100 ns clock (rows spd_change_flags and spd_change_recovery). The logic bench changes
+       EN, SPD and CLK at every phase of a conversion in both modes (row logic_bench).
    * - R7
      - A ring biased by a poly resistor ran at 3.9 ns at ss with res low while the comparator
        and logic stayed slow.
@@ -117,10 +117,12 @@ hand and simulated the other two cases.
        converter keeps nine bits.
      - serious
      - D0 is captured on its own gated copy of ready, and DONE and the result are loaded on the
-       rise of bit 0 decided, an OR gate after the D0 flip-flops, in the same conversion.
+       rise of bit 0 decided, an OR gate and a kit delay cell after the D0 flip-flops, in the same
+       conversion.
      - The capture bench runs the gate view with kit cells as transistors and counts completed
-       conversions. The flow's check of the same constraint is an open item of
-       signoff/pending.
+       conversions. The flow times D0 to DATA[0] on the load strobe that D0 raises (rows
+       setup_slack and hold_slack), and the logic bench runs the routed netlist with its delays
+       at both corners.
    * - C2
      - DATA leaves its flip-flops a clock-to-output delay after DONE rises, so a user who
        registers DATA on DONE can capture the old code or a mixture.
@@ -128,8 +130,8 @@ hand and simulated the other two cases.
      - The DONE pin is driven from a copy of the load strobe delayed by a kit delay cell, so
        every DATA pin settles before DONE rises.
      - staircase at every corner and in both modes prints the time from the last DATA pin change
-       to DONE rising at the pins (row data_setup, at least 0.2 ns). The flow's check of the
-       same constraint is an open item of signoff/pending.
+       to DONE rising at the pins (row data_setup, at least 0.2 ns). The flow holds DATA 0.2 ns
+       ahead of DONE at its slow and fast corners (row setup_slack).
    * - R12
      - At ss_cold a decision at about 14 uV raised ready just after ring_clk fell, as a 0.56 ns
        pulse too short to pass the strobe decode, while the step counter still advanced, so the
@@ -159,10 +161,11 @@ hand and simulated the other two cases.
      - DONE's setup to the DATA pins holds in the co-simulated view, whose logic has one delay,
        but nothing checks it on gates with their own delays.
      - serious
-     - The setup becomes a timing constraint of binas_sar's flow.
+     - The delay cell moves inside binas_sar's netlist, and the setup becomes a timing
+       constraint of its flow.
      - staircase row data_setup on the co-simulated view at every corner and in both modes; the
-       flow's check is an open item of signoff/pending (done_setup_gates), as the flow is not
-       built yet.
+       flow's constraint at its slow and fast corners (row setup_slack); the logic bench on the
+       routed netlist with its delays requires 0.2 ns at both corners.
    * - R15
      - With a gain error of 3.6 to 5.0 %, the staircase levels meant to straddle codes 256 and
        768 landed 9 to 13 codes from the real transitions, and the ripple bench's DC level sat an

@@ -208,6 +208,36 @@ inside 200 buf_1 cells took 15 s and 1600 took 54 s, while 800 MOSFETs at the to
 costs about 20 s. The bench therefore runs four conversions (5, -14 and 50 uV and -0.3 V) with KLU,
 about 2.5 CPU minutes at tt, over the two minutes aimed at.
 
+**D0 raced its own load strobe into DATA[0].** D0's flip-flop drives both DATA[0] and, through the
+OR that forms the load strobe, the clock of the DATA flip-flops. With the OR alone between them
+(about 0.15 ns at tt) against the flip-flop's 0.11 ns setup time in the tt Liberty and a 5 %
+derate, the same-conversion check of the flow had no margin to spare. A kit delay cell
+(dlygate4sd1_1) now follows the OR, and the routed logic meets that check with 0.60 ns at ss_cold
+and 0.25 ns at ff_hot.
+
+**The stock flow removed both delay cells.** Its floorplan and placement steps remove buffers that
+synthesis left, and they took dlygate4sd1_1 and dlygate4sd3_1 for such, so DONE lost its delay.
+flow/keep_delays.tcl marks both cells dont_touch before the floorplan.
+
+**Clock trees made the ready-to-driver path too long.** The tree builder put two levels of
+clkbuf_16 on ready and on every gated copy, 1.2 to 1.4 ns of latency at ss_cold, and ready to up8
+took 2.56 ns against the 1.8 ns of logic_ns. The clocks are now hidden from the tree builder and
+restored for the repair that follows it, and the ports are left unbuffered, since the gate view
+and the co-simulated view put kit buffers outside the logic. Ready to the drivers then takes
+1.43 ns at ss_cold and 0.46 ns at ff_hot against 1.8 and 0.6 ns.
+
+**EN falling between the load strobe and DONE flagged a cleared code.** EN clears DATA at once,
+while DONE still rose out of its delay cell, so the routed netlist at ff_hot raised DONE 0.13 ns
+after DATA had been cleared to 0. This was seen in Icarus with the routed netlist's delays and a
+simple stand-in for the model, before the model existed. DONE is now the delay cell's output ANDed
+with EN.
+
+**Icarus read no delays onto the routed netlist.** Its SDF reader takes a dot in an instance name
+for a scope even when escaped, and the names of the flattened netlist carry dots and brackets
+(g_bit[0].gate.kit_gate). The netlist handed to the flow now has plain names (synth/plain_names.py).
+It also finds no path for a wire that ends on a top-level port, so the simulation copy of the SDF
+leaves those wires out; each is under 0.5 ps.
+
 ## CDAC, drivers and decoupling
 
 **VDD decoupling measured 0.3 pF instead of 20 pF.** The MOS capacitor had its drain on the plate
