@@ -9,7 +9,7 @@ LIBERTY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_
 PYTHON ?= python3
 RTL := rtl/binas_sar.sv rtl/binas_cosim.sv
 
-.PHONY: all cosim gates flow logic sim fit test check clean cdac-gds drc lvs pex cdac-png crossings reference
+.PHONY: all cosim gates flow flow-loads logic sim fit test check clean cdac-gds drc lvs pex cdac-png crossings reference
 
 all: cosim gates cdac-gds
 
@@ -36,12 +36,19 @@ build/logic/binas_sar_hd.v: build/logic/binas_sar.json synth/plain_names.py
 
 # Placed and routed logic, timed at the slow and fast corners
 ROUTED := build/flow/results/sky130hd/binas_sar/base/6_final.v
-FLOW_FILES := flow/run.sh flow/config.mk flow/binas_sar.sdc flow/report.tcl flow/keep_delays.tcl flow/pre_cts.tcl flow/post_cts.tcl
+FLOW_FILES := flow/run.sh flow/config.mk flow/binas_sar.sdc flow/loads.tcl flow/report.tcl flow/keep_delays.tcl flow/pre_cts.tcl flow/post_cts.tcl
 
 flow: build/flow/ff_hot.sdf
 
 build/flow/ff_hot.sdf: build/logic/binas_sar_hd.v $(FLOW_FILES)
 	flow/run.sh
+
+# Output loads of the logic from the schematics at tt (flow/loads.tcl is committed)
+flow-loads:
+	mkdir -p build/flow-loads
+	printf '* tt\n.lib $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice tt\n.param vdd=1.8 vrefp=1.2 vrefn=0.4 vcm=0.8\n' > build/flow-loads/header.spice
+	cat spice/binas_driver.spice spice/binas_clock.spice > build/flow-loads/schematic_tt.spice
+	$(PYTHON) flow/loads.py build/flow-loads/header.spice build/flow-loads/schematic_tt.spice flow/loads.tcl
 
 # Gate view of the routed logic for the power and capture benches
 gates: build/logic/binas_logic_gates.spice

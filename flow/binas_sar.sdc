@@ -29,9 +29,13 @@ set_propagated_clock [all_clocks]
 set_timing_derate -early 0.95
 set_timing_derate -late 1.05
 
-# Drive and load like the co-simulated view
+# Drive like the co-simulated view
 set_input_transition 0.15 [all_inputs]
-set_load 0.005 [all_outputs]
+
+# Load each output with the pins that it drives in the converter
+# The ports are timed as if they drove the drivers and the clock block directly, with the route
+# estimates of the analog core, which is harsher than the kit buffers of the gate view.
+source $::env(BINAS_LOADS)
 
 # Decisions arrive with ready
 # The comparator raises outp or outn 0.07 ns or more ahead of ready (its bench, ff_hot) and

@@ -25,3 +25,4 @@ export POST_CTS_TCL = $(BINAS_ROOT)/flow/post_cts.tcl
 export SKIP_CTS_REPAIR_TIMING = 1
 export DONT_BUFFER_PORTS = 1
 export BINAS_SDC = $(BINAS_ROOT)/flow/binas_sar.sdc
+export BINAS_LOADS ?= $(BINAS_ROOT)/flow/loads.tcl

@@ -3,7 +3,8 @@
 set -euo pipefail
 
 root=$(pwd)
-work=$root/build/flow
+work=${FLOW_WORK:-$root/build/flow}
+export BINAS_LOADS=${BINAS_LOADS:-$root/flow/loads.tcl}
 flow_make() {
     make -C "$FLOW_HOME" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" BINAS_ROOT="$root" "$@"
 }
