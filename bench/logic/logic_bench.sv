@@ -19,8 +19,11 @@ module logic_bench;
     int         aborted;
     real        setup_ns;
     real        data_changed;
-    bit         expect_done;
     int         done_count;
+    int         count_at_fall;
+    bit         counting;
+    bit         must_finish;
+    bit         was_disturbed;
 
     typedef enum {CHANGE_EN, CHANGE_SPD, CHANGE_CLK} change_t;
 
@@ -58,7 +61,7 @@ module logic_bench;
         done_count++;
         if ($realtime - data_changed < setup_ns) begin
             failures++;
-            $display("logic_bench: DATA changed %.3f ns pulses_before DONE at %.3f ns", $realtime - data_changed, $realtime);
+            $display("logic_bench: DATA changed %.3f ns before DONE at %.3f ns", $realtime - data_changed, $realtime);
         end
         #0.001;
         expected = adc.expected;
@@ -79,36 +82,49 @@ module logic_bench;
         return ($urandom_range(0, 1 << 20) / real'(1 << 20) - 0.5) * FULL_SCALE;
     endfunction
 
+    // Close the previous conversion as CLK falls for the next one
+    // A DONE that follows CLK rising by less than its delay still belongs to the conversion
+    // before, so every conversion is counted from its CLK fall to the next.
+    task automatic start(input bit must_complete, input bit disturbed);
+        int pulses;
+
+        if (counting) begin
+            pulses = done_count - count_at_fall;
+            conversions++;
+            if (pulses > 0)
+                completed++;
+            else if (was_disturbed)
+                aborted++;
+            if (must_finish && pulses != 1) begin
+                failures++;
+                $display("logic_bench: %0d DONE pulses in a conversion that must complete, before %.3f ns",
+                         pulses, $realtime);
+            end
+        end
+        counting = 1'b1;
+        count_at_fall = done_count;
+        must_finish = must_complete;
+        was_disturbed = disturbed;
+        clk = 1'b0;
+    endtask
+
     // Convert once, with CLK high for 25 ns of the period
     task automatic convert(input real period, input bit must_complete);
-        int pulses_before;
-
-        pulses_before = done_count;
         clk = 1'b1;
         #25;
-        clk = 1'b0;
+        start(must_complete, 1'b0);
         #(period - 25.0);
-        conversions++;
-        if (done_count > pulses_before)
-            completed++;
-        if (must_complete && done_count != pulses_before + 1) begin
-            failures++;
-            $display("logic_bench: %0d DONE pulses in a conversion that must complete, at %.3f ns",
-                     done_count - pulses_before, $realtime);
-        end
     endtask
 
     // Disturb one conversion at an offset from CLK falling, then check the next one
     // A negative offset lands in the track phase.
     task automatic disturb(input change_t signal, input real offset, input real period);
-        int pulses_before;
-
-        pulses_before = done_count;
         set_input(random_input());
+        clk = 1'b1;
         fork
             begin
-                clk = 1'b1;
-                #25 clk = 1'b0;
+                #25;
+                start(1'b0, 1'b1);
                 #(period - 25.0);
             end
             begin
@@ -126,11 +142,6 @@ module logic_bench;
                 endcase
             end
         join
-        conversions++;
-        if (done_count > pulses_before)
-            completed++;
-        else
-            aborted++;
 
         // Recover with SPD restored
         spd = (period < 500.0);
@@ -198,6 +209,10 @@ module logic_bench;
             spd = 1'b1;
         end
 
+        // Close the last conversion
+        clk = 1'b1;
+        #25;
+        start(1'b0, 1'b0);
         $display("logic_bench: %0d conversions, %0d completed, %0d disturbed ones aborted",
                  conversions, completed, aborted);
         $display("failures = %0d", failures);
