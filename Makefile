@@ -9,7 +9,7 @@ LIBERTY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_
 PYTHON ?= python3
 RTL := rtl/binas_sar.sv rtl/binas_cosim.sv
 
-.PHONY: all cosim gates sim fit test check clean cdac-gds drc lvs pex cdac-png crossings reference
+.PHONY: all cosim gates sim fit test check clean cdac-gds drc lvs pex cdac-png crossings reference datasheet plots
 
 all: cosim gates cdac-gds
 
@@ -88,6 +88,19 @@ reference: all
 	signoff sim reference/binas_reference.toml staircase_reference --corner tt --at spd=0,1 --samples 0 -j 2 --out build/reference || status=1; \
 	signoff sim reference/binas_reference.toml power --corner tt --at spd=0,1 --at power_cap=5e-11 --samples 0 -j 2 --out build/reference_power || status=1; \
 	exit $$status
+
+# Datasheet and plots from the sign-off run in SIGNOFF_DIR, named by RUN
+RUN ?=
+SIGNOFF_DIR ?= build/signoff
+
+datasheet:
+	@test -n "$(RUN)" || (echo 'RUN names the sign-off run, for example RUN="clean-clone CI run of commit abc1234"'; exit 2)
+	$(PYTHON) -m binas.datasheet --run "$(RUN)" --signoff $(SIGNOFF_DIR) --out doc/datasheet.md
+
+# Needs matplotlib, which CI does not install
+plots:
+	@test -n "$(RUN)" || (echo 'RUN names the sign-off run, for example RUN="clean-clone CI run of commit abc1234"'; exit 2)
+	$(PYTHON) -m binas.plots --run "$(RUN)" --signoff $(SIGNOFF_DIR) --out doc
 
 test:
 	$(PYTHON) -m pytest -q tests

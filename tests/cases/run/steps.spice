@@ -1,0 +1,2 @@
+* Steps test deck
+xone a b cell_one

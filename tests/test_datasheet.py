@@ -1,0 +1,109 @@
+import struct
+import zlib
+from pathlib import Path
+
+import pytest
+
+from binas import datasheet, runs
+from test_runs import CASE, case_run
+
+LABEL = "case run of the tests"
+
+
+def rows_of(tmp_path):
+    return runs.load_run("steps.toml", CASE, case_run(tmp_path))
+
+
+def png(chunks):
+    """A one-pixel PNG with the given text chunks."""
+    def chunk(kind, body):
+        return struct.pack(">I", len(body)) + kind + body + struct.pack(">I", zlib.crc32(kind + body))
+    header = struct.pack(">IIBBBBB", 1, 1, 8, 0, 0, 0, 0)
+    text = b"".join(chunk(b"tEXt", key.encode() + b"\0" + value.encode()) for key, value in chunks.items())
+    return (b"\x89PNG\r\n\x1a\n" + chunk(b"IHDR", header) + text
+            + chunk(b"IDAT", zlib.compress(b"\0\0")) + chunk(b"IEND", b""))
+
+
+@pytest.mark.parametrize("value, text", [
+    (0.0, "0"), (6.52632e-05, "< 0.001"), (-4e-4, "> -0.001"), (214.283, "214"), (10.0, "10"),
+    (1024.0, "1024"), (-10.781572, "-10.8"), (0.019409, "0.0194"), (2.017024, "2.02"), (1234.5, "1234"),
+])
+def test_numbers(value, text):
+    assert datasheet.number(value) == text
+
+
+def test_worst_seed_follows_the_limit_in_both_orders(tmp_path):
+    _, rows, _ = rows_of(tmp_path)
+    seeds = rows[2]
+    assert datasheet.cell(seeds, "tt") == "0.8 worst of 3"
+    seeds.values.reverse()
+    assert datasheet.cell(seeds, "tt") == "0.8 worst of 3"
+    low = runs.Spec("low", "low", "steps.margin_ns", minimum=15)
+    assert datasheet.worst(low, [18.0, 16.0, 40.0]) == 16.0
+    assert datasheet.worst(low, [40.0, 16.0, 18.0]) == 16.0
+    high = runs.Spec("high", "high", "steps.error_lsb", maximum=1.5)
+    assert datasheet.worst(high, [0.2, 0.9, 0.1]) == 0.9
+    assert datasheet.worst(high, [0.1, 0.9, 0.2]) == 0.9
+
+
+def test_fast_mode_comes_first(tmp_path):
+    _, rows, _ = rows_of(tmp_path)
+    assert datasheet.cell(rows[0], "tt") == "0.2, 0.1"
+    assert datasheet.cell(rows[0], "ss_cold") == "0.3, 1.7"
+    assert datasheet.cell(rows[1], "ss_cold") == "18.8"
+    assert datasheet.cell(rows[3], "tt") == ""
+
+
+def test_three_sigma_range():
+    spec = runs.Spec("offset", "offset", "comparator_offset.offset_mv", maximum=15)
+    items = [runs.Value("tt", statistic="3sigma", value=11.458), runs.Value("tt", statistic="3sigma", value=-10.78)]
+    assert datasheet.group(spec, items) == "-10.8 to 11.5"
+
+
+def test_repeated_place_without_samples_fails():
+    spec = runs.Spec("twice", "twice", "steps.error_lsb", maximum=1.5)
+    with pytest.raises(runs.RunError, match="without sample numbers"):
+        datasheet.group(spec, [runs.Value("tt", value=0.1), runs.Value("tt", value=0.2)])
+
+
+def test_open_rows_take_their_reasons(tmp_path):
+    loaded = [rows_of(tmp_path)]
+    found, unlisted = datasheet.open_rows(loaded, runs.read_pending(CASE / "pending"))
+    assert found == ["| step_error | 1.7 LSB at ss_cold spd=0 | not in signoff/pending |",
+                     "| step_model | not measured | the model bench is not built yet |"]
+    assert unlisted == ["steps:spec:step_error"]
+
+
+def test_render_names_the_run_corners_and_sources(tmp_path):
+    loaded = [rows_of(tmp_path)]
+    (tmp_path / "sine64.png").write_bytes(png({"Source": "another run"}))
+    (tmp_path / "staircase.png").write_bytes(png({"Source": LABEL}))
+    text, _ = datasheet.render(LABEL, loaded, runs.read_pending(CASE / "pending"), tmp_path)
+    assert f"one sign-off run: {LABEL}." in text
+    assert "Configuration steps ended in SIGNOFF OPEN." in text
+    assert "| Row | Limit | ss_cold | tt | Source | Bench | Status |" in text
+    assert "| Step error, both modes | at most 1.5 LSB | 0.3, 1.7 | 0.2, 0.1 | schematic | steps | missed |" in text
+    assert "| Model SNDR | at least 55 dB |  |  | model | model | open |" in text
+    assert "(drawn from another run, not from the run above)" in text
+    assert "Not drawn from this run: model_spectrum.png, model_linearity.png." in text
+    assert text.endswith("\n") and not text.endswith("\n\n")
+
+
+def test_png_text_and_bad_png(tmp_path):
+    path = tmp_path / "plot.png"
+    path.write_bytes(png({"Source": LABEL, "Software": "binas/plots.py"}))
+    assert datasheet.png_text(path) == {"Source": LABEL, "Software": "binas/plots.py"}
+    path.write_bytes(b"GIF89a")
+    with pytest.raises(runs.RunError, match="not a PNG"):
+        datasheet.png_text(path)
+
+
+def test_main_refuses_an_empty_label(tmp_path):
+    assert datasheet.main(["--run", " ", "--signoff", str(tmp_path), "--out", str(tmp_path / "sheet.md")]) == 2
+
+
+def test_main_fails_on_a_missing_run(tmp_path):
+    assert datasheet.main(["--run", LABEL, "--signoff", str(tmp_path / "build" / "signoff"),
+                           "--project", str(Path(__file__).resolve().parent.parent),
+                           "--out", str(tmp_path / "sheet.md")]) == 1
+    assert not (tmp_path / "sheet.md").exists()

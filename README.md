@@ -112,6 +112,22 @@ make check
 The targets model-sndr, dnl, logic and datasheet come with their parts, which are listed in
 `signoff/pending`.
 
+## Datasheet
+
+doc/datasheet.md describes Binas for its users: pins, timing, both modes, every row at every corner
+with the source of each figure, the open rows and how to integrate the IP. It is generated from a
+sign-off run, which it names:
+
+```
+make datasheet RUN="clean-clone CI run of commit abc1234" SIGNOFF_DIR=build/signoff
+```
+
+SIGNOFF_DIR holds the run's binas and binas_cdac folders, and the configuration and
+signoff/pending are read from the tree two levels above it. `make plots` with the same variables
+draws the staircase and sine64 plots into doc/ and stores the run's name in each PNG. It needs
+matplotlib, which CI does not install. The datasheet in doc/ now comes from the sign-off run of
+commit fac4645, before the model and the logic were built.
+
 ## Layout
 
 The two split capacitor arrays are drawn (layout/cdac.py: 3 um by 3 um cap_mim_m3_1 units in
