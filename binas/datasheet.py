@@ -92,13 +92,13 @@ def corner_table(config):
 
 def row_table(config, rows, pending):
     names = [corner["name"] for corner in ordered_corners(config)]
-    lines = [f"| Row | Limit | {' | '.join(names)} | Source | Bench | Status |",
-             "|---|---|" + "---|" * len(names) + "---|---|---|"]
+    lines = [f"| Row | Description | Limit | {' | '.join(names)} | Source | Bench | Status |",
+             "|---|---|---|" + "---|" * len(names) + "---|---|---|"]
     for row in rows:
         key = f"{config.name}:spec:{row.spec.name}"
         text = row.spec.about[0].upper() + row.spec.about[1:]
         figures = " | ".join(cell(row, name) for name in names)
-        lines.append(f"| {text} | {limit(row)} | {figures} | {row.source} | {row.spec.bench} "
+        lines.append(f"| {row.spec.name} | {text} | {limit(row)} | {figures} | {row.source} | {row.spec.bench} "
                      f"| {status(row, key in pending)} |")
     return lines
 

@@ -81,9 +81,9 @@ def test_render_names_the_run_corners_and_sources(tmp_path):
     text, _ = datasheet.render(LABEL, loaded, runs.read_pending(CASE / "pending"), tmp_path)
     assert f"one sign-off run: {LABEL}." in text
     assert "Configuration steps ended in SIGNOFF OPEN." in text
-    assert "| Row | Limit | ss_cold | tt | Source | Bench | Status |" in text
-    assert "| Step error, both modes | at most 1.5 LSB | 0.3, 1.7 | 0.2, 0.1 | schematic | steps | missed |" in text
-    assert "| Model SNDR | at least 55 dB |  |  | model | model | open |" in text
+    assert "| Row | Description | Limit | ss_cold | tt | Source | Bench | Status |" in text
+    assert "| step_error | Step error, both modes | at most 1.5 LSB | 0.3, 1.7 | 0.2, 0.1 | schematic | steps | missed |" in text
+    assert "| step_model | Model SNDR | at least 55 dB |  |  | model | model | open |" in text
     assert "(drawn from another run, not from the run above)" in text
     assert "Not drawn from this run: model_spectrum.png, model_linearity.png." in text
     assert text.endswith("\n") and not text.endswith("\n\n")

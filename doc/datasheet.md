@@ -86,74 +86,74 @@ The corners are these:
 
 ### Specification and design rows
 
-| Row | Limit | ss_cold | tt | ff_hot | Source | Bench | Status |
-|---|---|---|---|---|---|---|---|
-| DC staircase error after offset and gain fit, both modes, typical | at most 1.5 LSB |  | < 0.001, < 0.001 |  | extracted array | staircase | met |
-| DC staircase error after offset and gain fit, both modes, every corner | at most 1.5 LSB | < 0.001, < 0.001 | < 0.001, < 0.001 | 0.883, 0.883 | extracted array | staircase | met |
-| Fast mode, last bit decided before the next track phase (extracted array) | at least 15 ns | 18.8 | 39.3 | 48.6 | extracted array | sine64 | met |
-| Fast mode, 64-conversion sine-fit SINAD at 4.53125 MHz, -1 dBFS | at least 57 dB | 61 | 60.2 | 59.5 | extracted array | sine64 | met |
-| Model against transistors on the 64-conversion SINAD | at most 1.5 dB |  |  |  | extracted array | sine64 | open |
-| Code span of 32 conversions of a DC input, 100 mVpp at 2.3 MHz on VDD, both modes | at most 2 LSB | 1, 1 | 1, 1 | 0, 0 | extracted array | ripple | met |
-| Supply plus reference power, fast mode at 10 MS/s | at most 300 uW |  | 214 |  | extracted array, logic as kit transistors | power | met |
-| Supply plus reference power, low-power mode at 1 MS/s | at most 40 uW |  | 22.4 |  | extracted array, logic as kit transistors | power | met |
-| Model SNDR, fast mode, -1 dBFS, 4096 samples, coherent bin near 4.53 MHz | at least 55 dB |  |  |  | model | model | open |
-| Model DNL, sine histogram, largest magnitude | at most 0.7 LSB |  |  |  | model | model | open |
-| Model codes that never occur in the sine histogram | at most 0 |  |  |  | model | model | open |
-| Model INL, sine histogram, largest magnitude | at most 1 LSB |  |  |  | model | model | not measured (stretch) |
-| Model SNDR, fast mode, stretch | at least 57 dB |  |  |  | model | model | not measured (stretch) |
-| Untrimmed offset, reported only | reported, LSB |  |  |  | model | model | not measured (stretch) |
-| Untrimmed gain error, reported only | reported, % |  |  |  | model | model | not measured (stretch) |
-| Self-checking bench of the SAR logic around the model | at most 0 |  |  |  | RTL | logic | open |
-| Outputs unknown after reset in Icarus | at most 0 |  |  |  | RTL | logic | open |
-| Routing violations and unrouted nets of the SAR logic | at most 0 |  |  |  | routed netlist | flow | open |
-| Worst setup slack, slow and fast corners, 5% derate | at least 0 ns |  |  |  | routed netlist | flow | open |
-| Worst hold slack, slow and fast corners, 5% derate | at least 0 ns |  |  |  | routed netlist | flow | open |
-| DC staircase error after offset and gain fit, fast mode, three fixed mismatch seeds | at most 1.5 LSB |  | 0.816 worst of 3 |  | extracted array | staircase | met |
-| Time during which any bit has up and dn both high, staircase (design review R13) | at most 0 ns | 0, 0 | 0, 0 | 0, 0 | extracted array | staircase | met |
-| Time during which any bit has up and dn both high, 64-conversion sine (design review R13) | at most 0 ns | 0 | 0 | 0 | extracted array | sine64 | met |
-| Time during which any bit has up and dn both high, supply ripple (design review R13) | at most 0 ns | 0, 0 | 0, 0 | 0, 0 | extracted array | ripple | met |
-| Time during which any bit has up and dn both high while SPD changes (design review R13) | at most 0 ns |  | 0 |  | extracted array | spd_change | met |
-| Time during which any bit has up and dn both high, logic as kit transistors (design review R13) | at most 0 ns |  | 0, 0 |  | extracted array, logic as kit transistors | power | met |
-| Ring pulses in every conversion, at least ten (design review R10) | at least 10 | 10, 10 | 10, 10 | 10, 10 | extracted array | staircase | met |
-| Ring pulses in every conversion, at most ten, so no runt follows DONE (design review R10) | at most 10 | 10, 10 | 10, 10 | 10, 10 | extracted array | staircase | met |
-| Largest bit residual at its next decision, references through the package (design review R2) | at most 0.25 LSB | 0.0194 | 0.00479 | 0.0176 | extracted array | settling | met |
-| Fast-mode ring period over the bit-cycle sum of its corner (design review R1, R7) | at least 0 ns | 0.537 | 0.346 | 0.344 | schematic | ring | met |
-| Last-bit bound of 6.3 ns over the fast-mode ring period (design review R1, R7) | at least 0 ns | 0.313 | 2.5 | 3.51 | schematic | ring | met |
-| Shortest ring pulse when enable falls at the worst moment (design review R10) | at least 1 ns | 2.92 | 1.83 | 1.34 | schematic | ring | met |
-| Decision-time budget of the corner less the decision time for a half-LSB input | at least 0 ns | 0.394 | 0.255 | 0.102 | schematic | comparator | met |
-| Correct decisions for plus and minus half an LSB | at least 2 | 2 | 2 | 2 | schematic | comparator | met |
-| Peak of the losing output over VDD, inputs of 0 and 1 uV held through the common-mode dip (design review R13) | at most 0.3 | 0.00539 | 0.00767 | 0.00984 | schematic | comparator | met |
-| Bits left at VCM after conversions of residues from 5 to 50 uV and 0.3 V, logic as kit transistors (design review R12) | at most 0 | 0 | 0 | 0 | schematic, logic as kit transistors | capture | met |
-| Sampling switch on-resistance, worst of 0.4, 0.8 and 1.2 V (design review R11) | at most 200 ohm | 141 | 133 | 129 | schematic | bootstrap | met |
-| Largest gate-source, gate-drain or drain-source voltage in the bootstrap at Vin = 1.2 V (design review R11) | at most 1.98 V | 1.81 | 1.84 | 2.02 | schematic | bootstrap | open |
-| CLK falling to track falling | at most 0.5 ns | 0.318 | 0.219 | 0.157 | schematic | clock | met |
-| Ring enable rises only after the sampling switch is off | at least 0 ns | 0.391 | 0.227 | 0.158 | schematic | clock | met |
-| Decoupling on VREFP at its own voltage (design review R2) | at least 20 pF | 28.6 | 25.5 | 22.5 | schematic | decap | met |
-| Decoupling on VREFN at its own voltage (design review R2) | at least 20 pF | 28.6 | 25.5 | 22.5 | schematic | decap | met |
-| Decoupling on VCM at its own voltage (design review R2) | at least 20 pF | 28.6 | 25.5 | 22.5 | schematic | decap | met |
-| Decoupling on VDD at its own voltage | at least 20 pF | 22.9 | 22.9 | 23 | schematic | decap | met |
-| Damping factor of the VDD network with the package's 1 nH and 0.5 ohm | at least 0.5 | 0.656 | 0.607 | 0.564 | schematic | decap | met |
-| Ready-to-driver delay over logic_ns plus the kit cells on the path, shortest conversion (design review R8) | at least 0.9 | 1.03, 1.03 | 1.05, 1.05 | 1.07, 1.07 | extracted array | staircase | met |
-| Ready-to-driver delay over logic_ns plus the kit cells on the path, longest conversion (design review R8) | at most 1.1 | 1.04, 1.04 | 1.06, 1.06 | 1.08, 1.08 | extracted array | staircase | met |
-| Every DATA pin settled before DONE rises at the pins, the datasheet's setup time | at least 0.2 ns | 0.238, 0.238 | 0.357, 0.358 | 0.263, 0.264 | extracted array | staircase | met |
-| Conversions flagged by DONE with a wrong code while SPD changes mid-conversion (design review R6) | at most 0 |  | 0 |  | extracted array | spd_change | met |
-| Error of the conversion after SPD has returned, against the one before it changed (design review R6) | at most 1 LSB |  | 0 |  | extracted array | spd_change | met |
-| Conversions of the power window (eight in fast mode, two in low-power mode) that did not complete, logic as kit transistors | at most 0 |  | 0, 0 |  | extracted array, logic as kit transistors | power | met |
-| Comparator input-referred offset, three sigma over 30 fixed-seed mismatch samples, 0.65 pF top plates behind the inputs (5 mV sigma budget) | at most 15 mV |  | -10.8 to 11.5 |  | schematic | comparator_offset | met |
-| Comparator input-referred noise at 85 C, an estimate from .noise (ngspice has no periodic noise analysis): pair biased as in mid-integration, gate-referred density weighted by the integration window | at most 350 uV | 261 | 291 | 318 | schematic | comparator_noise | met |
+| Row | Description | Limit | ss_cold | tt | ff_hot | Source | Bench | Status |
+|---|---|---|---|---|---|---|---|---|
+| function_typical | DC staircase error after offset and gain fit, both modes, typical | at most 1.5 LSB |  | < 0.001, < 0.001 |  | extracted array | staircase | met |
+| function_corners | DC staircase error after offset and gain fit, both modes, every corner | at most 1.5 LSB | < 0.001, < 0.001 | < 0.001, < 0.001 | 0.883, 0.883 | extracted array | staircase | met |
+| last_bit_margin | Fast mode, last bit decided before the next track phase (extracted array) | at least 15 ns | 18.8 | 39.3 | 48.6 | extracted array | sine64 | met |
+| sinad | Fast mode, 64-conversion sine-fit SINAD at 4.53125 MHz, -1 dBFS | at least 57 dB | 61 | 60.2 | 59.5 | extracted array | sine64 | met |
+| model_agreement | Model against transistors on the 64-conversion SINAD | at most 1.5 dB |  |  |  | extracted array | sine64 | open |
+| supply_ripple | Code span of 32 conversions of a DC input, 100 mVpp at 2.3 MHz on VDD, both modes | at most 2 LSB | 1, 1 | 1, 1 | 0, 0 | extracted array | ripple | met |
+| power_fast | Supply plus reference power, fast mode at 10 MS/s | at most 300 uW |  | 214 |  | extracted array, logic as kit transistors | power | met |
+| power_slow | Supply plus reference power, low-power mode at 1 MS/s | at most 40 uW |  | 22.4 |  | extracted array, logic as kit transistors | power | met |
+| model_sndr | Model SNDR, fast mode, -1 dBFS, 4096 samples, coherent bin near 4.53 MHz | at least 55 dB |  |  |  | model | model | open |
+| model_dnl | Model DNL, sine histogram, largest magnitude | at most 0.7 LSB |  |  |  | model | model | open |
+| model_missing_codes | Model codes that never occur in the sine histogram | at most 0 |  |  |  | model | model | open |
+| model_inl | Model INL, sine histogram, largest magnitude | at most 1 LSB |  |  |  | model | model | not measured (stretch) |
+| model_sndr_stretch | Model SNDR, fast mode, stretch | at least 57 dB |  |  |  | model | model | not measured (stretch) |
+| offset | Untrimmed offset, reported only | reported, LSB |  |  |  | model | model | not measured (stretch) |
+| gain_error | Untrimmed gain error, reported only | reported, % |  |  |  | model | model | not measured (stretch) |
+| logic_bench | Self-checking bench of the SAR logic around the model | at most 0 |  |  |  | RTL | logic | open |
+| logic_reset | Outputs unknown after reset in Icarus | at most 0 |  |  |  | RTL | logic | open |
+| route_violations | Routing violations and unrouted nets of the SAR logic | at most 0 |  |  |  | routed netlist | flow | open |
+| setup_slack | Worst setup slack, slow and fast corners, 5% derate | at least 0 ns |  |  |  | routed netlist | flow | open |
+| hold_slack | Worst hold slack, slow and fast corners, 5% derate | at least 0 ns |  |  |  | routed netlist | flow | open |
+| function_mismatch | DC staircase error after offset and gain fit, fast mode, three fixed mismatch seeds | at most 1.5 LSB |  | 0.816 worst of 3 |  | extracted array | staircase | met |
+| drive_overlap_staircase | Time during which any bit has up and dn both high, staircase (design review R13) | at most 0 ns | 0, 0 | 0, 0 | 0, 0 | extracted array | staircase | met |
+| drive_overlap_sine64 | Time during which any bit has up and dn both high, 64-conversion sine (design review R13) | at most 0 ns | 0 | 0 | 0 | extracted array | sine64 | met |
+| drive_overlap_ripple | Time during which any bit has up and dn both high, supply ripple (design review R13) | at most 0 ns | 0, 0 | 0, 0 | 0, 0 | extracted array | ripple | met |
+| drive_overlap_spd_change | Time during which any bit has up and dn both high while SPD changes (design review R13) | at most 0 ns |  | 0 |  | extracted array | spd_change | met |
+| drive_overlap_power | Time during which any bit has up and dn both high, logic as kit transistors (design review R13) | at most 0 ns |  | 0, 0 |  | extracted array, logic as kit transistors | power | met |
+| ring_pulses_min | Ring pulses in every conversion, at least ten (design review R10) | at least 10 | 10, 10 | 10, 10 | 10, 10 | extracted array | staircase | met |
+| ring_pulses_max | Ring pulses in every conversion, at most ten, so no runt follows DONE (design review R10) | at most 10 | 10, 10 | 10, 10 | 10, 10 | extracted array | staircase | met |
+| settling_residual | Largest bit residual at its next decision, references through the package (design review R2) | at most 0.25 LSB | 0.0194 | 0.00479 | 0.0176 | extracted array | settling | met |
+| ring_period_low | Fast-mode ring period over the bit-cycle sum of its corner (design review R1, R7) | at least 0 ns | 0.537 | 0.346 | 0.344 | schematic | ring | met |
+| ring_period_high | Last-bit bound of 6.3 ns over the fast-mode ring period (design review R1, R7) | at least 0 ns | 0.313 | 2.5 | 3.51 | schematic | ring | met |
+| ring_runt | Shortest ring pulse when enable falls at the worst moment (design review R10) | at least 1 ns | 2.92 | 1.83 | 1.34 | schematic | ring | met |
+| comparator_decision | Decision-time budget of the corner less the decision time for a half-LSB input | at least 0 ns | 0.394 | 0.255 | 0.102 | schematic | comparator | met |
+| comparator_decisions | Correct decisions for plus and minus half an LSB | at least 2 | 2 | 2 | 2 | schematic | comparator | met |
+| comparator_loser | Peak of the losing output over VDD, inputs of 0 and 1 uV held through the common-mode dip (design review R13) | at most 0.3 | 0.00539 | 0.00767 | 0.00984 | schematic | comparator | met |
+| capture_bits_left | Bits left at VCM after conversions of residues from 5 to 50 uV and 0.3 V, logic as kit transistors (design review R12) | at most 0 | 0 | 0 | 0 | schematic, logic as kit transistors | capture | met |
+| bootstrap_ron | Sampling switch on-resistance, worst of 0.4, 0.8 and 1.2 V (design review R11) | at most 200 ohm | 141 | 133 | 129 | schematic | bootstrap | met |
+| bootstrap_pair_voltage | Largest gate-source, gate-drain or drain-source voltage in the bootstrap at Vin = 1.2 V (design review R11) | at most 1.98 V | 1.81 | 1.84 | 2.02 | schematic | bootstrap | open |
+| track_delay | CLK falling to track falling | at most 0.5 ns | 0.318 | 0.219 | 0.157 | schematic | clock | met |
+| ring_after_switch | Ring enable rises only after the sampling switch is off | at least 0 ns | 0.391 | 0.227 | 0.158 | schematic | clock | met |
+| decap_vrefp | Decoupling on VREFP at its own voltage (design review R2) | at least 20 pF | 28.6 | 25.5 | 22.5 | schematic | decap | met |
+| decap_vrefn | Decoupling on VREFN at its own voltage (design review R2) | at least 20 pF | 28.6 | 25.5 | 22.5 | schematic | decap | met |
+| decap_vcm | Decoupling on VCM at its own voltage (design review R2) | at least 20 pF | 28.6 | 25.5 | 22.5 | schematic | decap | met |
+| decap_vdd | Decoupling on VDD at its own voltage | at least 20 pF | 22.9 | 22.9 | 23 | schematic | decap | met |
+| vdd_damping | Damping factor of the VDD network with the package's 1 nH and 0.5 ohm | at least 0.5 | 0.656 | 0.607 | 0.564 | schematic | decap | met |
+| logic_delay_low | Ready-to-driver delay over logic_ns plus the kit cells on the path, shortest conversion (design review R8) | at least 0.9 | 1.03, 1.03 | 1.05, 1.05 | 1.07, 1.07 | extracted array | staircase | met |
+| logic_delay_high | Ready-to-driver delay over logic_ns plus the kit cells on the path, longest conversion (design review R8) | at most 1.1 | 1.04, 1.04 | 1.06, 1.06 | 1.08, 1.08 | extracted array | staircase | met |
+| data_setup | Every DATA pin settled before DONE rises at the pins, the datasheet's setup time | at least 0.2 ns | 0.238, 0.238 | 0.357, 0.358 | 0.263, 0.264 | extracted array | staircase | met |
+| spd_change_flags | Conversions flagged by DONE with a wrong code while SPD changes mid-conversion (design review R6) | at most 0 |  | 0 |  | extracted array | spd_change | met |
+| spd_change_recovery | Error of the conversion after SPD has returned, against the one before it changed (design review R6) | at most 1 LSB |  | 0 |  | extracted array | spd_change | met |
+| power_conversions | Conversions of the power window (eight in fast mode, two in low-power mode) that did not complete, logic as kit transistors | at most 0 |  | 0, 0 |  | extracted array, logic as kit transistors | power | met |
+| comparator_offset | Comparator input-referred offset, three sigma over 30 fixed-seed mismatch samples, 0.65 pF top plates behind the inputs (5 mV sigma budget) | at most 15 mV |  | -10.8 to 11.5 |  | schematic | comparator_offset | met |
+| comparator_noise | Comparator input-referred noise at 85 C, an estimate from .noise (ngspice has no periodic noise analysis): pair biased as in mid-integration, gate-referred density weighted by the integration window | at most 350 uV | 261 | 291 | 318 | schematic | comparator_noise | met |
 
 ### Rows of the drawn array (binas_cdac)
 
 The drawn array is also signed off on its own, on its extracted netlist.
 
-| Row | Limit | ss_cold | tt | ff_hot | Source | Bench | Status |
-|---|---|---|---|---|---|---|---|
-| Largest bit-weight error of the differential array, after the common gain is taken out | at most 0.25 LSB | 0.0892 | 0.105 | 0.124 | extracted array | cdac_weights | met |
-| Capacitance from top_p to all but the P side's bottom plates and lsb_p | at most 25 fF | 14.5 | 14.5 | 14.5 | extracted array | cdac_weights | met |
-| Capacitance from top_n to all but the N side's bottom plates and lsb_n | at most 25 fF | 14.5 | 14.5 | 14.5 | extracted array | cdac_weights | met |
-| Capacitance from lsb_p to all but top_p and the bottom plates of bits 3 to 0 of the P side | at most 4 fF | 3.59 | 3.59 | 3.59 | extracted array | cdac_weights | met |
-| Capacitance from lsb_n to all but top_n and the bottom plates of bits 3 to 0 of the N side | at most 4 fF | 3.59 | 3.59 | 3.59 | extracted array | cdac_weights | met |
-| Worst DNL that the bit weights imply, with the kit's MIM mismatch, every sample | at most 0.5 LSB |  | 0.332 worst of 10 |  | extracted array | cdac_weights | met |
+| Row | Description | Limit | ss_cold | tt | ff_hot | Source | Bench | Status |
+|---|---|---|---|---|---|---|---|---|
+| weight_error | Largest bit-weight error of the differential array, after the common gain is taken out | at most 0.25 LSB | 0.0892 | 0.105 | 0.124 | extracted array | cdac_weights | met |
+| top_parasitic_p | Capacitance from top_p to all but the P side's bottom plates and lsb_p | at most 25 fF | 14.5 | 14.5 | 14.5 | extracted array | cdac_weights | met |
+| top_parasitic_n | Capacitance from top_n to all but the N side's bottom plates and lsb_n | at most 25 fF | 14.5 | 14.5 | 14.5 | extracted array | cdac_weights | met |
+| lsb_parasitic_p | Capacitance from lsb_p to all but top_p and the bottom plates of bits 3 to 0 of the P side | at most 4 fF | 3.59 | 3.59 | 3.59 | extracted array | cdac_weights | met |
+| lsb_parasitic_n | Capacitance from lsb_n to all but top_n and the bottom plates of bits 3 to 0 of the N side | at most 4 fF | 3.59 | 3.59 | 3.59 | extracted array | cdac_weights | met |
+| dnl_mismatch | Worst DNL that the bit weights imply, with the kit's MIM mismatch, every sample | at most 0.5 LSB |  | 0.332 worst of 10 |  | extracted array | cdac_weights | met |
 
 ### Open rows
 
