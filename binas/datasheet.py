@@ -202,11 +202,11 @@ conversion completes, and DONE falls when CLK rises.
 |---|---|---|
 | CLK period, rate | 100 ns, 10 MS/s | 1 us, 1 MS/s |
 | Track phase (CLK high) | 25 ns | 25 ns |
-| Bit cycle at ss_cold | 5.8 ns (at most 6.3 ns) | 25 ns |
-| D0 decided after CLK falls, ss_cold | about 55 ns | about 230 ns |
+| Conversion window (CLK low) | 75 ns | 975 ns |
 
-The figures of the rows last_bit_margin (time left from D0 to the next track phase) and
-data_setup (DATA settled before DONE at the pins) below hold these budgets at every corner.
+The row last_bit_margin gives the time left from the D0 decision to the next track phase in fast
+mode, and the row data_setup gives how long every DATA pin has settled before DONE rises. Both
+are listed below at every corner.
 
 CLK rising always ends a conversion. An unfinished conversion is aborted without DONE, its state
 is cleared and the drivers return to VCM for the track phase, so DATA keeps the previous result."""
@@ -214,21 +214,22 @@ is cleared and the drivers return to VCM for the track phase, so DATA keeps the 
 MODES = """\
 ## Modes
 
-Fast mode serves the laser power and extinction-ratio loops, and a conversion fits in the 75 ns
-between track phases. Low-power mode serves the temperature, supply and RSSI channels at 1 MS/s,
-with the ring at about a quarter of its fast-mode speed. Both modes use the same 25 ns track
-phase.
+Fast mode serves the laser power and extinction-ratio loops. Low-power mode serves the
+temperature, supply and RSSI channels at 1 MS/s with a slower ring. Both modes use the same 25 ns
+track phase.
 
-SPD can change at any time. The conversion in progress when it changes may be lost (it then gives
-no DONE), but a code that DONE flags is always right, and the next conversion is correct (rows
-spd_change_flags and spd_change_recovery). EN low clears DATA to 0 and holds the converter idle.
-Conversions resume with the first CLK falling edge after EN is high again."""
+SPD may change during a conversion. That conversion can then be lost, in which case it gives no
+DONE. In the spd_change bench (tt, SPD changed mid-conversion) no code flagged by DONE was wrong
+and the conversion after SPD returned was correct (rows spd_change_flags and
+spd_change_recovery). The logic bench changes EN, SPD and CLK in every phase of a conversion
+around the model and the routed logic (row logic_bench). EN low clears DATA to 0 and holds the
+converter idle, and the next CLK falling edge with EN high starts a conversion."""
 
 INTEGRATION = """\
 ## Integration
 
-Every figure above was taken with the sources behind the impedances listed here, so your package
-and board should present no more than these.
+Every figure above was taken with the source impedances and loads listed here. Larger
+impedances were not simulated.
 
 | Pin | Source impedance in the testbenches |
 |---|---|
@@ -238,24 +239,23 @@ and board should present no more than these.
 | CLK | 50 ohm, 0.5 ns edges |
 | DATA[9:0], DONE | 10 fF load each |
 
-References. VREFP, VREFN and VCM must be low-impedance sources at 1.2, 0.4 and 0.8 V. The DAC
-draws its largest charge from them at the first capacitor move of each conversion, and the
-on-chip decoupling supplies it. Each reference sees at least 20 pF on chip (rows decap_vrefp,
-decap_vrefn and decap_vcm), measured at its own voltage, with a series poly resistor that damps
-the package inductance. The testbenches place no capacitor outside the IP. Note that more
-inductance than 1 nH can raise the residual at the bit decisions (row settling_residual).
+References. VREFP, VREFN and VCM must be low-impedance sources at 1.2, 0.4 and 0.8 V. Each
+reference has at least 20 pF of decoupling on chip (rows decap_vrefp, decap_vrefn and decap_vcm),
+measured at its own voltage, behind a series poly resistor that damps the package inductance. The
+testbenches place no capacitor outside the IP, and the bit residuals of row settling_residual were
+measured with the 1 nH and 2 ohm of the table.
 
 Supply and decoupling. VDD carries at least 20 pF on chip (row decap_vdd), damped with the
-package inductance (row vdd_damping). Keep ripple on VDD within the supply range. The ripple rows
-show 100 mVpp at 2.3 MHz.
+package inductance (row vdd_damping). The row supply_ripple gives the code span with 100 mVpp at
+2.3 MHz on VDD, kept within the supply range.
 
 Clock. CLK sets the sampling instant and the rate. Keep it high for 25 ns, with a period of 100 ns
-in fast mode and 1 us in low-power mode. Each input charges about 0.63 pF of array through its
-switch (row bootstrap_ron) within the track phase, so drive VINP and VINN at least as well as
-the 50 ohm sources of the testbenches.
+in fast mode and 1 us in low-power mode. Each input charges about 0.65 pF of top plate through
+its switch (row bootstrap_ron) within the track phase. The testbenches drive VINP and VINN
+through 50 ohm each.
 
-EN and SPD. EN low holds the converter idle with its drivers at VCM, which you can use while the
-supply and references come up. Assert EN before the CLK falling edge of the first conversion.
+EN and SPD. EN low holds the converter idle with its drivers at VCM. Raise EN before the CLK
+falling edge of the first conversion.
 SPD may follow the channel being scanned. Register DATA on the rising edge of DONE, and treat a
 period without DONE as a lost conversion."""
 
