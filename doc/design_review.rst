@@ -52,7 +52,12 @@ hand and simulated the other two cases.
      - serious
      - The agreement run takes the model's gain, offset and sampling delay from the transistor
        fit before comparing.
-     - Not built yet: the model and its alignment unit test are open items of signoff/pending.
+     - tests/test_align.py: an ideal quantizer against a copy with 1 % gain and 0.3 LSB offset
+       differs by more than 0.7 dB before alignment and less after it, at a phase of 16 degrees
+       (at the bench's 17 degrees the gap before alignment is only 0.29 dB). Over 360 phases the
+       aligned gap still exceeds 0.7 dB at 50 of them and reaches 1.94 dB (design notes,
+       Measurement code), so alignment narrows the draw without removing it. sine64 prints
+       sinad_gap_db at every corner (row model_agreement).
    * - R5
      - At ff_hot with 33 fF of top-plate parasitic the DAC reached 0.753 V, so staircase levels
        at 0.8 V and the end codes of the histogram clipped.
