@@ -9,9 +9,9 @@ LIBERTY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_
 PYTHON ?= python3
 RTL := rtl/binas_sar.sv rtl/binas_cosim.sv
 
-.PHONY: all cosim gates sim fit test check clean cdac-gds drc lvs pex cdac-png crossings reference
+.PHONY: all cosim gates model sim fit model-sndr dnl test check clean cdac-gds drc lvs pex cdac-png crossings reference
 
-all: cosim gates cdac-gds
+all: cosim gates model cdac-gds
 
 # Co-simulated logic for d_cosim
 cosim: build/cosim/binas_cosim.so
@@ -21,6 +21,18 @@ build/cosim/binas_cosim.so: $(RTL)
 	cd build/cosim && ngspice vlnggen $(addprefix ../../,$(RTL)) > vlnggen.log 2>&1 || (cat vlnggen.log; exit 1)
 	# vlnggen names its library after a .v source, and these are .sv, so it writes .so
 	mv build/cosim/.so $@
+
+# Real-number model and its record driver, built with Verilator
+MODEL_SOURCES := rtl/binas_sar.sv model/binas_model.sv model/binas_model_run.sv
+
+model: build/model/binas_model_run
+
+build/model/binas_model_run: $(MODEL_SOURCES)
+	rm -rf build/model && mkdir -p build/model
+	verilator --binary --timing --timescale 1ns/1ps -O3 -Wno-ZERODLY --top-module binas_model_run \
+		-Mdir build/model/obj -o binas_model_run -MAKEFLAGS OPT_FAST=-O2 $(MODEL_SOURCES) > build/model/verilator.log 2>&1 \
+		|| (cat build/model/verilator.log; exit 1)
+	cp build/model/obj/binas_model_run $@
 
 # Gate view of the logic for the power bench
 gates: build/logic/binas_logic_gates.spice
@@ -43,6 +55,15 @@ sim: all
 # Sine fit of 64 conversions
 fit: all
 	signoff sim signoff/binas.toml sine64 --corner $(CORNER)
+
+# Model SNDR at CORNER, and its sine-histogram DNL and INL, from the model bench
+model-sndr: all
+	signoff sim signoff/binas.toml model --corner $(CORNER) --samples 1 --out build/model_sndr
+	@grep -h "^sndr_db\|^offset_lsb\|^gain_error_pct" build/model_sndr/spec/model/*/command.log
+
+dnl: all
+	signoff sim signoff/binas.toml model --corner $(CORNER) --samples 1 --out build/model_dnl
+	@grep -h "^dnl_lsb\|^inl_lsb\|^missing_codes" build/model_dnl/spec/model/*/command.log
 
 # Drawn CDAC array and its checks
 PYTHON_EXE ?= python3

@@ -119,7 +119,7 @@ module binas_model (input real vinp, vinn, vrefp, vrefn, vcm, input logic clk, e
         int count = 0;
         int first = -1;
         for (int i = 0; i <= text.len(); i++)
-            if (i == text.len() || text[i] == " " || text[i] == "\t" || text[i] == "\n" || text[i] == "\r") begin
+            if (i == text.len() || text[i] == " " || text[i] == "\t" || text[i] == "\n" || text[i] == 8'd13) begin
                 if (first >= 0) begin
                     if (count < 4)
                         words[count] = text.substr(first, i - 1);

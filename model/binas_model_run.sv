@@ -68,7 +68,7 @@ module binas_model_run;
         if (text[text.len() - 1] != "\n")
             $fatal(1, "binas_model_run: %s line %0d is cut short", inputs, index + 1);
         for (int i = 0; i < text.len(); i++)
-            if (text[i] != " " && text[i] != "\t" && text[i] != "\n" && text[i] != "\r") begin
+            if (text[i] != " " && text[i] != "\t" && text[i] != "\n" && text[i] != 8'd13) begin
                 if (!((text[i] >= "0" && text[i] <= "9") || text[i] == "+" || text[i] == "-" || text[i] == "." || text[i] == "e" || text[i] == "E")
                         || (last >= 0 && last < i - 1))
                     $fatal(1, "binas_model_run: %s line %0d is not one number: %s", inputs, index + 1, text);
