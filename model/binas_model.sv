@@ -333,6 +333,11 @@ module binas_model (input real vinp, vinn, vrefp, vrefn, vcm, input logic clk, e
         real decide;
         real hold;
         compare_at = start + (spd ? start_fast_ns : start_slow_ns);
+
+        // Begin late after an abort that left the previous conversion asleep
+        // It wakes within one ring phase, and only a conversion restarted by a glitch is delayed.
+        if (compare_at < $realtime)
+            compare_at = $realtime;
         for (int k = 9; k >= 0; k--) begin
             input_volts = held_p - held_n + dac(compare_at) - dac_at_sample - offset;
             if (!silent)

@@ -450,3 +450,14 @@ least-squares solution, and never falls below the fixed 1e-13 rad tolerance. The
 fails on such a record, although its SINAD is well defined. The fit now stops once the step moves
 the last sample's phase by less than 10 nrad, which lies above that rounding for records of 64 to
 4096 samples, and a test holds the 328 degree record.
+
+## Model
+
+**The model fell behind after an abort.** In the logic bench an EN or CLK glitch of 2 ns aborted a
+conversion and started the next while the aborted one still slept in a ring phase, so the next
+conversion's first comparison lay in the past and the model stopped with a fatal error. Waking the
+sleeping process on the abort (fork with join_any and disable fork) crashed the Verilator build,
+and one process for each conversion (join_none) gave wrong codes in Icarus. A conversion that
+finds its first comparison in the past now begins at once, at most one ring phase late, which
+only a conversion restarted by a glitch sees. The logic bench then ran 7,029 conversions with no
+failure in Icarus, on the RTL with the model's ideal parameters.
