@@ -4,7 +4,7 @@ set -euo pipefail
 
 kit=$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/verilog
 routed=build/flow/results/sky130hd/binas_sar/base/6_final.v
-work=build/logic/bench
+work=${SIGNOFF_DIR:-build/logic/bench}
 model_scope=logic_bench.adc.sar
 mkdir -p "$work"
 failures=0
@@ -53,6 +53,20 @@ for corner in ss_cold ff_hot; do
     grep -v -E '^ *\((VOLTAGE|TEMPERATURE) |^ *\(INTERCONNECT [^ ]+ [^ .]+ \(' "build/flow/$corner.sdf" > "$work/$corner.sdf"
 done
 
+# Take the model's parameters from this circuit's blocks
+# Outside signoff the model keeps its ideal defaults.
+params=()
+if [ -n "${SIGNOFF_NETLIST:-}" ]; then
+    echo "logic: simulating the blocks for the model's parameters"
+    python3 -c 'import sys; from binas import model
+found = model.block_parameters(sys.argv[1], sys.argv[2], sys.argv[3], float(sys.argv[4]), float(sys.argv[5]))
+model.write_parameters(found, sys.argv[6])' \
+        "$SIGNOFF_HEADER" "$SIGNOFF_NETLIST" "$work" "$SIGNOFF_LOGIC_NS" "$SIGNOFF_TEMP" "$work/model.params"
+    # The bench checks every code against the model's noiseless code, so the devices are silent
+    echo "silent = 1" >> "$work/model.params"
+    params=(+binas_params=$work/model.params +seed=${SIGNOFF_SEED:-1})
+fi
+
 # Reset test on the RTL and on the routed netlist at both corners
 compile reset_rtl reset_test rtl "" bench/logic/reset_test.sv
 simulate reset_rtl reset_unknowns
@@ -65,11 +79,11 @@ done
 # Logic bench around the model, on the RTL and on the routed netlist at both corners
 # The routed runs also require every DATA pin to settle 0.2 ns before DONE.
 compile bench_rtl logic_bench rtl "" bench/logic/logic_bench.sv model/binas_model.sv
-simulate bench_rtl failures
+simulate bench_rtl failures "${params[@]}"
 compile bench_routed logic_bench routed "$model_scope" bench/logic/logic_bench.sv model/binas_model.sv
 for corner in ss_cold ff_hot; do
     cp "$work/bench_routed.vvp" "$work/bench_$corner.vvp"
-    simulate "bench_$corner" failures +sdf=$work/$corner.sdf +setup_ns=0.2
+    simulate "bench_$corner" failures +sdf=$work/$corner.sdf +setup_ns=0.2 "${params[@]}"
 done
 
 # Sum the figures
