@@ -6,7 +6,8 @@ concrete cases through the plan by hand. Each finding below was answered in the 
 the last column names the bench or row of the sign-off configuration that covers it, or says
 why none does yet. Rows R1 to R11 come from the first review of the plan. Rows C1 and C2 come
 from a second reading of the plan, which was not simulated. Rows R12 to R19
-come from the review of the first build.
+come from the review of the first build. Row C3 is a fault that the logic bench found, and the
+arming latch that answers it has not had a review of its own.
 Rows V1 to V3 come from a review of the first version of the bit-cycle change that answers R12
 and R13, made before that version was built; the review simulated the cases named. Rows V4 to V6
 come from a second review of the revised change, also before it was built; it estimated V5 by
@@ -171,6 +172,16 @@ hand and simulated the other two cases.
      - staircase row data_setup on the co-simulated view at every corner and in both modes; the
        flow's constraint at its slow and fast corners (row setup_slack); the logic bench on the
        routed netlist with its delays requires 0.2 ns at both corners.
+   * - C3
+     - A 2 ns EN low pulse inside a conversion cleared the decisions, and EN high restarted the
+       ring at once on the held sample while the plates still returned to VCM, so DONE flagged
+       wrong codes (logic bench, routed netlist at ss_cold).
+     - serious
+     - An arming latch in the logic (kit dlxtp_1) is set in the track phase with EN high and
+       cleared by EN low. Only an armed conversion opens the bit strobes, so a conversion cut by
+       EN gives no DONE and the next one follows a full track phase.
+     - logic bench with EN, SPD and CLK changed in every phase, on the RTL and on the routed
+       netlist at ss_cold and ff_hot (row logic_bench); the reset test (row logic_reset).
    * - R15
      - With a gain error of 3.6 to 5.0 %, the staircase levels meant to straddle codes 256 and
        768 landed 9 to 13 codes from the real transitions, and the ripple bench's DC level sat an

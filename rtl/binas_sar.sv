@@ -15,6 +15,7 @@ module binas_sar (
 );
 
     logic       clear_n;
+    logic       armed;
     logic [9:0] bit_p;
     logic [9:0] bit_n;
     logic [9:0] decided;
@@ -27,9 +28,18 @@ module binas_sar (
     // Clear the conversion on track or disable
     assign clear_n = en & ~track;
 
+    // Arm the conversion in the track phase
+    // EN rising while CLK is low would otherwise restart the ring on the held sample while the
+    // plates still return to VCM, so a conversion only follows a track phase with EN high.
+    binas_arm arm (
+        .track (track),
+        .en    (en),
+        .armed (armed)
+    );
+
     // Open one bit at a time, D9 first
     assign decided = bit_p | bit_n;
-    assign enable  = {~decided[9], decided[9:1] & ~decided[8:0]};
+    assign enable  = {10{armed}} & {~decided[9], decided[9:1] & ~decided[8:0]};
 
     // Capture each decision on its own gated copy of ready
     // The gate's latch follows the enable only while ready is low, so the enable that a capture
@@ -165,6 +175,35 @@ module binas_done_delay (
     );
 `else
     assign x = a;
+`endif
+
+endmodule
+
+// Conversion arming latch
+module binas_arm (
+    input  logic track,
+    input  logic en,
+    output logic armed
+);
+
+`ifdef SYNTHESIS
+    logic open;
+
+    sky130_fd_sc_hd__or2b_1 kit_open (
+        .A   (track),
+        .B_N (en),
+        .X   (open)
+    );
+
+    sky130_fd_sc_hd__dlxtp_1 kit_latch (
+        .D    (en),
+        .GATE (open),
+        .Q    (armed)
+    );
+`else
+    always_latch
+        if (track || !en)
+            armed = en;
 `endif
 
 endmodule

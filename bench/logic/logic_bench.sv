@@ -20,6 +20,10 @@ module logic_bench;
     real        setup_ns;
     real        data_changed;
     int         done_count;
+    int         short_codes;
+    int         short_wrong;
+    real        clk_rose;
+    bit         short_track;
     int         count_at_fall;
     bit         counting;
     bit         must_finish;
@@ -54,6 +58,15 @@ module logic_bench;
     always @(data)
         data_changed = $realtime;
 
+    // Note a track phase shorter than the 25 ns that CLK high must last
+    // A CLK pulse of 2 ns starts a conversion before the plates are back at VCM, so its code is
+    // counted apart rather than held to the model's.
+    always @(posedge clk)
+        clk_rose = $realtime;
+
+    always @(negedge clk)
+        short_track = $realtime - clk_rose < 24.999;
+
     // Check every code that DONE flags
     always @(posedge done) begin
         logic [9:0] expected;
@@ -65,7 +78,11 @@ module logic_bench;
         end
         #0.001;
         expected = adc.expected;
-        if (data !== expected) begin
+        if (short_track) begin
+            short_codes++;
+            if (data !== expected)
+                short_wrong++;
+        end else if (data !== expected) begin
             failures++;
             $display("logic_bench: code %0d, expected %0d, at %.3f ns", data, expected, $realtime);
         end
@@ -158,6 +175,10 @@ module logic_bench;
         completed = 0;
         aborted = 0;
         done_count = 0;
+        short_codes = 0;
+        short_wrong = 0;
+        clk_rose = 0.0;
+        short_track = 1'b0;
         data_changed = 0.0;
         if (!$value$plusargs("setup_ns=%f", setup_ns))
             setup_ns = 0.0;
@@ -215,6 +236,8 @@ module logic_bench;
         start(1'b0, 1'b0);
         $display("logic_bench: %0d conversions, %0d completed, %0d disturbed ones aborted",
                  conversions, completed, aborted);
+        $display("logic_bench: %0d codes after a CLK high phase under 25 ns were not checked, %0d of them differ from the model's",
+                 short_codes, short_wrong);
         $display("failures = %0d", failures);
         $finish;
     end

@@ -56,6 +56,7 @@ done
 # Take the model's parameters from this circuit's blocks
 # Outside signoff the model keeps its ideal defaults.
 params=()
+routed_params=()
 if [ -n "${SIGNOFF_NETLIST:-}" ]; then
     echo "logic: simulating the blocks for the model's parameters"
     python3 -c 'import sys; from binas import model
@@ -65,6 +66,14 @@ model.write_parameters(found, sys.argv[6])' \
     # The bench checks every code against the model's noiseless code, so the devices are silent
     echo "silent = 1" >> "$work/model.params"
     params=(+binas_params=$work/model.params +seed=${SIGNOFF_SEED:-1})
+
+    # Leave the logic's own delay to the routed netlist
+    # The model's path to the drivers holds logic_ns for the zero-delay RTL, and the routed
+    # netlist brings its own delay in its place.
+    cp "$work/model.params" "$work/routed.params"
+    awk -v logic="$SIGNOFF_LOGIC_NS" '$1 == "path_ns" { printf "path_ns = %.6g\n", $3 - logic }' \
+        "$work/model.params" >> "$work/routed.params"
+    routed_params=(+binas_params=$work/routed.params +seed=${SIGNOFF_SEED:-1})
 fi
 
 # Reset test on the RTL and on the routed netlist at both corners
@@ -83,7 +92,7 @@ simulate bench_rtl failures "${params[@]}"
 compile bench_routed logic_bench routed "$model_scope" bench/logic/logic_bench.sv model/binas_model.sv
 for corner in ss_cold ff_hot; do
     cp "$work/bench_routed.vvp" "$work/bench_$corner.vvp"
-    simulate "bench_$corner" failures +sdf=$work/$corner.sdf +setup_ns=0.2 "${params[@]}"
+    simulate "bench_$corner" failures +sdf=$work/$corner.sdf +setup_ns=0.2 "${routed_params[@]}"
 done
 
 # Sum the figures

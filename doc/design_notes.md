@@ -461,3 +461,23 @@ and one process for each conversion (join_none) gave wrong codes in Icarus. A co
 finds its first comparison in the past now begins at once, at most one ring phase late, which
 only a conversion restarted by a glitch sees. The logic bench then ran 7,029 conversions with no
 failure in Icarus, on the RTL with the model's ideal parameters.
+
+**EN rising during a conversion restarted it on plates still moving.** The logic bench at
+ss_cold, on the routed netlist with its delays, flagged 346 wrong codes, all after a 2 ns EN low
+pulse inside a conversion. EN low cleared the decisions and sent the drivers to VCM, and EN high
+at once re-enabled the ring on the held sample, so the first decisions came before the plates
+were back at VCM. The logic now has an arming latch (binas_arm, a kit dlxtp_1 opened by track or
+EN low): a conversion is captured only after a track phase with EN high, and a conversion cut by
+EN gives no DONE. The same bench then gave no failure on the RTL and on the routed netlist at both
+corners.
+
+**A 2 ns CLK pulse gives a code off by one.** A CLK high phase of 2 ns is a track phase too short
+for the plates to return to VCM, so the conversion that follows can end one code from the model's
+ideal one (287 of 527 such codes on the RTL with the tt parameters). CLK high must last 25 ns, so
+the logic bench counts these codes apart and prints how many differ, and holds every conversion
+after a full track phase to the model's code.
+
+**The routed logic's delay was counted twice.** The model's path from ready to the drivers holds
+logic_ns, the budget of the zero-delay RTL, and the routed netlist added its own delay on top, so
+at ss_cold the plates moved late and 79 codes were off by one. The routed runs now take the path
+without logic_ns.
