@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import conversions, post, sinefit, transfer, waves
+from . import conversions, histogram, post, sinefit, transfer, waves
 
 FOLDER = re.compile(r"^(?P<corner>[a-z][a-z0-9_]*?)(?:_spd_(?P<spd>[01]))?$")
 
@@ -71,3 +71,34 @@ def sine(codes, cycles=post.SINE_CYCLES, points=200):
     curve = fit["amplitude"] * np.cos(2 * math.pi * fine) + fit["offset"]
     return {"index": index, "codes": np.asarray(codes, float), "phase": phase, "fine": fine, "curve": curve,
             "residual": fit["residual"], "sinad_db": sinefit.sinad_db(codes, cycles)}
+
+
+def model_folder(bench_dir, corner="tt"):
+    """The first run folder of the model bench at a corner: the nominal run, else its first sample."""
+    bench_dir = Path(bench_dir)
+    if not bench_dir.is_dir():
+        raise PlotError(f"{bench_dir}: no such bench folder")
+    names = sorted(folder.name for folder in bench_dir.iterdir()
+                   if folder.is_dir() and re.fullmatch(rf"{corner}(_sample_(\d+))?", folder.name))
+    if not names:
+        raise PlotError(f"{bench_dir}: no run folder at {corner}")
+    names.sort(key=lambda name: (name != corner, int(name.rsplit("_", 1)[-1]) if name != corner else 0))
+    return bench_dir / names[0]
+
+
+def spectrum(codes, points=4096):
+    """Power spectrum in dB below full scale of the model's coherent record, one-sided."""
+    codes = np.asarray(codes, float)
+    if len(codes) != points or np.any(codes < 0):
+        raise PlotError(f"the model record holds {len(codes)} codes, {int(np.sum(codes < 0))} lost, not {points} whole ones")
+    amplitude = np.abs(np.fft.rfft(codes - codes.mean())) / (len(codes) / 2)
+    full = transfer.CODES / 2
+    with np.errstate(divide="ignore"):
+        level = 20 * np.log10(np.maximum(amplitude, 1e-12) / full)
+    return {"bin": np.arange(len(level)), "db": level}
+
+
+def linearity(codes):
+    """DNL and INL of the model's sine histogram by code, over codes 1 to 1022."""
+    dnl, inl, missing = histogram.sine_dnl_inl(histogram.count_codes(np.asarray(codes)[np.asarray(codes) >= 0]))
+    return {"code": np.arange(1, 1 + len(dnl)), "dnl": dnl, "inl": inl, "missing": missing}

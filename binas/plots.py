@@ -12,7 +12,7 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
-from . import plotdata, transfer, waves  # noqa: E402
+from . import histogram, model, plotdata, transfer, waves  # noqa: E402
 
 COLOURS = {"ss_cold": "tab:blue", "tt": "tab:green", "ff_hot": "tab:red"}
 MODES = {1: "fast", 0: "low power", None: ""}
@@ -74,6 +74,46 @@ def sine_plot(spec_dir, path, label, corner="tt"):
     save(figure, path, label)
 
 
+def run_name(folder, corner):
+    return corner if folder.name == corner else f"{corner}, {folder.name.split('_', 1)[-1].replace('_', ' ')}"
+
+
+def model_codes(spec_dir, name, count, corner="tt"):
+    folder = plotdata.model_folder(spec_dir / "model", corner)
+    print(f"binas.plots: model {folder.name} {name}", file=sys.stderr)
+    return folder, model.read_record(folder / f"{name}.codes", count)
+
+
+def spectrum_plot(spec_dir, path, label, corner="tt"):
+    folder, codes = model_codes(spec_dir, "sndr", model.SNDR_SAMPLES, corner)
+    series = plotdata.spectrum(codes, model.SNDR_SAMPLES)
+    megahertz = series["bin"] * model.RATE / model.SNDR_SAMPLES / 1e6
+    figure, axis = plt.subplots(figsize=(6.4, 3.4))
+    axis.plot(megahertz, series["db"], color="tab:green", linewidth=0.6)
+    axis.set_xlabel("frequency (MHz)")
+    axis.set_ylabel("dBFS")
+    axis.set_ylim(-130, 5)
+    axis.set_title(f"Model spectrum at {run_name(folder, corner)}, 4096 samples at 10 MS/s, -1 dBFS", fontsize=10)
+    axis.grid(linewidth=0.3)
+    save(figure, path, label)
+
+
+def linearity_plot(spec_dir, path, label, corner="tt"):
+    folder, codes = model_codes(spec_dir, "histogram", model.HISTOGRAM_SAMPLES, corner)
+    series = plotdata.linearity(codes)
+    figure, (top, bottom) = plt.subplots(2, 1, figsize=(6.4, 4.6), sharex=True)
+    top.plot(series["code"], series["dnl"], color="tab:blue", linewidth=0.5)
+    top.set_ylabel("DNL (LSB)")
+    top.set_title(f"Model sine histogram at {run_name(folder, corner)}, 2^20 samples, "
+                  f"{series['missing']} missing codes", fontsize=10)
+    bottom.plot(series["code"], series["inl"], color="tab:red", linewidth=0.5)
+    bottom.set_ylabel("INL (LSB)")
+    bottom.set_xlabel("code")
+    for axis in (top, bottom):
+        axis.grid(linewidth=0.3)
+    save(figure, path, label)
+
+
 def main(argv):
     parser = argparse.ArgumentParser(prog="binas.plots", description="Datasheet plots from a sign-off run")
     parser.add_argument("--run", required=True, help="label of the sign-off run, stored in each PNG")
@@ -89,6 +129,8 @@ def main(argv):
     try:
         staircase_plot(spec_dir, out / "staircase.png", label)
         sine_plot(spec_dir, out / "sine64.png", label)
+        spectrum_plot(spec_dir, out / "model_spectrum.png", label)
+        linearity_plot(spec_dir, out / "model_linearity.png", label)
     except (plotdata.PlotError, waves.WaveError, ValueError) as error:
         print(f"Error: binas.plots: {error}", file=sys.stderr)
         return 1

@@ -77,3 +77,26 @@ def test_decoded_cut_run_fails(tmp_path):
     (folder / "waves.txt").write_text(text[:-20])
     with pytest.raises(ValueError):
         plotdata.decoded(folder, "staircase")
+
+
+def test_model_spectrum_peaks_at_the_signal_bin():
+    index = np.arange(4096)
+    codes = np.round(511.5 + 460 * np.sin(2 * np.pi * 1855 * index / 4096))
+    series = plotdata.spectrum(codes)
+    assert int(np.argmax(series["db"])) == 1855
+    assert -2.0 < series["db"][1855] < 0.0
+
+
+def test_model_spectrum_refuses_lost_conversions():
+    codes = np.full(4096, 512)
+    codes[7] = -1
+    with pytest.raises(plotdata.PlotError):
+        plotdata.spectrum(codes)
+
+
+def test_model_folder_prefers_the_nominal_run(tmp_path):
+    for name in ("tt_sample_2", "tt_sample_10", "ss_cold"):
+        (tmp_path / name).mkdir()
+    assert plotdata.model_folder(tmp_path).name == "tt_sample_2"
+    (tmp_path / "tt").mkdir()
+    assert plotdata.model_folder(tmp_path).name == "tt"
