@@ -11,7 +11,9 @@ through bootstrapped NMOS switches, with every bottom plate at VCM. The first de
 DAC move, so a 9-bit array a side gives 10 bits. Each later step moves one capacitor of each side
 from VCM to opposite references. A StrongARM comparator makes the ten decisions, timed by a gated
 current-starved ring oscillator that runs only during the conversion. The SAR register and the VCM
-decode are SystemVerilog, co-simulated in ngspice through d_cosim.
+decode are SystemVerilog, co-simulated in ngspice through d_cosim, and routed with the kit's stock
+OpenROAD flow. A real-number SystemVerilog model of the whole converter, with its parameters from
+block simulations, serves for chip simulation and for the records too long for the transistors.
 
 ```
             +-------------+   top_p  +-------------------+  bottom plates P
@@ -165,9 +167,11 @@ CLK rising always ends a conversion: an unfinished one is aborted without DONE.
 |---|---|
 | spice/ | one subcircuit a file: the seven leaf cells, binas_analog, binas_adc and the co-simulated logic view |
 | rtl/ | binas_sar.sv and the d_cosim wrapper binas_cosim.sv |
-| synth/, scripts/ | the Yosys script and the generator of the logic's gate view for the power and capture benches |
-| bench/ | ngspice decks, each including bench/fixture.spice |
-| binas/ | the sine fit, transfer figures and code reader, with tests in tests/ |
+| model/ | the real-number model binas_model.sv and its record driver (doc/model.md) |
+| synth/, scripts/ | the Yosys script and the generator of the logic's gate view, built from the routed netlist |
+| flow/ | the stock OpenROAD flow's settings, constraints, output loads and timing report for binas_sar |
+| bench/ | ngspice decks, each including bench/fixture.spice, the logic bench and reset test (bench/logic) and the flow bench (bench/flow) |
+| binas/ | the sine fit, transfer figures, code reader, sine-histogram DNL and INL, alignment, the model's parameters and bench, and the datasheet generator, with tests in tests/ |
 | signoff/ | binas.toml, the locked limits and the list of open items |
 | layout/ | the generator of the CDAC array's drawing and of its picture |
 | crossings/ | the configuration of the crossings, which CI does not run |
