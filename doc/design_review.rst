@@ -65,8 +65,8 @@ hand and simulated the other two cases.
      - serious
      - Top-plate parasitic at most 25 fF a side, staircase within plus and minus 0.70 V,
        histogram sine beyond the code range.
-     - staircase at ff_hot (row function_corners); the model's missing codes are open until the
-       model exists.
+     - staircase at ff_hot (row function_corners); the model bench's sine histogram overdrives
+       the model's own code range by 3 % at every corner and sample (row model_missing_codes).
    * - R6
      - SPD falling mid-conversion left the ring running through track, and DONE flagged a code
        that mixed two samples.

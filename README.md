@@ -176,4 +176,4 @@ CLK rising always ends a conversion: an unfinished one is aborted without DONE.
 | layout/ | the generator of the CDAC array's drawing and of its picture |
 | crossings/ | the configuration of the crossings, which CI does not run |
 | reference/ | the configuration of the tighter-tolerance staircase and the fine-step power runs, which CI does not run |
-| doc/ | the design review table, the design notes, the crossings and the array's picture |
+| doc/ | the datasheet, the model's description (model.md), the design review table, the design notes, the crossings and the array's picture |
