@@ -145,7 +145,7 @@ SIGNOFF_DIR ?= build/signoff
 
 datasheet:
 	@test -n "$(RUN)" || (echo 'RUN names the sign-off run, for example RUN="clean-clone CI run of commit abc1234"'; exit 2)
-	$(PYTHON) -m binas.datasheet --run "$(RUN)" --signoff $(SIGNOFF_DIR) --out doc/datasheet.md
+	$(PYTHON) -m binas.datasheet --run "$(RUN)" --signoff $(SIGNOFF_DIR) --out doc/datasheet.md --readme README.md
 
 # Needs matplotlib, which CI does not install
 plots:

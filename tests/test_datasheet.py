@@ -107,3 +107,17 @@ def test_main_fails_on_a_missing_run(tmp_path):
                            "--project", str(Path(__file__).resolve().parent.parent),
                            "--out", str(tmp_path / "sheet.md")]) == 1
     assert not (tmp_path / "sheet.md").exists()
+
+
+def test_readme_results_section_is_replaced_up_to_the_next_heading(tmp_path):
+    readme = tmp_path / "README.md"
+    readme.write_text("# Binas\n\nIntro.\n\n## Results\n\nOld table.\n\n## Using it\n\nSteps.\n")
+    text = datasheet.replace_results(readme, "## Results\n\nNew table.\n")
+    assert text == "# Binas\n\nIntro.\n\n## Results\n\nNew table.\n\n## Using it\n\nSteps.\n"
+
+
+def test_readme_without_a_results_section_fails(tmp_path):
+    readme = tmp_path / "README.md"
+    readme.write_text("# Binas\n\n## Using it\n")
+    with pytest.raises(runs.RunError):
+        datasheet.replace_results(readme, "## Results\n")
