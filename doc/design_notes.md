@@ -396,3 +396,26 @@ shorten the integration window, the comparator gives 291, 261 and 318 uV of nois
 and ff_hot, decision margins of 0.26, 0.39 and 0.10 ns, and 11.46 mV of offset at three sigma at
 tt (the clean-clone CI run of commit fac4645, schematic); at the four crossings noise is 267 to
 302 uV and the smallest decision margin 0.078 ns (`make crossings` on commit 532d097).
+
+## Measurement code
+
+**Alignment leaves part of the 64-point SINAD gap.** The model's inputs are set from the
+four-parameter fit of the transistor codes, so that both quantize the same points. With 64
+conversions the fit misses the real input by as much as 0.17 LSB (at 45 degrees), so codes near a
+transition still flip, and the aligned copy's errors stay within half an LSB of the fit while the
+reference's do not. An ideal quantizer against a copy with 1 % more gain and 0.3 LSB of offset, on
+the sine64 stimulus at 360 phases half a degree off whole degrees, differs by more than 0.7 dB at
+193 phases before alignment and at 50 after it, and by up to 1.94 dB after it (ideal quantizers in
+numpy, `python3 -m pytest -s tests/test_align.py`). At 45 degrees alignment raises the gap from
+0.30 to 0.73 dB. No fix is made, because a tighter alignment needs more conversions than the
+sine64 bench runs. Against the specification's 1.5 dB agreement, a sweep of 2000 draws (seed 5) of
+phase, gain within 2 % and offset within 2 LSB with an ideal quantizer in the model's place gave
+0.65 % of draws above 1.5 dB after alignment and 2.07 dB at most. That sweep was a scratch script
+and is not kept in the project.
+
+**The four-parameter fit can fail to converge on a valid record.** The ideal quantizer's sine64
+record at a phase of 328 degrees makes binas.sinefit.fit4 raise after 30 rounds. From the third
+round the frequency step toggles between plus and minus 1.14e-13 rad, the rounding of the
+least-squares solution, and never falls below the fixed 1e-13 rad tolerance. The sine64 figure
+fails on such a record, although its SINAD is well defined. The tolerance must sit above that
+rounding (for example 1e-11 rad, or relative to the frequency). It is not changed yet.
