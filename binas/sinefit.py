@@ -40,7 +40,9 @@ def fit4(samples, cycles, rounds=30):
         omega += step
         if not math.isfinite(omega):
             raise ValueError("the four-parameter fit diverged")
-        if abs(step) < 1e-13:
+        # Stop once the frequency step moves the last sample's phase by under 10 nrad
+        # A fixed step bound sat below the rounding noise of the solve on some records.
+        if abs(step) * len(samples) < 1e-8:
             break
     else:
         raise ValueError(f"the four-parameter fit did not converge in {rounds} rounds")

@@ -79,3 +79,9 @@ def test_quantized_sine_converges_near_its_start():
     codes = np.floor(sine(64, 0.891 * 512, 512.0))
     fit = sinefit.fit4(codes, CYCLES)
     assert abs(fit["cycles"] - CYCLES) * 64 < 0.01
+
+
+def test_fit_converges_on_a_record_at_rounding_noise():
+    from tests.test_align import quantize, sine64
+    codes = quantize(sine64(328.0))
+    assert 55 < sinefit.sinad_db(codes, 29 / 64) < 70

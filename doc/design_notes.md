@@ -417,5 +417,6 @@ and is not kept in the project.
 record at a phase of 328 degrees makes binas.sinefit.fit4 raise after 30 rounds. From the third
 round the frequency step toggles between plus and minus 1.14e-13 rad, the rounding of the
 least-squares solution, and never falls below the fixed 1e-13 rad tolerance. The sine64 figure
-fails on such a record, although its SINAD is well defined. The tolerance must sit above that
-rounding (for example 1e-11 rad, or relative to the frequency). It is not changed yet.
+fails on such a record, although its SINAD is well defined. The fit now stops once the step moves
+the last sample's phase by less than 10 nrad, which lies above that rounding for records of 64 to
+4096 samples, and a test holds the 328 degree record.
