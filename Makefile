@@ -30,7 +30,7 @@ model: build/model/binas_model_run
 build/model/binas_model_run: $(MODEL_SOURCES)
 	rm -rf build/model && mkdir -p build/model
 	verilator --binary --timing --timescale 1ns/1ps -O3 -Wno-ZERODLY --top-module binas_model_run \
-		-Mdir build/model/obj -o binas_model_run -MAKEFLAGS OPT_FAST=-O2 $(MODEL_SOURCES) > build/model/verilator.log 2>&1 \
+		-Mdir build/model/obj -o binas_model_run --x-assign fast --x-initial fast -CFLAGS -O3 -MAKEFLAGS OPT_FAST=-O2 $(MODEL_SOURCES) > build/model/verilator.log 2>&1 \
 		|| (cat build/model/verilator.log; exit 1)
 	cp build/model/obj/binas_model_run $@
 

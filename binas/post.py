@@ -2,21 +2,24 @@
 
 Usage: python3 -m binas.post staircase|sine64|ripple|spd_change [waves file]
 The waveform file defaults to waves.txt in $SIGNOFF_DIR; vdd and the logic delay come from
-$SIGNOFF_VDD and $SIGNOFF_LOGIC_NS.
+$SIGNOFF_VDD and $SIGNOFF_LOGIC_NS. After sine64 the model runs on the same sampling instants
+(model_sinad_db, sinad_gap_db), with its parameters from this run's netlist and corner.
 """
 
 import math
 import os
+import re
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from . import conversions, sinefit, transfer, waves
+from . import align, conversions, model, sinefit, transfer, waves
 
 SIGNALS = ["clk", "done", "ready", "ring", "vin", "ready_cell", "drive_level", "drive", "overlap", *conversions.BITS]
 COUNTS = {"staircase": 16, "sine64": 64, "ripple": 32, "spd_change": 8}
 SINE_CYCLES = 29 / 64
+SINE64_CYCLES = 29
 
 
 def last(found, count):
@@ -96,6 +99,44 @@ def after_changes(codes):
     return {"wrong_codes": float(wrong), "last_error_lsb": float(abs(codes[-1] - reference))}
 
 
+def run_header(folder):
+    """The header of this run's deck: its lines up to the netlist's include."""
+    lines = (folder / "run.sp").read_text().split("\n")
+    ends = [index for index, line in enumerate(lines) if re.match(r"\.include\s+cells\.spice\s*$", line)]
+    if not ends:
+        raise ValueError(f"{folder / 'run.sp'} has no '.include cells.spice' line after its header")
+    path = folder / "model" / "header.spice"
+    path.write_text("\n".join(lines[:ends[0]]) + "\n")
+    return path
+
+
+def agreement(codes):
+    """The model's SINAD on the transistor run's sampling instants, devices silent on both sides.
+
+    The model's parameters come from this run's own netlist at its corner, and the inputs are the
+    transistor codes' four-parameter fit mapped through the model's own gain and offset, so both
+    quantize the same points.
+    """
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    (folder / "model").mkdir(exist_ok=True)
+    netlist = Path(os.environ["SIGNOFF_NETLIST"])
+    header = Path(os.environ.get("SIGNOFF_HEADER", ""))
+    if not header.is_file():
+        header = run_header(folder)
+    references = [float(os.environ[name]) for name in ("SIGNOFF_VREFP", "SIGNOFF_VREFN", "SIGNOFF_VCM")]
+    found = model.block_parameters(header, netlist, folder / "model", float(os.environ["SIGNOFF_LOGIC_NS"]),
+                                   float(os.environ["SIGNOFF_TEMP"]), silent=True)
+    parameters = folder / "model" / "binas.params"
+    model.write_parameters(found, parameters)
+    gain, offset = model.transfer_line(found, *references)
+    inputs = folder / "model" / "sine64.inputs"
+    inputs.write_text("".join(f"{value:.12g}\n" for value in align.aligned_inputs(codes, SINE64_CYCLES, gain, offset)))
+    found_codes = model.fill_lost(model.run(parameters, folder / "model", "sine64", len(codes), 1, inputs=inputs))
+    return {"model_sinad_db": sinefit.sinad_db(found_codes, SINE_CYCLES),
+            "sinad_gap_db": align.sinad_gap_db(codes, found_codes, SINE64_CYCLES),
+            "model_gain_codes_per_v": gain, "model_offset_codes": offset}
+
+
 def code_far(codes):
     done = [code for code in codes if code is not None]
     return -transfer.CODES if not done or np.mean(done) > transfer.CODES / 2 else 2 * transfer.CODES
@@ -113,8 +154,9 @@ def main(argv):
         return 2
     print(f"binas.post: reading {path} for {argv[0]}", file=sys.stderr)
     try:
-        result = figures(argv[0], waves.read(path, SIGNALS), vdd, logic_ns)
-    except ValueError as error:
+        table = waves.read(path, SIGNALS)
+        result = figures(argv[0], table, vdd, logic_ns)
+    except (ValueError, RuntimeError, KeyError) as error:
         print(f"Error: binas.post: {error}", file=sys.stderr)
         return 1
     for name, value in result.items():
@@ -123,6 +165,16 @@ def main(argv):
         # The codes go to the log, for comparing runs of the same levels at other settings
         found = last(conversions.decode(waves.read(path, SIGNALS), vdd), COUNTS["staircase"])
         print("binas.post: codes " + " ".join(str(item.code) for item in found), file=sys.stderr)
+    if argv[0] == "sine64":
+        codes = [item.code for item in last(conversions.decode(table, vdd), COUNTS["sine64"])]
+        print("binas.post: running the model on the same sampling instants", file=sys.stderr)
+        try:
+            agreed = agreement([code if code is not None else code_far(codes) for code in codes])
+        except (ValueError, RuntimeError, KeyError, OSError) as error:
+            print(f"Error: binas.post: model agreement: {error}", file=sys.stderr)
+            return 1
+        for name, value in agreed.items():
+            print(f"{name} = {value:.6g}")
     return 0
 
 

@@ -17,7 +17,7 @@ module binas_model (input real vinp, vinn, vrefp, vrefn, vcm, input logic clk, e
     real offset = 0;
     real noise = 0;
     real decision_ns = 0.55;
-    real decision_input = 0.4e-3;
+    real decision_input = 0.8e-3;
     real regeneration_ns = 0.02;
     real fastest_ns = 0.45;
     real fastest_input = 0.1;
