@@ -52,7 +52,9 @@ hand and simulated the other two cases.
      - serious
      - The agreement run takes the model's gain, offset and sampling delay from the transistor
        fit before comparing.
-     - Not built yet: the model and its alignment unit test are open items of signoff/pending.
+     - tests/test_align.py: an ideal quantizer against a copy with 1 % gain and 0.3 LSB offset on
+       the sine64 stimulus, more than 0.7 dB apart before alignment and within 0.7 dB after it;
+       sine64 at every corner runs the model on the aligned inputs (row model_agreement).
    * - R5
      - At ff_hot with 33 fF of top-plate parasitic the DAC reached 0.753 V, so staircase levels
        at 0.8 V and the end codes of the histogram clipped.
@@ -93,7 +95,8 @@ hand and simulated the other two cases.
      - serious
      - The model bench must stay within 1 CPU minute, and the circuit fault aims at
        function_typical.
-     - The faults check's time in report.json of the whole CI run.
+     - The faults check's time in report.json of the whole CI run. The model bench prints the
+       CPU time of each of its simulations to its log (doc/model.md, CPU time).
    * - R10
      - Ring enable falling during the NAND's active edge gave a runt pulse after DONE.
      - minor
@@ -142,7 +145,9 @@ hand and simulated the other two cases.
      - capture bench with the logic as kit transistors, residues of 5 to 50 uV and 0.3 V at
        every corner (row capture_bits_left, no bit left at VCM); it also prints ring pulses per
        conversion and ready's shortest high and low. Ring bench with ready from its comparator
-       load (rows ring_period_low, ring_period_high and ring_runt).
+       load (rows ring_period_low, ring_period_high and ring_runt). The model's ring waits for a
+       late ready by the time that the model's timing deck measures, and its unit tests hold a
+       3 ns decision to within one LSB and an over-long plate path to a corrupted next bit.
    * - R13
      - At 1 uV or less the losing comparator output rose to 0.81 V in the common-mode dip at tt,
        so both flip-flops of a bit could capture 1 and the driver then joined VREFP to VREFN.

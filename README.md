@@ -63,7 +63,7 @@ low-power mode. Rows marked open stand in `signoff/pending`.
 | Comparator input-referred noise at 85 C, estimate from .noise | at most 350 uV | 291 | 261 | 318 | schematic | met |
 | Bootstrap Ron, worst of 0.4 to 1.2 V | at most 200 ohm | 133 | 141 | 129 | schematic | met |
 | Bootstrap largest terminal-pair voltage | at most 1.98 V | 1.840 | 1.814 | 2.017 | schematic | open at ff_hot |
-| Model SNDR, DNL, missing codes, agreement | | | | | | open, no model yet |
+| Model SNDR, DNL, missing codes, INL and agreement | | | | | model | not in this run; see Binas real-number model, Results |
 | Logic bench, reset test, routing and slack | | | | | | open, not built yet |
 | Offset, untrimmed (reported only) | | 0.10 LSB | -0.09 LSB | -0.15, -0.08 LSB | extracted array | |
 | Gain error, untrimmed (reported only) | | 4.5 % | 3.9 % | 5.3 % | extracted array | |
@@ -76,7 +76,7 @@ converter's ends in SIGNOFF OPEN, as every row it misses stands in `signoff/pend
 
 ## Using it
 
-You need the tools of this machine: ngspice 45 with d_cosim and `vlnggen`, Verilator, Yosys with
+You need the tools of this machine: ngspice 45 with d_cosim and `vlnggen`, Verilator, Icarus Verilog, Yosys with
 read_slang, Magic, Netgen and KLayout, Python 3 with numpy, pytest and the klayout module (the
 Makefile runs the layout scripts with `$PYTHON_EXE`), the sky130A PDK under `$PDK_ROOT`, and
 `signoff`, the project's sign-off tool, which the project needs and does not contain. Only a
@@ -105,12 +105,14 @@ make check
 | `make check` | build, tests and the whole sign-off run |
 | `make crossings` | the block benches at the four crossings, outside CI (Binas crossings) |
 | `make reference` | the DC staircase at tighter tolerance and the power bench at a 0.05 ns step, at tt in both modes, outside CI |
+| `make model` | builds the real-number model's record driver with Verilator, build/model/binas_model_run |
+| `make model-sndr` | the model bench at CORNER, printing its SNDR, offset and gain error |
+| `make dnl` | the model bench at CORNER, printing its sine-histogram DNL, INL and missing codes |
 | `make cdac-gds` | draws the CDAC array, build/gds/binas_cdac.gds |
 | `make drc`, `make lvs`, `make pex` | the array's design-rule check, layout-versus-schematic match and extraction |
 | `make cdac-png` | the picture of the array below |
 
-The targets model-sndr, dnl, logic and datasheet come with their parts, which are listed in
-`signoff/pending`.
+The targets logic and datasheet come with their parts, which are listed in `signoff/pending`.
 
 ## Layout
 
@@ -146,11 +148,12 @@ CLK rising always ends a conversion: an unfinished one is aborted without DONE.
 |---|---|
 | spice/ | one subcircuit a file: the seven leaf cells, binas_analog, binas_adc and the co-simulated logic view |
 | rtl/ | binas_sar.sv and the d_cosim wrapper binas_cosim.sv |
+| model/ | the real-number model binas_model.sv and its record driver binas_model_run.sv |
 | synth/, scripts/ | the Yosys script and the generator of the logic's gate view for the power and capture benches |
 | bench/ | ngspice decks, each including bench/fixture.spice |
-| binas/ | the sine fit, transfer figures and code reader, with tests in tests/ |
+| binas/ | the sine fit, transfer figures, code reader, sine histogram, model alignment and the model's parameters, with tests in tests/ |
 | signoff/ | binas.toml, the locked limits and the list of open items |
 | layout/ | the generator of the CDAC array's drawing and of its picture |
 | crossings/ | the configuration of the crossings, which CI does not run |
 | reference/ | the configuration of the tighter-tolerance staircase and the fine-step power runs, which CI does not run |
-| doc/ | the design review table, the design notes, the crossings and the array's picture |
+| doc/ | the design review table, the design notes, the crossings, the model and the array's picture |

@@ -420,3 +420,26 @@ least-squares solution, and never falls below the fixed 1e-13 rad tolerance. The
 fails on such a record, although its SINAD is well defined. The fit now stops once the step moves
 the last sample's phase by less than 10 nrad, which lies above that rounding for records of 64 to
 4096 samples, and a test holds the 328 degree record.
+
+## Model
+
+**The model bench took 58 s of CPU at tt.** The first version, run by hand at tt on sample 1
+with `/usr/bin/time -v`, spent 58 s against the minute that a model bench may take (design
+review R9). Its parameter decks took about 38 s: the settling bench's two passes of 211 ns at a
+10 ps step, and the comparator bench, whose four comparators and 23 ns run gave only two decision
+times. The model's 2^20 conversions took 24 s in their first form, which forked a process for
+each conversion and summed the settling of all nine bits at every comparison. The settling deck
+now runs one pass from 4 ns at a 50 ps step (at ss_cold a 50 ps step moved the decision values
+by at most 2 uV from a 10 ps one), the decision times come from comparators in the ring timing
+deck, and the model keeps one process that wakes only on the edges of ready and keeps the settled
+sum of the plates. The times of the present bench are in the Binas real-number model document,
+under CPU time. The same deck's CPU time varied by a factor of two over one afternoon on this
+machine, so every time there is a single run and can move by that much.
+
+**The logic's first conversion read 1023 in Icarus.** In Icarus, binas_sar's flip-flops and clock
+gates start unknown, and they clear only when clear_n falls. With EN rising while CLK is low,
+clear_n rises without falling, the first ready passed every clock gate (unknown to 1 counts as a
+rising edge), and every bit took 1. Verilator starts them at 0, so the two simulators disagreed on
+the first code. The record driver now counts conversions only after the first CLK rise, which
+clears the logic. The logic itself is unchanged, and its behaviour before the first clear is the
+subject of the Icarus reset test.
