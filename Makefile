@@ -56,14 +56,17 @@ sim: all
 fit: all
 	signoff sim signoff/binas.toml sine64 --corner $(CORNER)
 
-# Model SNDR at CORNER, and its sine-histogram DNL and INL, from the model bench
+# Model SNDR at CORNER, and its sine-histogram DNL and INL, from the model bench on SAMPLES
+# mismatch samples (signoff takes two or more)
+SAMPLES ?= 2
+
 model-sndr: all
-	signoff sim signoff/binas.toml model --corner $(CORNER) --samples 1 --out build/model_sndr
-	@grep -h "^sndr_db\|^offset_lsb\|^gain_error_pct" build/model_sndr/spec/model/*/command.log
+	signoff sim signoff/binas.toml model --corner $(CORNER) --samples $(SAMPLES) --out build/model_sndr
+	@grep -H "^sndr_db\|^offset_lsb\|^gain_error_pct" build/model_sndr/spec/model/*/command.log
 
 dnl: all
-	signoff sim signoff/binas.toml model --corner $(CORNER) --samples 1 --out build/model_dnl
-	@grep -h "^dnl_lsb\|^inl_lsb\|^missing_codes" build/model_dnl/spec/model/*/command.log
+	signoff sim signoff/binas.toml model --corner $(CORNER) --samples $(SAMPLES) --out build/model_dnl
+	@grep -H "^dnl_lsb\|^inl_lsb\|^missing_codes" build/model_dnl/spec/model/*/command.log
 
 # Drawn CDAC array and its checks
 PYTHON_EXE ?= python3
