@@ -223,7 +223,8 @@ DONE. In the spd_change bench (tt, SPD changed mid-conversion) no code flagged b
 and the conversion after SPD returned was correct (rows spd_change_flags and
 spd_change_recovery). The logic bench changes EN, SPD and CLK in every phase of a conversion
 around the model and the routed logic (row logic_bench). EN low clears DATA to 0 and holds the
-converter idle, and the next CLK falling edge with EN high starts a conversion."""
+converter idle. A conversion starts only at a CLK falling edge that ends a track phase with EN
+high, so a conversion cut short by EN gives no DONE."""
 
 INTEGRATION = """\
 ## Integration
