@@ -66,7 +66,7 @@ low-power mode. Rows marked open stand in `signoff/pending`.
 | Bootstrap Ron, worst of 0.4 to 1.2 V | at most 200 ohm | 133 | 141 | 129 | schematic | met |
 | Bootstrap largest terminal-pair voltage | at most 1.98 V | 1.840 | 1.814 | 2.017 | schematic | open at ff_hot |
 | Model SNDR, DNL, missing codes, INL and agreement | | | | | model | not in this run; see Binas real-number model, Results |
-| Logic bench, reset test, routing and slack | | | | | | RTL and routed netlist | not in this run, which came before the logic bench and flow were built |
+| Logic bench, reset test, routing and slack | | | | | RTL and routed netlist | not in this run, which came before the logic bench and flow were built |
 | Offset, untrimmed (reported only) | | 0.10 LSB | -0.09 LSB | -0.15, -0.08 LSB | extracted array | |
 | Gain error, untrimmed (reported only) | | 4.5 % | 3.9 % | 5.3 % | extracted array | |
 
