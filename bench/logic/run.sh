@@ -53,26 +53,26 @@ for corner in ss_cold ff_hot; do
     grep -v -E '^ *\((VOLTAGE|TEMPERATURE) |^ *\(INTERCONNECT [^ ]+ [^ .]+ \(' "build/flow/$corner.sdf" > "$work/$corner.sdf"
 done
 
-# Take the model's parameters from this circuit's blocks
-# Outside signoff the model keeps its ideal defaults.
+# Take the model's parameters from this circuit's blocks, devices silent
+# The bench checks every code against the model's noiseless code. Outside signoff the model
+# keeps its ideal defaults.
 params=()
 routed_params=()
 if [ -n "${SIGNOFF_NETLIST:-}" ]; then
     echo "logic: simulating the blocks for the model's parameters"
     python3 -c 'import sys; from binas import model
-found = model.block_parameters(sys.argv[1], sys.argv[2], sys.argv[3], float(sys.argv[4]), float(sys.argv[5]))
+found = model.block_parameters(sys.argv[1], sys.argv[2], sys.argv[3], float(sys.argv[4]), float(sys.argv[5]), silent=True)
 model.write_parameters(found, sys.argv[6])' \
         "$SIGNOFF_HEADER" "$SIGNOFF_NETLIST" "$work" "$SIGNOFF_LOGIC_NS" "$SIGNOFF_TEMP" "$work/model.params"
-    # The bench checks every code against the model's noiseless code, so the devices are silent
-    echo "silent = 1" >> "$work/model.params"
     params=(+binas_params=$work/model.params +seed=${SIGNOFF_SEED:-1})
 
     # Leave the logic's own delay to the routed netlist
     # The model's path to the drivers holds logic_ns for the zero-delay RTL, and the routed
     # netlist brings its own delay in its place.
     cp "$work/model.params" "$work/routed.params"
-    awk -v logic="$SIGNOFF_LOGIC_NS" '$1 == "path_ns" { printf "path_ns = %.6g\n", $3 - logic }' \
-        "$work/model.params" >> "$work/routed.params"
+    awk -v logic="$SIGNOFF_LOGIC_NS" '$1 == "path_ns" { printf "path_ns = %.6g\n", $3 - logic; found = 1 }
+        END { exit !found }' "$work/model.params" >> "$work/routed.params" \
+        || { echo "logic: $work/model.params has no path_ns"; exit 1; }
     routed_params=(+binas_params=$work/routed.params +seed=${SIGNOFF_SEED:-1})
 fi
 
