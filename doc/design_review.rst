@@ -7,7 +7,8 @@ the last column names the bench or row of the sign-off configuration that covers
 why none does yet. Rows R1 to R11 come from the first review of the plan. Rows C1 and C2 come
 from a second reading of the plan, which was not simulated. Rows R12 to R19
 come from the review of the first build. Row C3 is a fault that the logic bench found, and the
-arming latch that answers it has not had a review of its own.
+arming latch that answers it has not had a review of its own. Row C4 is a fault that the model
+agreement found at ff_hot, and its fix has not had a review of its own either.
 Rows V1 to V3 come from a review of the first version of the bit-cycle change that answers R12
 and R13, made before that version was built; the review simulated the cases named. Rows V4 to V6
 come from a second review of the revised change, also before it was built; it estimated V5 by
@@ -185,6 +186,17 @@ hand and simulated the other two cases.
        EN gives no DONE and the next one follows a full track phase.
      - logic bench with EN, SPD and CLK changed in every phase, on the RTL and on the routed
        netlist at ss_cold and ff_hot (row logic_bench); the reset test (row logic_reset).
+   * - C4
+     - The comparator's clock edge kicked both top plates down by up to 15 mV, and the bottom
+       plates held by NMOS to VREFN and by PMOS to VREFP shared the kick unequally, so a
+       code-dependent differential error of up to 0.3 LSB reached the decision. At ff_hot a
+       residue of -0.17 LSB was taken as positive (sine64 4.71 dB from the model, staircase
+       0.88 LSB after fit).
+     - serious
+     - A 1.75 um MIM capacitor from ring_clk to each comparator input lifts both plates as the
+       tail falls (design notes, Comparator).
+     - sine64 at every corner (row model_agreement); staircase error after fit at every corner
+       and in both modes.
    * - R15
      - With a gain error of 3.6 to 5.0 %, the staircase levels meant to straddle codes 256 and
        768 landed 9 to 13 codes from the real transitions, and the ripple bench's DC level sat an

@@ -9,6 +9,15 @@ XMtail tail clk vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16
 XMinp xp inp tail vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.2 ad=3.48 as=3.48 pd=24.58 ps=24.58  $ 2.4 um2 keeps offset sigma near 3.7 mV, and the short channel gives the gm that holds noise near 0.3 mV at 85 C
 XMinn xn inn tail vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.2 ad=3.48 as=3.48 pd=24.58 ps=24.58  $ matched to XMinp
 
+* Push back the clock's common-mode kick
+* The tail's fall pulls both top plates down through the pair's gate capacitance, by 15, 11 and
+* 8 mV at ff_hot, tt and ss_cold. The bottom plates held by NMOS to VREFN and by PMOS to VREFP
+* take that kick unequally, so it turns into a differential error that follows the code (up to
+* 0.3 LSB at ff_hot over the integration window). A capacitor from the clock to each input lifts
+* both plates as the tail falls.
+XCkp inp clk sky130_fd_pr__cap_mim_m3_1 w=1.75 l=1.75  $ 6 to 9 fF over the corners; 1.5 um left part of the kick at ff_hot, 2 um overshot at ss_cold (design notes)
+XCkn inn clk sky130_fd_pr__cap_mim_m3_1 w=1.75 l=1.75  $ matched to XCkp
+
 * Load the integrating nodes
 XCxp xp vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3  $ 18 fF, brings the node to about 40 fF for the noise budget
 XCxn xn vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3  $ matched to XCxp

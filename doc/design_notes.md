@@ -159,6 +159,40 @@ cells' edges on steps of about 0.3 ns, outp appeared at the same time point as t
 that started the comparison, and conversions gave 7 to 13 ring pulses. The bench runs at the
 default tolerance.
 
+**The clock's kick on the top plates turned into a code-dependent error.** At ff_hot, sine64 gave
+SINAD 4.71 dB below the model's on the same instants, and the DC staircase an error of 0.88 LSB
+after its fit (768 came out as 769), against below 0.001 LSB at tt and ss_cold. A throwaway copy
+of the staircase deck that saved both top plates showed the cause. The settled residue before
+the last decision of that conversion was -0.17 LSB, and the comparator took it as positive. When
+ring_clk rises, the tail's fall pulls both top plates down through the input pair's gate
+capacitance, by 15, 11 and 8 mV at ff_hot, tt and ss_cold. The bottom plates take the kick
+unequally: those held by NMOS to VREFN and those held by PMOS to VREFP have different switch
+resistance. So part of the common-mode kick becomes differential during the comparator's
+integration. Averaged over that window it reached +0.29 LSB at ff_hot, and it follows the
+number of units on each reference, so it is a nonlinearity that the model's static weights do
+not carry. A capacitor from ring_clk to each comparator input now lifts both plates as the tail
+falls. The attempts, each one `signoff sim` of sine64 on the extracted array, gap to the model:
+
+| Capacitor (MIM, each input) | ff_hot | tt | ss_cold |
+|---|---|---|---|
+| none | 4.71 dB | 1.04 dB | 0.97 dB |
+| 1.5 um square | 1.64 dB | 0.84 dB | 0 dB |
+| 1.75 um square | 0.92 dB | 1.47 dB | 0.29 dB |
+| 2 um square | 1.95 dB | 0.45 dB | 1.09 dB |
+
+The 1.75 um capacitors are kept: the only size of the three that meets the row at every corner,
+and between the one that left part of the kick at ff_hot and the one that overshot it at ss_cold
+in the throwaway deck. The gap does not fall steadily with the size, because with 64 conversions
+a few codes that lie within 0.2 LSB of a transition decide it. So the 1.47 dB at tt is close to
+its limit by chance as much as by design. Dummy input devices with source and drain on ring_clk,
+tried first in the throwaway deck, cut the common-mode kick but not its differential part,
+because their charge comes early in the clock edge. With the 1.5 um capacitors the staircase
+error after fit fell below 0.0001 LSB at every corner. The capacitors add to the top plates, so
+the gain error grew (staircase at tt 5.53 % against 4.55 % before), and the staircase levels
+were refitted (Binas fitted transfer deck). With 1.75 um the comparator bench's decision margin is
+0.111, 0.259 and 0.367 ns at ff_hot, tt and ss_cold, and the ring bench's period rows still hold
+(one `signoff sim` each).
+
 ## Ring oscillator
 
 **Period spread too wide.** The first ring, with standard-threshold starving devices and MIM loads,
