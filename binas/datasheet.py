@@ -108,7 +108,8 @@ def open_rows(loaded, pending):
     found, unlisted = [], []
     for config, rows, _ in loaded:
         for row in rows:
-            if row.state == "met" or row.spec.stretch:
+            # A row with no limit is "measured" and is never open
+            if row.state in ("met", "measured") or row.spec.stretch:
                 continue
             key = f"{config.name}:spec:{row.spec.name}"
             figure = f"{row.worst} {row.spec.unit} at {row.where}".strip() if row.state == "missed" else "not measured"

@@ -16,7 +16,7 @@ class RunError(ValueError):
 
 TABLE_HEADER = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
-STATUS = re.compile(r"^(?P<state>met|missed|not measured)(?: on the [a-z ]+?)?(?P<stretch> \(stretch\))?$")
+STATUS = re.compile(r"^(?P<state>met|missed|not measured|measured)(?: on the [a-z ]+?)?(?P<stretch> \(stretch\))?$")
 WHERE = re.compile(r"^(?P<corner>[a-z][a-z0-9_]*)(?P<rest>(?: spd=[01]| temp=-?\d+| sample \d+)*)"
                    r"(?:, (?P<statistic>3sigma) of (?P<count>\d+) samples)?$")
 
@@ -161,6 +161,10 @@ def deck_contents(deck, project):
 
 def bench_source(config, bench):
     """The netlist behind a bench's figures, from its deck and the configuration's layout keys."""
+    if bench in ("model", "logic") and "binas_cdac" in config.drawn:
+        # Both command benches run the model, which takes its bit weights from the array in the
+        # run's netlist
+        return COMMAND_SOURCES[bench] + (", " if bench == "model" else ", model ") + "weights from the extracted array"
     if bench not in config.benches:
         if bench in COMMAND_SOURCES:
             return COMMAND_SOURCES[bench]
@@ -225,7 +229,7 @@ def read_table(path, config):
             raise RunError(f"{path}:{number}: row {about[:50]!r} is not in {config.name}")
         match = STATUS.match(status)
         if not match:
-            raise RunError(f"{path}:{number}: status {status!r} is not met, missed or not measured")
+            raise RunError(f"{path}:{number}: status {status!r} is not met, missed, measured or not measured")
         if match["state"] != "not measured":
             try:
                 float(worst)

@@ -100,8 +100,10 @@ hand and simulated the other two cases.
      - serious
      - The model bench must stay within 1 CPU minute, and the circuit fault aims at
        function_typical.
-     - The faults check's time in report.json of the whole CI run. The model bench prints the
-       CPU time of each of its simulations to its log (doc/model.md, CPU time).
+     - The faults check's time in report.json of the whole CI run: 844 s for the three faults
+       of the converter in the clean-clone CI run of commit 6a5c9ea, whose whole CI took about
+       67 minutes. The model bench prints the CPU time of each of its simulations to its log
+       (doc/model.md, CPU time).
    * - R10
      - Ring enable falling during the NAND's active edge gave a runt pulse after DONE.
      - minor

@@ -31,7 +31,7 @@ def test_project_sources_follow_the_layout_key_and_the_gate_view():
     assert sources["capture"] == "schematic, logic as kit transistors"
     for bench in ("bootstrap", "clock", "comparator", "ring", "decap", "comparator_offset", "comparator_noise"):
         assert sources[bench] == "schematic"
-    assert runs.bench_source(config, "model") == "model"
+    assert runs.bench_source(config, "model") == "model, weights from the extracted array"
 
 
 def test_converter_is_schematic_without_the_layout_key():
@@ -77,9 +77,9 @@ def test_run_netlists_must_agree_with_the_configuration(tmp_path):
 def test_case_run_reads_rows_values_and_states(tmp_path):
     config, rows, verdict = load(tmp_path)
     assert verdict == "OPEN"
-    assert [row.spec.name for row in rows] == ["step_error", "step_margin", "step_seeds", "step_model"]
-    assert [row.state for row in rows] == ["missed", "met", "met", "not measured"]
-    assert [row.source for row in rows] == ["schematic", "schematic", "schematic", "model"]
+    assert [row.spec.name for row in rows] == ["step_error", "step_margin", "step_seeds", "step_model", "step_offset"]
+    assert [row.state for row in rows] == ["missed", "met", "met", "not measured", "measured"]
+    assert [row.source for row in rows] == ["schematic", "schematic", "schematic", "model", "schematic"]
     error = rows[0]
     assert [(item.corner, item.spd, item.value) for item in error.values][2] == ("ss_cold", 0, 1.7)
     assert [item.sample for item in rows[2].values] == [1, 2, 3]

@@ -48,3 +48,13 @@ figure = "model.sndr_db"
 min = 55
 unit = "dB"
 about = "model SNDR"
+
+[[spec]]
+name = "step_offset"
+figure = "steps.offset_lsb"
+unit = "LSB"
+about = "step offset, reported only"
+corners = ["tt"]
+samples = 3
+statistic = "3sigma"
+stretch = true

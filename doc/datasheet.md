@@ -41,30 +41,32 @@ conversion completes, and DONE falls when CLK rises.
 |---|---|---|
 | CLK period, rate | 100 ns, 10 MS/s | 1 us, 1 MS/s |
 | Track phase (CLK high) | 25 ns | 25 ns |
-| Bit cycle at ss_cold | 5.8 ns (at most 6.3 ns) | 25 ns |
-| D0 decided after CLK falls, ss_cold | about 55 ns | about 230 ns |
+| Conversion window (CLK low) | 75 ns | 975 ns |
 
-The figures of the rows last_bit_margin (time left from D0 to the next track phase) and
-data_setup (DATA settled before DONE at the pins) below hold these budgets at every corner.
+The row last_bit_margin gives the time left from the D0 decision to the next track phase in fast
+mode, and the row data_setup gives how long every DATA pin has settled before DONE rises. Both
+are listed below at every corner.
 
 CLK rising always ends a conversion. An unfinished conversion is aborted without DONE, its state
 is cleared and the drivers return to VCM for the track phase, so DATA keeps the previous result.
 
 ## Modes
 
-Fast mode serves the laser power and extinction-ratio loops, and a conversion fits in the 75 ns
-between track phases. Low-power mode serves the temperature, supply and RSSI channels at 1 MS/s,
-with the ring at about a quarter of its fast-mode speed. Both modes use the same 25 ns track
-phase.
+Fast mode serves the laser power and extinction-ratio loops. Low-power mode serves the
+temperature, supply and RSSI channels at 1 MS/s with a slower ring. Both modes use the same 25 ns
+track phase.
 
-SPD can change at any time. The conversion in progress when it changes may be lost (it then gives
-no DONE), but a code that DONE flags is always right, and the next conversion is correct (rows
-spd_change_flags and spd_change_recovery). EN low clears DATA to 0 and holds the converter idle.
-Conversions resume with the first CLK falling edge after EN is high again.
+SPD may change during a conversion. That conversion can then be lost, in which case it gives no
+DONE. In the spd_change bench (tt, SPD changed mid-conversion) no code flagged by DONE was wrong
+and the conversion after SPD returned was correct (rows spd_change_flags and
+spd_change_recovery). The logic bench changes EN, SPD and CLK in every phase of a conversion
+around the model and the routed logic (row logic_bench). EN low clears DATA to 0 and holds the
+converter idle. A conversion starts only at a CLK falling edge that ends a track phase with EN
+high, so a conversion cut short by EN gives no DONE.
 
 ## Performance
 
-Every figure below comes from one sign-off run: clean-clone CI run of commit fac4645. Configuration binas ended in SIGNOFF OPEN. Configuration binas_cdac ended in SIGNOFF PASS. The block benches at the crossings and the tighter-tolerance reference runs are not part of it.
+Every figure below comes from one sign-off run: clean-clone CI run of commit 6a5c9ea. Configuration binas ended in SIGNOFF OPEN. Configuration binas_cdac ended in SIGNOFF PASS. The block benches at the crossings and the tighter-tolerance reference runs are not part of it.
 
 The figures of a row at a corner are in the run folder spec/BENCH/CORNER of its configuration. Where a cell holds two figures, the first is fast mode (SPD = 1) and the second low-power mode (SPD = 0). Rows run with fixed mismatch seeds give the worst seed, and the comparator offset gives its 3-sigma range. A stretch row is printed and gates nothing.
 
@@ -89,26 +91,26 @@ The corners are these:
 | Row | Description | Limit | ss_cold | tt | ff_hot | Source | Bench | Status |
 |---|---|---|---|---|---|---|---|---|
 | function_typical | DC staircase error after offset and gain fit, both modes, typical | at most 1.5 LSB |  | < 0.001, < 0.001 |  | extracted array | staircase | met |
-| function_corners | DC staircase error after offset and gain fit, both modes, every corner | at most 1.5 LSB | < 0.001, < 0.001 | < 0.001, < 0.001 | 0.883, 0.883 | extracted array | staircase | met |
-| last_bit_margin | Fast mode, last bit decided before the next track phase (extracted array) | at least 15 ns | 18.8 | 39.3 | 48.6 | extracted array | sine64 | met |
-| sinad | Fast mode, 64-conversion sine-fit SINAD at 4.53125 MHz, -1 dBFS | at least 57 dB | 61 | 60.2 | 59.5 | extracted array | sine64 | met |
-| model_agreement | Model against transistors on the 64-conversion SINAD | at most 1.5 dB |  |  |  | extracted array | sine64 | open |
-| supply_ripple | Code span of 32 conversions of a DC input, 100 mVpp at 2.3 MHz on VDD, both modes | at most 2 LSB | 1, 1 | 1, 1 | 0, 0 | extracted array | ripple | met |
-| power_fast | Supply plus reference power, fast mode at 10 MS/s | at most 300 uW |  | 214 |  | extracted array, logic as kit transistors | power | met |
-| power_slow | Supply plus reference power, low-power mode at 1 MS/s | at most 40 uW |  | 22.4 |  | extracted array, logic as kit transistors | power | met |
-| model_sndr | Model SNDR, fast mode, -1 dBFS, 4096 samples, coherent bin near 4.53 MHz | at least 55 dB |  |  |  | model | model | open |
-| model_dnl | Model DNL, sine histogram, largest magnitude | at most 0.7 LSB |  |  |  | model | model | open |
-| model_missing_codes | Model codes that never occur in the sine histogram | at most 0 |  |  |  | model | model | open |
-| model_inl | Model INL, sine histogram, largest magnitude | at most 1 LSB |  |  |  | model | model | not measured (stretch) |
-| model_sndr_stretch | Model SNDR, fast mode, stretch | at least 57 dB |  |  |  | model | model | not measured (stretch) |
-| offset | Untrimmed offset, reported only | reported, LSB |  |  |  | model | model | not measured (stretch) |
-| gain_error | Untrimmed gain error, reported only | reported, % |  |  |  | model | model | not measured (stretch) |
-| logic_bench | Self-checking bench of the SAR logic around the model | at most 0 |  |  |  | RTL | logic | open |
-| logic_reset | Outputs unknown after reset in Icarus | at most 0 |  |  |  | RTL | logic | open |
-| route_violations | Routing violations and unrouted nets of the SAR logic | at most 0 |  |  |  | routed netlist | flow | open |
-| setup_slack | Worst setup slack, slow and fast corners, 5% derate | at least 0 ns |  |  |  | routed netlist | flow | open |
-| hold_slack | Worst hold slack, slow and fast corners, 5% derate | at least 0 ns |  |  |  | routed netlist | flow | open |
-| function_mismatch | DC staircase error after offset and gain fit, fast mode, three fixed mismatch seeds | at most 1.5 LSB |  | 0.816 worst of 3 |  | extracted array | staircase | met |
+| function_corners | DC staircase error after offset and gain fit, both modes, every corner | at most 1.5 LSB | < 0.001, < 0.001 | < 0.001, < 0.001 | 0.787, 0.785 | extracted array | staircase | met |
+| last_bit_margin | Fast mode, last bit decided before the next track phase (extracted array) | at least 15 ns | 18.4 | 39.2 | 48.6 | extracted array | sine64 | met |
+| sinad | Fast mode, 64-conversion sine-fit SINAD at 4.53125 MHz, -1 dBFS | at least 57 dB | 61.5 | 61.8 | 60.6 | extracted array | sine64 | met |
+| model_agreement | Model against transistors on the 64-conversion SINAD | at most 1.5 dB | 0.291 | 1.47 | 0.917 | extracted array | sine64 | met |
+| supply_ripple | Code span of 32 conversions of a DC input, 100 mVpp at 2.3 MHz on VDD, both modes | at most 2 LSB | 0, 0 | 0, 0 | 0, 0 | extracted array | ripple | met |
+| power_fast | Supply plus reference power, fast mode at 10 MS/s | at most 300 uW |  | 226 |  | extracted array, logic as kit transistors | power | met |
+| power_slow | Supply plus reference power, low-power mode at 1 MS/s | at most 40 uW |  | 23.4 |  | extracted array, logic as kit transistors | power | met |
+| model_sndr | Model SNDR, fast mode, -1 dBFS, 4096 samples, coherent bin near 4.53 MHz | at least 55 dB | 60.1 worst of 10 | 59.4 worst of 10 | 58.7 worst of 10 | model, weights from the extracted array | model | met |
+| model_dnl | Model DNL, sine histogram, largest magnitude | at most 0.7 LSB | 0.271 worst of 10 | 0.295 worst of 10 | 0.331 worst of 10 | model, weights from the extracted array | model | met |
+| model_missing_codes | Model codes that never occur in the sine histogram | at most 0 | 0 worst of 10 | 0 worst of 10 | 0 worst of 10 | model, weights from the extracted array | model | met |
+| model_inl | Model INL, sine histogram, largest magnitude | at most 1 LSB | 0.293 worst of 10 | 0.33 worst of 10 | 0.37 worst of 10 | model, weights from the extracted array | model | met (stretch) |
+| model_sndr_stretch | Model SNDR, fast mode, stretch | at least 57 dB | 60.1 worst of 10 | 59.4 worst of 10 | 58.7 worst of 10 | model, weights from the extracted array | model | met (stretch) |
+| offset | Untrimmed offset, reported only | reported, LSB | -7.45 to 5.86 | -7.35 to 5.72 | -7.12 to 5.54 | model, weights from the extracted array | model | measured (stretch) |
+| gain_error | Untrimmed gain error, reported only | reported, % | 1.68 to 1.72 | 2.01 to 2.05 | 2.41 to 2.45 | model, weights from the extracted array | model | measured (stretch) |
+| logic_bench | Self-checking bench of the SAR logic around the model | at most 0 |  | 0 |  | RTL, model weights from the extracted array | logic | met |
+| logic_reset | Outputs unknown after reset in Icarus | at most 0 |  | 0 |  | RTL, model weights from the extracted array | logic | met |
+| route_violations | Routing violations and unrouted nets of the SAR logic | at most 0 |  | 0 |  | routed netlist | flow | met |
+| setup_slack | Worst setup slack, slow and fast corners, 5% derate | at least 0 ns |  | 0.0572 |  | routed netlist | flow | met |
+| hold_slack | Worst hold slack, slow and fast corners, 5% derate | at least 0 ns |  | 0.376 |  | routed netlist | flow | met |
+| function_mismatch | DC staircase error after offset and gain fit, fast mode, three fixed mismatch seeds | at most 1.5 LSB |  | 0.787 worst of 3 |  | extracted array | staircase | met |
 | drive_overlap_staircase | Time during which any bit has up and dn both high, staircase (design review R13) | at most 0 ns | 0, 0 | 0, 0 | 0, 0 | extracted array | staircase | met |
 | drive_overlap_sine64 | Time during which any bit has up and dn both high, 64-conversion sine (design review R13) | at most 0 ns | 0 | 0 | 0 | extracted array | sine64 | met |
 | drive_overlap_ripple | Time during which any bit has up and dn both high, supply ripple (design review R13) | at most 0 ns | 0, 0 | 0, 0 | 0, 0 | extracted array | ripple | met |
@@ -117,12 +119,12 @@ The corners are these:
 | ring_pulses_min | Ring pulses in every conversion, at least ten (design review R10) | at least 10 | 10, 10 | 10, 10 | 10, 10 | extracted array | staircase | met |
 | ring_pulses_max | Ring pulses in every conversion, at most ten, so no runt follows DONE (design review R10) | at most 10 | 10, 10 | 10, 10 | 10, 10 | extracted array | staircase | met |
 | settling_residual | Largest bit residual at its next decision, references through the package (design review R2) | at most 0.25 LSB | 0.0194 | 0.00479 | 0.0176 | extracted array | settling | met |
-| ring_period_low | Fast-mode ring period over the bit-cycle sum of its corner (design review R1, R7) | at least 0 ns | 0.537 | 0.346 | 0.344 | schematic | ring | met |
-| ring_period_high | Last-bit bound of 6.3 ns over the fast-mode ring period (design review R1, R7) | at least 0 ns | 0.313 | 2.5 | 3.51 | schematic | ring | met |
-| ring_runt | Shortest ring pulse when enable falls at the worst moment (design review R10) | at least 1 ns | 2.92 | 1.83 | 1.34 | schematic | ring | met |
-| comparator_decision | Decision-time budget of the corner less the decision time for a half-LSB input | at least 0 ns | 0.394 | 0.255 | 0.102 | schematic | comparator | met |
+| ring_period_low | Fast-mode ring period over the bit-cycle sum of its corner (design review R1, R7) | at least 0 ns | 0.538 | 0.346 | 0.346 | schematic | ring | met |
+| ring_period_high | Last-bit bound of 6.3 ns over the fast-mode ring period (design review R1, R7) | at least 0 ns | 0.312 | 2.5 | 3.5 | schematic | ring | met |
+| ring_runt | Shortest ring pulse when enable falls at the worst moment (design review R10) | at least 1 ns | 2.88 | 1.81 | 1.33 | schematic | ring | met |
+| comparator_decision | Decision-time budget of the corner less the decision time for a half-LSB input | at least 0 ns | 0.367 | 0.259 | 0.111 | schematic | comparator | met |
 | comparator_decisions | Correct decisions for plus and minus half an LSB | at least 2 | 2 | 2 | 2 | schematic | comparator | met |
-| comparator_loser | Peak of the losing output over VDD, inputs of 0 and 1 uV held through the common-mode dip (design review R13) | at most 0.3 | 0.00539 | 0.00767 | 0.00984 | schematic | comparator | met |
+| comparator_loser | Peak of the losing output over VDD, inputs of 0 and 1 uV held through the common-mode dip (design review R13) | at most 0.3 | 0.0057 | 0.00871 | 0.01 | schematic | comparator | met |
 | capture_bits_left | Bits left at VCM after conversions of residues from 5 to 50 uV and 0.3 V, logic as kit transistors (design review R12) | at most 0 | 0 | 0 | 0 | schematic, logic as kit transistors | capture | met |
 | bootstrap_ron | Sampling switch on-resistance, worst of 0.4, 0.8 and 1.2 V (design review R11) | at most 200 ohm | 141 | 133 | 129 | schematic | bootstrap | met |
 | bootstrap_pair_voltage | Largest gate-source, gate-drain or drain-source voltage in the bootstrap at Vin = 1.2 V (design review R11) | at most 1.98 V | 1.81 | 1.84 | 2.02 | schematic | bootstrap | open |
@@ -134,13 +136,13 @@ The corners are these:
 | decap_vdd | Decoupling on VDD at its own voltage | at least 20 pF | 22.9 | 22.9 | 23 | schematic | decap | met |
 | vdd_damping | Damping factor of the VDD network with the package's 1 nH and 0.5 ohm | at least 0.5 | 0.656 | 0.607 | 0.564 | schematic | decap | met |
 | logic_delay_low | Ready-to-driver delay over logic_ns plus the kit cells on the path, shortest conversion (design review R8) | at least 0.9 | 1.03, 1.03 | 1.05, 1.05 | 1.07, 1.07 | extracted array | staircase | met |
-| logic_delay_high | Ready-to-driver delay over logic_ns plus the kit cells on the path, longest conversion (design review R8) | at most 1.1 | 1.04, 1.04 | 1.06, 1.06 | 1.08, 1.08 | extracted array | staircase | met |
-| data_setup | Every DATA pin settled before DONE rises at the pins, the datasheet's setup time | at least 0.2 ns | 0.238, 0.238 | 0.357, 0.358 | 0.263, 0.264 | extracted array | staircase | met |
+| logic_delay_high | Ready-to-driver delay over logic_ns plus the kit cells on the path, longest conversion (design review R8) | at most 1.1 | 1.04, 1.04 | 1.06, 1.06 | 1.09, 1.08 | extracted array | staircase | met |
+| data_setup | Every DATA pin settled before DONE rises at the pins, the datasheet's setup time | at least 0.2 ns | 0.238, 0.238 | 0.357, 0.357 | 0.263, 0.263 | extracted array | staircase | met |
 | spd_change_flags | Conversions flagged by DONE with a wrong code while SPD changes mid-conversion (design review R6) | at most 0 |  | 0 |  | extracted array | spd_change | met |
 | spd_change_recovery | Error of the conversion after SPD has returned, against the one before it changed (design review R6) | at most 1 LSB |  | 0 |  | extracted array | spd_change | met |
 | power_conversions | Conversions of the power window (eight in fast mode, two in low-power mode) that did not complete, logic as kit transistors | at most 0 |  | 0, 0 |  | extracted array, logic as kit transistors | power | met |
-| comparator_offset | Comparator input-referred offset, three sigma over 30 fixed-seed mismatch samples, 0.65 pF top plates behind the inputs (5 mV sigma budget) | at most 15 mV |  | -10.8 to 11.5 |  | schematic | comparator_offset | met |
-| comparator_noise | Comparator input-referred noise at 85 C, an estimate from .noise (ngspice has no periodic noise analysis): pair biased as in mid-integration, gate-referred density weighted by the integration window | at most 350 uV | 261 | 291 | 318 | schematic | comparator_noise | met |
+| comparator_offset | Comparator input-referred offset, three sigma over 30 fixed-seed mismatch samples, 0.65 pF top plates behind the inputs (5 mV sigma budget) | at most 15 mV |  | -10.6 to 11.8 |  | schematic | comparator_offset | met |
+| comparator_noise | Comparator input-referred noise at 85 C, an estimate from .noise (ngspice has no periodic noise analysis): pair biased as in mid-integration, gate-referred density weighted by the integration window | at most 350 uV | 254 | 290 | 324 | schematic | comparator_noise | met |
 
 ### Rows of the drawn array (binas_cdac)
 
@@ -161,15 +163,6 @@ These rows are not met in this run. Each stands in signoff/pending with its reas
 
 | Row | Figure | Reason |
 |---|---|---|
-| model_agreement | not measured | sine64 does not run the model yet, so it prints no sinad_gap_db |
-| model_sndr | not measured | the model bench is not built yet, so no model SNDR is measured |
-| model_dnl | not measured | the model bench is not built yet, so no sine-histogram DNL is measured |
-| model_missing_codes | not measured | the model bench is not built yet, so no missing codes are counted |
-| logic_bench | not measured | the self-checking logic bench around the model is not built yet |
-| logic_reset | not measured | the Icarus reset test of the logic is not built yet |
-| route_violations | not measured | the OpenROAD flow script of binas_sar is not built yet |
-| setup_slack | not measured | the OpenROAD flow script of binas_sar is not built yet |
-| hold_slack | not measured | the OpenROAD flow script of binas_sar is not built yet |
 | bootstrap_pair_voltage | 2.017 V at ff_hot | 2.017 V at ff_hot against 1.98 V after three recorded attempts (design notes, Bootstrap switch); trackb from the clock block alone reaches 1.991 V there, so the row stays open until the whole specification is built |
 
 ## Plots
@@ -182,16 +175,22 @@ DC staircase codes at every corner and mode, with their error after the offset a
 
 The 64 codes of the sine64 bench at tt against their four-parameter fit, with the residual (extracted array).
 
+![Spectrum of the 4096-sample record in fast mode at tt (model)](model_spectrum.png)
+
+Spectrum of the 4096-sample record in fast mode at tt (model).
+
+![DNL and INL from the sine histogram at tt (model)](model_linearity.png)
+
+DNL and INL from the sine histogram at tt (model).
+
 ![The drawn CDAC array, P side left and N side right](cdac_layout.png)
 
 The drawn CDAC array, P side left and N side right, from its layout.
 
-Not drawn from this run: model_spectrum.png, model_linearity.png.
-
 ## Integration
 
-Every figure above was taken with the sources behind the impedances listed here, so your package
-and board should present no more than these.
+Every figure above was taken with the source impedances and loads listed here. Larger
+impedances were not simulated.
 
 | Pin | Source impedance in the testbenches |
 |---|---|
@@ -201,23 +200,22 @@ and board should present no more than these.
 | CLK | 50 ohm, 0.5 ns edges |
 | DATA[9:0], DONE | 10 fF load each |
 
-References. VREFP, VREFN and VCM must be low-impedance sources at 1.2, 0.4 and 0.8 V. The DAC
-draws its largest charge from them at the first capacitor move of each conversion, and the
-on-chip decoupling supplies it. Each reference sees at least 20 pF on chip (rows decap_vrefp,
-decap_vrefn and decap_vcm), measured at its own voltage, with a series poly resistor that damps
-the package inductance. The testbenches place no capacitor outside the IP. Note that more
-inductance than 1 nH can raise the residual at the bit decisions (row settling_residual).
+References. VREFP, VREFN and VCM must be low-impedance sources at 1.2, 0.4 and 0.8 V. Each
+reference has at least 20 pF of decoupling on chip (rows decap_vrefp, decap_vrefn and decap_vcm),
+measured at its own voltage, behind a series poly resistor that damps the package inductance. The
+testbenches place no capacitor outside the IP, and the bit residuals of row settling_residual were
+measured with the 1 nH and 2 ohm of the table.
 
 Supply and decoupling. VDD carries at least 20 pF on chip (row decap_vdd), damped with the
-package inductance (row vdd_damping). Keep ripple on VDD within the supply range. The ripple rows
-show 100 mVpp at 2.3 MHz.
+package inductance (row vdd_damping). The row supply_ripple gives the code span with 100 mVpp at
+2.3 MHz on VDD, kept within the supply range.
 
 Clock. CLK sets the sampling instant and the rate. Keep it high for 25 ns, with a period of 100 ns
-in fast mode and 1 us in low-power mode. Each input charges about 0.63 pF of array through its
-switch (row bootstrap_ron) within the track phase, so drive VINP and VINN at least as well as
-the 50 ohm sources of the testbenches.
+in fast mode and 1 us in low-power mode. Each input charges about 0.65 pF of top plate through
+its switch (row bootstrap_ron) within the track phase. The testbenches drive VINP and VINN
+through 50 ohm each.
 
-EN and SPD. EN low holds the converter idle with its drivers at VCM, which you can use while the
-supply and references come up. Assert EN before the CLK falling edge of the first conversion.
+EN and SPD. EN low holds the converter idle with its drivers at VCM. Raise EN before the CLK
+falling edge of the first conversion.
 SPD may follow the channel being scanned. Register DATA on the rising edge of DONE, and treat a
 period without DONE as a lost conversion.

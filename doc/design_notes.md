@@ -189,7 +189,11 @@ tried first in the throwaway deck, cut the common-mode kick but not its differen
 because their charge comes early in the clock edge. With the 1.5 um capacitors the staircase
 error after fit fell below 0.0001 LSB at every corner. The capacitors add to the top plates, so
 the gain error grew (staircase at tt 5.53 % against 4.55 % before), and the staircase levels
-were refitted (Binas fitted transfer deck). With 1.75 um the comparator bench's decision margin is
+were refitted (Binas fitted transfer deck). The whole CI run of the 1.75 um tree (commit 6a5c9ea) left a
+staircase error after fit at ff_hot of 0.79 LSB in both modes (934 at the level of 935 in fast
+mode, 91 at the level of 90 in slow mode), under the 1.5 LSB of the function rows, against below
+0.0001 LSB with 1.5 um and at the other corners. Those levels came from a fit of levels up to
+1 LSB off centre, so part of it may be where the end levels sit; this was not separated. With 1.75 um the comparator bench's decision margin is
 0.111, 0.259 and 0.367 ns at ff_hot, tt and ss_cold, and the ring bench's period rows still hold
 (one `signoff sim` each).
 
