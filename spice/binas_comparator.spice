@@ -15,7 +15,7 @@ XMinn xn inn tail vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.2 ad=3.48 as=3.48 pd=
 * take that kick unequally, so it turns into a differential error that follows the code (up to
 * 0.3 LSB at ff_hot over the integration window). A capacitor from the clock to each input lifts
 * both plates as the tail falls.
-XCkp inp clk sky130_fd_pr__cap_mim_m3_1 w=1.75 l=1.75  $ 6 to 9 fF over the corners; 1.5 um left part of the kick at ff_hot, 2 um overshot at ss_cold (design notes)
+XCkp inp clk sky130_fd_pr__cap_mim_m3_1 w=1.75 l=1.75  $ 6 to 9 fF over the corners by the kit's MIM formula; 1.5 um left part of the kick at ff_hot, 2 um raised the error at ss_cold (design notes)
 XCkn inn clk sky130_fd_pr__cap_mim_m3_1 w=1.75 l=1.75  $ matched to XCkp
 
 * Load the integrating nodes

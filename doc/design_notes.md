@@ -171,7 +171,8 @@ resistance. So part of the common-mode kick becomes differential during the comp
 integration. Averaged over that window it reached +0.29 LSB at ff_hot, and it follows the
 number of units on each reference, so it is a nonlinearity that the model's static weights do
 not carry. A capacitor from ring_clk to each comparator input now lifts both plates as the tail
-falls. The attempts, each one `signoff sim` of sine64 on the extracted array, gap to the model:
+falls. The attempts, each one `signoff sim` of sine64 on the extracted array (the row without a
+capacitor is the clean-clone CI run of commit cab9f5c), gap to the model:
 
 | Capacitor (MIM, each input) | ff_hot | tt | ss_cold |
 |---|---|---|---|
@@ -181,12 +182,14 @@ falls. The attempts, each one `signoff sim` of sine64 on the extracted array, ga
 | 2 um square | 1.95 dB | 0.45 dB | 1.09 dB |
 
 The 1.75 um capacitors are kept: the only size of the three that meets the row at every corner,
-and between the one that left part of the kick at ff_hot and the one that overshot it at ss_cold
-in the throwaway deck. The gap does not fall steadily with the size, because with 64 conversions
+and between the two others in the throwaway deck: 1.5 um left 3 mV of the common-mode kick and up
+to 0.11 LSB of differential error at ff_hot, and 2 um raised the differential error at ss_cold to
+0.65 LSB against 0.53 LSB without a capacitor (each averaged over the integration window). The gap does not fall steadily with the size, because with 64 conversions
 a few codes that lie within 0.2 LSB of a transition decide it. So the 1.47 dB at tt is close to
 its limit by chance as much as by design. Dummy input devices with source and drain on ring_clk,
-tried first in the throwaway deck, cut the common-mode kick but not its differential part,
-because their charge comes early in the clock edge. With the 1.5 um capacitors the staircase
+tried first in the throwaway deck, cut the common-mode kick at ff_hot to 6 and 1 mV (6 and 12 um
+wide) but left up to 0.24 LSB of its differential part (averaged from 50 ps before the clock
+edge to 150 ps after it); why was not examined. With the 1.5 um capacitors the staircase
 error after fit fell below 0.0001 LSB at every corner. The capacitors add to the top plates, so
 the gain error grew (staircase at tt 5.53 % against 4.55 % before), and the staircase levels
 were refitted (Binas fitted transfer deck). The whole CI run of the 1.75 um tree (commit 6a5c9ea) left a
