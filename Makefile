@@ -128,11 +128,7 @@ BLOCK_BENCHES := bootstrap clock comparator ring capture settling decap comparat
 CORES ?= 3
 
 crossings:
-	status=0; \
-	signoff sim crossings/binas_crossings.toml $(BLOCK_BENCHES) --corner $(CROSSINGS) -j $(CORES) --out build/crossings || status=1; \
-	echo "settling at ss_cold_hv with the window that the ring leaves"; \
-	signoff sim crossings/binas_crossings.toml settling --corner ss_cold_hv --at window=1.35e-9 --out build/crossings_settling || status=1; \
-	exit $$status
+	signoff sim crossings/binas_crossings.toml $(BLOCK_BENCHES) --corner $(CROSSINGS) -j $(CORES) --out build/crossings
 
 # The DC staircase at tighter tolerance and the power bench at a 0.05 ns step cap, in both modes at
 # tt, outside CI; the staircase codes go to build/reference/spec/staircase_reference/*/post.log

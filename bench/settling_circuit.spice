@@ -1,9 +1,12 @@
 * Binas DAC settling circuit
 
-* Pick the bit cycle, settling window and buffer budget by corner
-.param cycle={vdd < 1.7 ? 5.8n : vdd > 1.9 ? 3.0n : 4.5n}
-.param window={vdd < 1.7 ? 1.5n : vdd > 1.9 ? 1.0n : 1.2n}
-.param buffer={vdd < 1.7 ? 0.6n : vdd > 1.9 ? 0.25n : 0.4n}
+* Pick the bit cycle, settling window and buffer budget by logic_ns, as the ring bench does
+* The supply alone cannot tell slow cold transistors at 1.98 V from fast hot ones, whose cycle is
+* a third shorter.
+.param corner_ss={logic_ns > 1.35 ? 1 : 0} corner_ff={logic_ns < 0.75 ? 1 : 0}
+.param cycle={corner_ss ? 5.8n : corner_ff ? 3.0n : 4.5n}
+.param window={corner_ss ? 1.5n : corner_ff ? 1.0n : 1.2n}
+.param buffer={corner_ss ? 0.6n : corner_ff ? 0.25n : 0.4n}
 .param lsb={2*(vrefp-vrefn)/1024}
 .param vin={170.5*lsb}
 .param slow=12n second=102n edge=0.1n

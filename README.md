@@ -146,8 +146,6 @@ make check
 | `make cdac-gds` | draws the CDAC array, build/gds/binas_cdac.gds |
 | `make drc`, `make lvs`, `make pex` | the array's design-rule check, layout-versus-schematic match and extraction |
 | `make cdac-png` | the picture of the array below |
-| `make model-sndr` | the model bench at CORNER, printing the model's SNDR, offset and gain error |
-| `make dnl` | the model bench at CORNER, printing the sine-histogram DNL, INL and missing codes |
 | `make logic` | the Icarus reset test and the logic bench on the RTL and on the routed netlist at ss_cold and ff_hot, then the flow's figures |
 | `make flow` | the SAR logic through the stock OpenROAD flow, timed at ss_cold and ff_hot |
 | `make flow-loads` | remakes flow/loads.tcl, the output loads of the logic, from the schematics at tt |
