@@ -85,8 +85,9 @@ hand and simulated the other two cases.
      - ring bench at every corner (rows ring_period_low and ring_period_high). The ring bench
        was also run once outside CI at ss with res low, ff with res high and ff at 85 C and
        1.62 V, and held both bounds (5.80, 2.72 and 3.76 ns). `make crossings` runs every block
-       bench at the four crossings; at ss, -40 C and 1.98 V the ring's 3.65 ns is shorter than the
-       slow-process sum, which the bench's tt bound does not catch (Binas crossings).
+       bench at the four crossings; at ss, -40 C and 1.98 V the ring's 3.77 ns stays 0.03 ns above
+       the sum of that crossing's own steps, which the bench's tt bound does not check directly
+       (Binas crossings, Bit-cycle budgets).
    * - R8
      - dac_bridge has ramp times only, so logic_ns as a ramp carried half the routed bound.
      - serious

@@ -28,19 +28,15 @@ make crossings
 
 It runs the nine block benches (bootstrap, clock, comparator, ring, capture, settling, decap,
 comparator_offset and comparator_noise) at the four crossings on three cores (set CORES to change
-that), then the settling bench once more at ss_cold_hv with the window that the ring leaves there
-(see below). The results are in build/crossings and build/crossings_settling, and the target exits
-non-zero when any row is missed. It took about 15 minutes on three cores, most of it the four
-capture runs and the 120 offset samples.
+that). The results are in build/crossings, and the target exits non-zero when any row is missed.
+It took 10.5 minutes on three cores, most of it the four capture runs and the 120 offset samples.
 
 ## Results
 
-All figures are from the schematic, with estimated wire loads, made by `make crossings` on commit
-532d097, which merged the capture change and the reshaped comparator pair (the bootstrap rows by a
-rerun of that bench on commit a554fcd, whose bench has its clock block's ports corrected, and the
-second settling run with the window below, at 1.35 ns as in the Makefile of that commit). The
-settling bench simulates the extracted array. The comparator noise rows run at 85 C at every crossing, as they do at the
-corners. The offset is |mean| plus three sigma over 30 fixed-seed samples.
+All figures come from one run of `make crossings` on commit 28ecf6d. Every block is the schematic
+with estimated wire loads, except the settling bench, which simulates the extracted array. The
+comparator noise rows run at 85 C at every crossing, as they do at the corners. The offset is the
+larger magnitude of mean less and mean plus three sigma over 30 fixed-seed samples.
 
 | Block | Figure | Limit | ss_cold_hv | ff_hot_lv | ss_cold_rlow | ff_hot_rhigh |
 |---|---|---|---|---|---|---|
@@ -48,72 +44,74 @@ corners. The offset is |mean| plus three sigma over 30 fixed-seed samples.
 | bootstrap | vpair_max_v | at most 1.98 V | 2.024 missed | 1.659 met | 1.773 met | 2.016 missed |
 | clock | track_delay_ns | at most 0.5 ns | 0.231 met | 0.204 met | 0.318 met | 0.157 met |
 | clock | ring_after_gate_ns | at least 0 ns | 0.192 met | 0.257 met | 0.416 met | 0.138 met |
-| comparator | tdec_margin_ns | at least 0 ns | 0.101 met | 0.299 met | 0.427 met | 0.078 met |
+| comparator | tdec_margin_ns | at least 0 ns | 0.143 met | 0.290 met | 0.416 met | 0.087 met |
 | comparator | decisions_ok | at least 2 | 2 met | 2 met | 2 met | 2 met |
-| comparator | loser_peak_vdd | at most 0.3 | 0.007 met | 0.010 met | 0.005 met | 0.011 met |
-| ring | period_low_margin_ns | at least 0 ns | 0.33 met | 0.43 met | 0.54 met | 0.35 met |
-| ring | period_high_margin_ns | at least 0 ns | 2.52 met | 2.42 met | 0.31 met | 3.50 met |
-| ring | min_pulse_ns | at least 1 ns | 1.82 met | 1.86 met | 2.92 met | 1.34 met |
+| comparator | loser_peak_vdd | at most 0.3 | 0.008 met | 0.010 met | 0.006 met | 0.010 met |
+| ring | period_low_margin_ns | at least 0 ns | 0.32 met | 0.43 met | 0.54 met | 0.35 met |
+| ring | period_high_margin_ns | at least 0 ns | 2.53 met | 2.42 met | 0.31 met | 3.50 met |
+| ring | min_pulse_ns | at least 1 ns | 1.81 met | 1.84 met | 2.89 met | 1.33 met |
 | capture | bits_left_vcm | at most 0 | 0 met | 0 met | 0 met | 0 met |
-| settling | residual_max_lsb, the bench's own budget | at most 0.25 LSB | 1.40 missed | 0.0001 met | 0.005 met | 0.001 met |
-| settling | residual_max_lsb, window that the ring leaves | at most 0.25 LSB | 0.18 met | | | |
+| settling | residual_max_lsb | at most 0.25 LSB | 0.184 met | 0.008 met | 0.005 met | 0.001 met |
 | decap | c_vrefp_pf, c_vrefn_pf, c_vcm_pf | at least 20 pF | 28.6 met | 22.5 met | 22.5 met | 28.6 met |
 | decap | c_vdd_pf | at least 20 pF | 23.1 met | 22.8 met | 22.9 met | 23.0 met |
 | decap | zeta_vdd | at least 0.5 | 0.66 met | 0.56 met | 0.51 met | 0.73 met |
-| comparator_offset | offset_mv, 3 sigma | at most 15 mV | 11.58 met | 11.36 met | 11.60 met | 11.22 met |
-| comparator_noise | noise_uv_rms at 85 C | at most 350 uV | 267 met | 302 met | 276 met | 296 met |
+| comparator_offset | offset_mv, 3 sigma | at most 15 mV | 11.88 met | 11.81 met | 11.90 met | 11.57 met |
+| comparator_noise | noise_uv_rms at 85 C | at most 350 uV | 272 met | 296 met | 270 met | 301 met |
 
-The capture bench also counted ten ring pulses in every conversion at each crossing, and its
-smallest flip-flop setup was 0.27 ns (ff_hot_rhigh).
+The capture bench also counted exactly ten ring pulses in every conversion at each crossing, and
+its smallest flip-flop setup was 0.27 ns (ff_hot_rhigh).
 
-## Ring period bounds
+## Bit-cycle budgets
 
-The ring bench takes its lower bound, the bit-cycle sum, from logic_ns: above 1.35 ns the ss_cold
-sum (5.45 ns), below 0.75 ns the ff_hot sum (2.45 ns), otherwise the tt sum (3.45 ns). The upper
-bound is the 6.3 ns last-bit bound everywhere. At ss_cold_rlow and ff_hot_rhigh the transistors
-are those of ss_cold and ff_hot, and the ring period is the same to 0.2 ps (5.800 and 2.723 ns), so
-the ss_cold and ff_hot sums that the bench applies are the right ones.
+The ring, comparator and settling benches take the budget of the bit cycle from logic_ns: above
+1.35 ns the ss_cold budget (sum 5.45 ns), below 0.75 ns the ff_hot budget (sum 2.45 ns), otherwise
+the tt budget (sum 3.45 ns). The upper bound of the ring period is the 6.3 ns last-bit bound
+everywhere. At ss_cold_rlow and ff_hot_rhigh the transistors are those of ss_cold and ff_hot, and
+the fast ring period is within 4 ps of the sign-off corner's (5.986 and 2.800 ns), so the ss_cold
+and ff_hot budgets are the right ones there.
 
-At the two supply crossings the bench applies the tt sum, and neither is right:
+At the two supply crossings the benches apply the tt budget. The sums below check it against the
+steps that the crossing really has:
 
 | Step of the bit cycle | ss_cold_hv | ff_hot_lv |
 |---|---|---|
-| Decision for half an LSB (comparator bench) | 0.70 ns | 0.50 ns |
+| Decision for half an LSB (comparator bench) | 0.66 ns | 0.51 ns |
 | Kit input cell and adc_bridge | 0.18 ns | 0.12 ns |
 | SAR logic (logic_ns) | 1.3 ns | 0.75 ns |
-| Kit output buffer, break before make and settling to 0.25 LSB | 1.5 ns | 1.55 ns |
-| Sum | 3.68 ns | 2.92 ns |
-| Ring period | 3.78 ns | 3.88 ns |
+| Kit output buffer, break before make and settling to 0.25 LSB | 1.6 ns | 1.55 ns |
+| Sum | 3.74 ns | 2.93 ns |
+| Ring period | 3.77 ns | 3.88 ns |
 
 The input cell and, at ff_hot_lv, the buffer and settling steps are the sign-off corner's budget
-scaled by the same Liberty ratio. The buffer and settling step at ss_cold_hv comes from the
-settling bench run at that crossing with longer windows (0.21 LSB at 1.5 ns after the logic edge
-on the earlier circuit). At ff_hot_lv the ring has about 1 ns to spare over the sum, so the tt
-bound is merely stricter than needed there. At ss_cold_hv the ring runs nearly as fast as at tt
-(3.78 against 3.80 ns), because its current follows the supply, while the logic and the drivers
-stay slow; since the ring waits for ready, the period is now 0.1 ns above the sum.
+scaled by the same Liberty ratio. The buffer and settling step at ss_cold_hv is the settling
+bench's tt budget (0.4 ns for the buffer and a 1.2 ns window, 0.184 LSB left), which is the time
+that the ring leaves after the logic edge there: 3.77 - 0.66 - 0.18 - 1.3 = 1.63 ns. At ff_hot_lv
+the ring has about 1 ns to spare over the sum, so the tt budget is merely stricter than needed. At
+ss_cold_hv the ring runs nearly as fast as at tt (3.77 against 3.80 ns), because its current
+follows the supply, while the logic and the drivers stay slow. The ring waits for ready, so the
+period stays 0.03 ns above the sum there; the settling bench's 4.5 ns cycle is longer than this
+ring's, and a run on commit 532d097 with a 3.0 ns cycle and the same 1.6 ns from the logic edge
+left 0.18 LSB too.
 
 ## Misses
 
-**Settling at ss_cold_hv with the bench's own budget.** At VDD above 1.9 V the settling bench
-takes the ff_hot budget: a 3 ns cycle, 0.25 ns for the buffer and a 1.0 ns window. With ss drivers
-at -40 C that leaves 1.40 LSB. The time that the ring actually leaves after the logic edge is its
-period less the decision, the input cell and the logic, 3.78 - 0.70 - 0.18 - 1.3 = 1.60 ns. The
-second settling run of `make crossings` uses exactly that (a 1.35 ns window after the 0.25 ns
-buffer) and leaves 0.18 LSB, so the converter settles at this crossing; the miss is the bench's
-choice of budget by supply alone. On the circuit before the capture change the ring ran at
-3.65 ns there and the same run left 0.33 LSB.
+**Bootstrap pair voltage at both 1.98 V crossings.** 2.024 V at ss_cold_hv and 2.016 V at
+ff_hot_rhigh. The cause is the one at ff_hot, described in the Binas design notes (Bootstrap
+switch): with a 1.98 V supply every device that spans the rails meets the 1.98 V rule with no
+margin. The row bootstrap_pair_voltage stands in signoff/pending with its three recorded attempts,
+and these two crossings stay missed with it.
+
+**Settling at ss_cold_hv, now met.** Until commit 28ecf6d the settling bench picked its budget by
+supply alone, so at 1.98 V it took the ff_hot budget (a 3 ns cycle, 0.25 ns for the buffer and a
+1.0 ns window) and left 1.40 LSB with ss drivers at -40 C. It now picks the budget by logic_ns, as
+the ring and comparator benches do, and leaves 0.184 LSB.
 
 **Comparator decision at ff_hot_rhigh, now met.** 0.511 ns against the 0.5 ns share at ff_hot
 with the first input pair, because the MIM capacitors on the integrating nodes are at cap high
-while the transistors are fast. The reshaped pair gives a 0.078 ns margin there.
+while the transistors are fast. The reshaped pair gives a 0.087 ns margin there.
 
-**Bootstrap pair voltage at both 1.98 V crossings.** 2.024 V at ss_cold_hv and 2.016 V at
-ff_hot_rhigh. The cause is the one at ff_hot, described in the Binas design notes (Bootstrap switch):
-with a 1.98 V supply every device that spans the rails meets the 1.98 V rule with no margin.
-
-**Comparator noise at three crossings, now met.** 378, 352 and 352 uV at ff_hot_lv, ss_cold_rlow and
-ff_hot_rhigh with the first input pair; 302, 276 and 296 uV with the reshaped one.
+**Comparator noise at three crossings, now met.** 378, 352 and 352 uV at ff_hot_lv, ss_cold_rlow
+and ff_hot_rhigh with the first input pair; 296, 270 and 301 uV with the reshaped one.
 
 The bootstrap's Ron reaches 179 ohm at ff_hot_lv, with a 20 fF load on the switch gate and only
 1.62 V of boost. The VDD damping is 0.51 at ss_cold_rlow, where its poly resistor is low.

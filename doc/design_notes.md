@@ -315,6 +315,13 @@ reverted. The settling row still holds because its window counts from the logic 
 dominate, and their size is set at ss_cold, where the LVT NMOS to VCM has only 0.82 V of gate drive
 with 0.8 V of body bias.
 
+**Settling bench missed at ss, -40 C and 1.98 V.** The bench picked its bit cycle, buffer budget
+and window by supply alone, so at 1.98 V it took the ff_hot budget (1.0 ns window after 0.25 ns)
+with ss drivers at -40 C and left 1.40 LSB (Binas crossings). The converter itself settled there,
+because the ring's period leaves 1.63 ns after the logic edge. The bench now picks its budget by
+logic_ns, as the ring and comparator benches do, which gives the tt budget at that crossing
+(0.184 LSB) and the same budget as before at the three sign-off corners.
+
 ## Whole converter
 
 **Low-power mode power read 884 uW.** In the power bench the logic is the gate view, and with the
