@@ -71,10 +71,10 @@ build/logic/binas_routed.json: build/flow/ff_hot.sdf synth/routed_json.tcl
 build/logic/binas_logic_gates.spice: build/logic/binas_routed.json scripts/logic_spice.py
 	$(PYTHON) scripts/logic_spice.py $< $@
 
-# Logic bench, reset test and flow figures
-logic: gates
-	bench/logic/run.sh
-	$(PYTHON) flow/figures.py build/flow
+# Logic bench and reset test, then the flow, through signoff so that the model takes this circuit's
+# parameters and a missed row stops make
+logic: gates cdac-gds
+	signoff sim signoff/binas.toml logic flow --out build/logic_signoff
 
 # One conversion run at a corner
 sim: all

@@ -54,27 +54,28 @@ for corner in ss_cold ff_hot; do
 done
 
 # Take the model's parameters from this circuit's blocks, devices silent
-# The bench checks every code against the model's noiseless code. Outside signoff the model
-# keeps its ideal defaults.
-params=()
-routed_params=()
-if [ -n "${SIGNOFF_NETLIST:-}" ]; then
-    echo "logic: simulating the blocks for the model's parameters"
-    python3 -c 'import sys; from binas import model
+# The bench checks every code against the model's noiseless code. The model's defaults hold the
+# logic's budget in its driver path, which the routed netlist would count twice, so the bench runs
+# only through signoff (make logic).
+if [ -z "${SIGNOFF_NETLIST:-}" ] || [ -z "${SIGNOFF_HEADER:-}" ] || [ -z "${SIGNOFF_LOGIC_NS:-}" ]; then
+    echo "logic: SIGNOFF_NETLIST, SIGNOFF_HEADER and SIGNOFF_LOGIC_NS are unset; run the bench with make logic"
+    exit 1
+fi
+echo "logic: simulating the blocks for the model's parameters"
+python3 -c 'import sys; from binas import model
 found = model.block_parameters(sys.argv[1], sys.argv[2], sys.argv[3], float(sys.argv[4]), float(sys.argv[5]), silent=True)
 model.write_parameters(found, sys.argv[6])' \
-        "$SIGNOFF_HEADER" "$SIGNOFF_NETLIST" "$work" "$SIGNOFF_LOGIC_NS" "$SIGNOFF_TEMP" "$work/model.params"
-    params=(+binas_params=$work/model.params +seed=${SIGNOFF_SEED:-1})
+    "$SIGNOFF_HEADER" "$SIGNOFF_NETLIST" "$work" "$SIGNOFF_LOGIC_NS" "$SIGNOFF_TEMP" "$work/model.params"
+params=(+binas_params=$work/model.params +seed=${SIGNOFF_SEED:-1})
 
-    # Leave the logic's own delay to the routed netlist
-    # The model's path to the drivers holds logic_ns for the zero-delay RTL, and the routed
-    # netlist brings its own delay in its place.
-    cp "$work/model.params" "$work/routed.params"
-    awk -v logic="$SIGNOFF_LOGIC_NS" '$1 == "path_ns" { printf "path_ns = %.6g\n", $3 - logic; found = 1 }
-        END { exit !found }' "$work/model.params" >> "$work/routed.params" \
-        || { echo "logic: $work/model.params has no path_ns"; exit 1; }
-    routed_params=(+binas_params=$work/routed.params +seed=${SIGNOFF_SEED:-1})
-fi
+# Leave the logic's own delay to the routed netlist
+# The model's path to the drivers holds logic_ns for the zero-delay RTL, and the routed
+# netlist brings its own delay in its place.
+cp "$work/model.params" "$work/routed.params"
+awk -v logic="$SIGNOFF_LOGIC_NS" '$1 == "path_ns" { printf "path_ns = %.6g\n", $3 - logic; found = 1 }
+    END { exit !found }' "$work/model.params" >> "$work/routed.params" \
+    || { echo "logic: $work/model.params has no path_ns"; exit 1; }
+routed_params=(+binas_params=$work/routed.params +seed=${SIGNOFF_SEED:-1})
 
 # Reset test on the RTL and on the routed netlist at both corners
 compile reset_rtl reset_test rtl "" bench/logic/reset_test.sv

@@ -146,7 +146,7 @@ make check
 | `make cdac-gds` | draws the CDAC array, build/gds/binas_cdac.gds |
 | `make drc`, `make lvs`, `make pex` | the array's design-rule check, layout-versus-schematic match and extraction |
 | `make cdac-png` | the picture of the array below |
-| `make logic` | the Icarus reset test and the logic bench on the RTL and on the routed netlist at ss_cold and ff_hot, then the flow's figures |
+| `make logic` | the Icarus reset test and the logic bench on the RTL and on the routed netlist at ss_cold and ff_hot, then the flow bench, both through `signoff sim`; it exits non-zero when a row is missed |
 | `make flow` | the SAR logic through the stock OpenROAD flow, timed at ss_cold and ff_hot |
 | `make flow-loads` | remakes flow/loads.tcl, the output loads of the logic, from the schematics at tt |
 | `make datasheet`, `make plots` | the datasheet and its plots from a sign-off run (below) |

@@ -279,6 +279,15 @@ for a scope even when escaped, and the names of the flattened netlist carry dots
 It also finds no path for a wire that ends on a top-level port, so the simulation copy of the SDF
 leaves those wires out; each is under 0.5 ps.
 
+**make logic printed 21 failures and exited 0.** The target ran the logic bench's script directly,
+so the model kept its defaults, whose path to the drivers holds the logic's budget, and the routed
+runs at ss_cold counted the logic's delay twice (21 codes off by 8). The script exited 0 whatever
+it counted. `make logic` now runs the logic and flow benches through `signoff sim`, which gives
+the model this circuit's parameters, leaves the logic's delay to the routed netlist, and exits
+non-zero on a missed row; the script stops when it is started outside signoff. From this tree it
+prints failures = 0 and exits 0, and with the planted D0 fault applied to a copy it printed
+failures = 19574 and exited 2.
+
 ## CDAC, drivers and decoupling
 
 **VDD decoupling measured 0.3 pF instead of 20 pF.** The MOS capacitor had its drain on the plate
