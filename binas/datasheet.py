@@ -121,6 +121,11 @@ def open_rows(loaded, pending):
     return found, unlisted
 
 
+def open_parts(pending):
+    """Parts still to build: the keys of the pending list that signoff does not read."""
+    return [f"| {key} | {reason} |" for key, reason in pending.items() if ":" not in key]
+
+
 def png_text(path):
     """The text chunks of a PNG file."""
     data = Path(path).read_bytes()
@@ -296,6 +301,11 @@ def render(label, loaded, pending, doc):
                   "| Row | Figure | Reason |", "|---|---|---|", *found, ""]
     else:
         lines += ["Every row that gates the sign-off is met in this run.", ""]
+    parts = open_parts(pending)
+    if parts:
+        lines += ["### Open parts", "",
+                  "These parts of the design are not built yet, so no row above covers them. Each stands in "
+                  "signoff/pending.", "", "| Part | What is missing |", "|---|---|", *parts, ""]
     lines += ["## Plots", "", *plots(doc, label), INTEGRATION, ""]
     return "\n".join(lines).rstrip() + "\n", unlisted
 
@@ -315,6 +325,10 @@ def readme_results(label, loaded, pending):
     if found:
         lines += ["Open rows, each in signoff/pending with its reason:", "", "| Row | Figure | Reason |",
                   "|---|---|---|", *found, ""]
+    parts = open_parts(pending)
+    if parts:
+        lines += ["Parts not built yet, each in signoff/pending:", "", "| Part | What is missing |", "|---|---|",
+                  *parts, ""]
     return "\n".join(lines)
 
 

@@ -74,6 +74,11 @@ def test_open_rows_take_their_reasons(tmp_path):
     assert unlisted == ["steps:spec:step_error"]
 
 
+def test_open_parts_are_the_keys_that_signoff_does_not_read():
+    pending = runs.read_pending(CASE / "pending")
+    assert datasheet.open_parts(pending) == ["| step_layout | the step array is not drawn yet |"]
+
+
 def test_render_names_the_run_corners_and_sources(tmp_path):
     loaded = [rows_of(tmp_path)]
     (tmp_path / "sine64.png").write_bytes(png({"Source": "another run"}))
@@ -84,6 +89,7 @@ def test_render_names_the_run_corners_and_sources(tmp_path):
     assert "| Row | Description | Limit | ss_cold | tt | Source | Bench | Status |" in text
     assert "| step_error | Step error, both modes | at most 1.5 LSB | 0.3, 1.7 | 0.2, 0.1 | schematic | steps | missed |" in text
     assert "| step_model | Model SNDR | at least 55 dB |  |  | model | model | open |" in text
+    assert "| step_layout | the step array is not drawn yet |" in text
     assert "(drawn from another run, not from the run above)" in text
     assert "Not drawn from this run: model_spectrum.png, model_linearity.png." in text
     assert text.endswith("\n") and not text.endswith("\n\n")

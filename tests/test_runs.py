@@ -131,7 +131,8 @@ def test_missing_report_fails(tmp_path):
 
 
 def test_pending_needs_reasons(tmp_path):
-    assert runs.read_pending(CASE / "pending") == {"steps:spec:step_model": "the model bench is not built yet"}
+    assert runs.read_pending(CASE / "pending") == {"steps:spec:step_model": "the model bench is not built yet",
+                                                   "step_layout": "the step array is not drawn yet"}
     broken = tmp_path / "pending"
     broken.write_text("steps:spec:step_model\n")
     with pytest.raises(runs.RunError, match="without a reason"):
