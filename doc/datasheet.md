@@ -66,7 +66,7 @@ high, so a conversion cut short by EN gives no DONE.
 
 ## Performance
 
-Every figure below comes from one sign-off run: clean-clone CI run of commit 6a5c9ea. Configuration binas ended in SIGNOFF OPEN. Configuration binas_cdac ended in SIGNOFF PASS. The block benches at the crossings and the tighter-tolerance reference runs are not part of it.
+Every figure below comes from one sign-off run: clean-clone CI run of commit f16078f. Configuration binas ended in SIGNOFF OPEN. Configuration binas_cdac ended in SIGNOFF PASS. The block benches at the crossings and the tighter-tolerance reference runs are not part of it.
 
 The figures of a row at a corner are in the run folder spec/BENCH/CORNER of its configuration. Where a cell holds two figures, the first is fast mode (SPD = 1) and the second low-power mode (SPD = 0). Rows run with fixed mismatch seeds give the worst seed, and the comparator offset gives its 3-sigma range. A stretch row is printed and gates nothing.
 
@@ -163,7 +163,21 @@ These rows are not met in this run. Each stands in signoff/pending with its reas
 
 | Row | Figure | Reason |
 |---|---|---|
-| bootstrap_pair_voltage | 2.017 V at ff_hot | 2.017 V at ff_hot against 1.98 V after three recorded attempts (design notes, Bootstrap switch); trackb from the clock block alone reaches 1.991 V there, so the row stays open until the whole specification is built |
+| bootstrap_pair_voltage | 2.017 V at ff_hot | 2.017 V at ff_hot against 1.98 V, out of reach after three recorded attempts (design notes, Bootstrap switch); the 1.98 V crossings miss it too (2.024 V at ss_cold_hv, 2.016 V at ff_hot_rhigh, Binas crossings) |
+
+### Open parts
+
+These parts of the design are not built yet, so no row above covers them. Each stands in signoff/pending.
+
+| Part | What is missing |
+|---|---|
+| routed_bridge_delays | the co-simulation bridges carry logic_ns, one budget a corner, where the specification asks for the routed logic's delays at each corner; with ready driven as the converter drives it the routed path exceeds logic_ns (design review R28, R32) |
+| arming_flip_flop | the arming latch races when EN rises during a conversion in the routed logic, and DONE can rise again on a cleared code (design review R27, R33); the logic bench does not yet assert the abort, last and stop, or sweep pulse widths (R31) |
+| flow_final_reports | the stock flow's own final reports disagree with the re-timing whose slack is signed off (design review R29) |
+| threshold_bench | the comparator's threshold with the real array and drivers is not held within 0.1 LSB in every DAC state, and no bench measures it or the residue decided the wrong way; the ring_clk capacitors cancel only the kick's average (design review R20, R23, R24) |
+| model_code_by_code | the model is aligned from the transistor fit instead of converting the bench's own input, its weights leave out what hangs on the top plates, and its slow-mode timing is typed in (design review R21, R22, R25, R37) |
+| array_wiring | the drawn array's wiring uses about half of its DNL row with no mismatch (design review R34) |
+| integration_data | the datasheet has no per-pin reference current or source impedance and no timing table, and the Makefile checks MODE, CORNER and PDK_ROOT late (design review R26, R36) |
 
 ## Plots
 
