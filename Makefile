@@ -151,7 +151,7 @@ plots:
 	@test -n "$(RUN)" || (echo 'RUN names the sign-off run, for example RUN="clean-clone CI run of commit abc1234"'; exit 2)
 	$(PYTHON) -m binas.plots --run "$(RUN)" --signoff $(SIGNOFF_DIR) --out doc
 
-test:
+test: model
 	$(PYTHON) -m pytest -q tests
 
 check: all test

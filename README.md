@@ -148,7 +148,7 @@ make check
 |---|---|
 | `make sim` | DC staircase at CORNER (tt, ss_cold, ff_hot) in MODE (fast, slow) |
 | `make fit` | 64-conversion sine and its four-parameter fit at CORNER |
-| `make test` | unit tests of the measurement code |
+| `make test` | builds the model, then the unit tests of the measurement code and the model |
 | `make check` | build, tests and the whole sign-off run |
 | `make crossings` | the block benches at the four crossings, outside CI (Binas crossings) |
 | `make reference` | the DC staircase at tighter tolerance and the power bench at a 0.05 ns step, at tt in both modes, outside CI |
