@@ -1,8 +1,8 @@
 * Binas DAC settling circuit
 
 * Pick the bit cycle, settling window and buffer budget by logic_ns, as the ring bench does
-* The supply alone cannot tell slow cold transistors at 1.98 V from fast hot ones, whose cycle is
-* a third shorter.
+* The supply alone cannot tell slow cold transistors at 1.98 V, whose drivers need the tt window,
+* from fast hot ones.
 .param corner_ss={logic_ns > 1.35 ? 1 : 0} corner_ff={logic_ns < 0.75 ? 1 : 0}
 .param cycle={corner_ss ? 5.8n : corner_ff ? 3.0n : 4.5n}
 .param window={corner_ss ? 1.5n : corner_ff ? 1.0n : 1.2n}
