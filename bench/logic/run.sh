@@ -2,6 +2,14 @@
 # Binas logic bench and reset test
 set -euo pipefail
 
+# Refuse to run outside signoff
+# The model's defaults hold the logic's budget in its driver path, which the routed netlist would
+# count twice, so the bench needs this circuit's parameters (make logic).
+if [ -z "${SIGNOFF_NETLIST:-}" ] || [ -z "${SIGNOFF_HEADER:-}" ] || [ -z "${SIGNOFF_LOGIC_NS:-}" ]; then
+    echo "logic: SIGNOFF_NETLIST, SIGNOFF_HEADER and SIGNOFF_LOGIC_NS are unset; run the bench with make logic"
+    exit 1
+fi
+
 kit=$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/verilog
 routed=build/flow/results/sky130hd/binas_sar/base/6_final.v
 work=${SIGNOFF_DIR:-build/logic/bench}
@@ -54,13 +62,7 @@ for corner in ss_cold ff_hot; do
 done
 
 # Take the model's parameters from this circuit's blocks, devices silent
-# The bench checks every code against the model's noiseless code. The model's defaults hold the
-# logic's budget in its driver path, which the routed netlist would count twice, so the bench runs
-# only through signoff (make logic).
-if [ -z "${SIGNOFF_NETLIST:-}" ] || [ -z "${SIGNOFF_HEADER:-}" ] || [ -z "${SIGNOFF_LOGIC_NS:-}" ]; then
-    echo "logic: SIGNOFF_NETLIST, SIGNOFF_HEADER and SIGNOFF_LOGIC_NS are unset; run the bench with make logic"
-    exit 1
-fi
+# The bench checks every code against the model's noiseless code.
 echo "logic: simulating the blocks for the model's parameters"
 python3 -c 'import sys; from binas import model
 found = model.block_parameters(sys.argv[1], sys.argv[2], sys.argv[3], float(sys.argv[4]), float(sys.argv[5]), silent=True)

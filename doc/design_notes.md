@@ -432,12 +432,14 @@ at once. The power bench in low-power mode had taken over 40 minutes in the firs
 window is now two conversions (Power bench step, above).
 
 **The whole CI now takes 51 minutes.** The clean-clone CI run of commit f16078f took 3075 s on
-eight cores with nothing else running on the machine: 2288 s for the converter's spec check, 449 s
+eight cores with no other simulation on the machine (one unit-test run of a few seconds ran
+beside it): 2288 s for the converter's spec check, 449 s
 for its three planted faults, and the rest for the build, the unit tests and the array's
 configuration. Its longest runs, measured from the run folders' file times with up to eight runs
 at once, were sine64 (19 to 24 minutes a corner), ripple in low-power mode (15 to 18) and the power
 bench (13 and 15). The clean-clone run of commit 6a5c9ea had taken 67 minutes (3043 s and 844 s)
-on the same circuit, so part of that time was the load of other work on the machine. CI aims at
+on the same circuit. The difference was not traced; other work on the machine at the time is the
+likely cause, and that was not checked. CI aims at
 30 minutes, and this run does not reach that.
 
 **Tighter-tolerance reference.** The staircase deck is also kept at reltol 1e-4 with Sparse 1.3
