@@ -5,6 +5,23 @@ MODE ?= fast
 SPD_fast := 1
 SPD_slow := 0
 SPD := $(SPD_$(MODE))
+
+# Check the variables before anything is built or emptied
+CORNERS := tt ss_cold ff_hot
+ifneq ($(words $(CORNER)),1)
+$(error CORNER is "$(CORNER)"; give one of $(CORNERS))
+endif
+ifeq ($(filter $(CORNER),$(CORNERS)),)
+$(error CORNER is "$(CORNER)"; give one of $(CORNERS))
+endif
+ifeq ($(SPD),)
+$(error MODE is "$(MODE)"; give fast or slow)
+endif
+ifneq ($(MAKECMDGOALS),clean)
+ifeq ($(wildcard $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/*.lib),)
+$(error PDK_ROOT is "$(PDK_ROOT)", which holds no sky130A kit; set PDK_ROOT to the kit's folder)
+endif
+endif
 LIBERTY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 PYTHON ?= python3
 RTL := rtl/binas_sar.sv rtl/binas_cosim.sv
@@ -76,25 +93,39 @@ build/logic/binas_logic_gates.spice: build/logic/binas_routed.json scripts/logic
 logic: gates cdac-gds
 	signoff sim signoff/binas.toml logic flow --out build/logic_signoff
 
-# One conversion run at a corner
+# Print a line a minute while a long run goes on
+# signoff prints each run's rows only when the run ends, and a sine run takes 20 minutes or more.
+TICK = ( trap 'kill $$pause 2>/dev/null; exit 0' TERM; n=0; while :; do sleep 60 & pause=$$!; wait $$pause; n=$$((n + 1)); echo "$@: still running after $$n min"; done ) & tick=$$!; trap "kill $$tick" EXIT;
+
+# The DC staircase at a corner, with the mismatch samples that its rows ask for (SAMPLES=0 for none)
+SAMPLES ?=
+SIM_SAMPLES := $(if $(SAMPLES),--samples $(SAMPLES))
+
 sim: all
-	@test -n "$(SPD)" || (echo "MODE is fast or slow"; exit 2)
-	signoff sim signoff/binas.toml staircase --corner $(CORNER) --at spd=$(SPD)
+	@echo "sim: staircase at $(CORNER) in $(MODE) mode, about 10 minutes a run"
+	@$(TICK) signoff sim signoff/binas.toml staircase --corner $(CORNER) --at spd=$(SPD) $(SIM_SAMPLES)
 
 # Sine fit of 64 conversions
 fit: all
-	signoff sim signoff/binas.toml sine64 --corner $(CORNER)
+	@echo "fit: sine64 at $(CORNER) in $(MODE) mode, about 20 minutes in fast mode and ten times that in slow mode"
+	@$(TICK) signoff sim signoff/binas.toml sine64 --corner $(CORNER) --at spd=$(SPD)
 
 # Model SNDR at CORNER, and its sine-histogram DNL and INL, from the model bench on SAMPLES
-# mismatch samples (signoff takes two or more)
-SAMPLES ?= 2
+# mismatch samples (two unless set; signoff takes two or more)
+# The model's low-power timing is not measured yet (design review, Review of the third build,
+# R25), so these stop in slow mode.
+MODEL_SAMPLES := $(or $(SAMPLES),2)
 
 model-sndr: all
-	signoff sim signoff/binas.toml model --corner $(CORNER) --samples $(SAMPLES) --out build/model_sndr
+	@test "$(MODE)" = fast || (echo "model-sndr: the model runs in fast mode only until its low-power timing is measured"; exit 2)
+	@echo "model-sndr: model bench at $(CORNER), $(MODEL_SAMPLES) samples"
+	@$(TICK) signoff sim signoff/binas.toml model --corner $(CORNER) --samples $(MODEL_SAMPLES) --out build/model_sndr
 	@grep -H "^sndr_db\|^offset_lsb\|^gain_error_pct" build/model_sndr/spec/model/*/command.log
 
 dnl: all
-	signoff sim signoff/binas.toml model --corner $(CORNER) --samples $(SAMPLES) --out build/model_dnl
+	@test "$(MODE)" = fast || (echo "dnl: the model runs in fast mode only until its low-power timing is measured"; exit 2)
+	@echo "dnl: model bench at $(CORNER), $(MODEL_SAMPLES) samples"
+	@$(TICK) signoff sim signoff/binas.toml model --corner $(CORNER) --samples $(MODEL_SAMPLES) --out build/model_dnl
 	@grep -H "^dnl_lsb\|^inl_lsb\|^missing_codes" build/model_dnl/spec/model/*/command.log
 
 # Drawn CDAC array and its checks

@@ -47,7 +47,7 @@ bpair pair 0 v=max(max(max(max(max(max(v(v_sw), v(v_charge)), max(v(v_bottom), v
 berror error 0 v=v(out)-v(vinp)
 
 .tran 20p 800n
-.save v(out) v(vinp) v(pair) v(error)
+.save v(out) v(vinp) v(pair) v(error) v(v_sw) v(v_charge) v(v_bottom) v(v_slow_p) v(v_slow_n) v(v_late_p) v(v_late_n) v(v_top) v(v_input) v(v_pgate_up) v(v_pgate_start) v(v_pgate_hold) v(v_cascode) v(v_gate_off) v(v_pgate_load) v(v_mid_load) v(v_dec)
 
 * Ron at 0.4, 0.8 and 1.2 V, less the zero-current offset
 .meas tran e04a find v(error) at=21.5n
@@ -63,6 +63,25 @@ berror error 0 v=v(out)-v(vinp)
 
 * Terminal-pair voltage over a whole cycle at 1.2 V
 .meas tran vpair_max_v max v(pair) from=200n to=300n
+
+* Each device's own worst
+.meas tran vpair_sw_v max v(v_sw) from=200n to=300n
+.meas tran vpair_charge_v max v(v_charge) from=200n to=300n
+.meas tran vpair_bottom_v max v(v_bottom) from=200n to=300n
+.meas tran vpair_slow_p_v max v(v_slow_p) from=200n to=300n
+.meas tran vpair_slow_n_v max v(v_slow_n) from=200n to=300n
+.meas tran vpair_late_p_v max v(v_late_p) from=200n to=300n
+.meas tran vpair_late_n_v max v(v_late_n) from=200n to=300n
+.meas tran vpair_top_v max v(v_top) from=200n to=300n
+.meas tran vpair_input_v max v(v_input) from=200n to=300n
+.meas tran vpair_pgate_up_v max v(v_pgate_up) from=200n to=300n
+.meas tran vpair_pgate_start_v max v(v_pgate_start) from=200n to=300n
+.meas tran vpair_pgate_hold_v max v(v_pgate_hold) from=200n to=300n
+.meas tran vpair_cascode_v max v(v_cascode) from=200n to=300n
+.meas tran vpair_gate_off_v max v(v_gate_off) from=200n to=300n
+.meas tran vpair_pgate_load_v max v(v_pgate_load) from=200n to=300n
+.meas tran vpair_mid_load_v max v(v_mid_load) from=200n to=300n
+.meas tran vpair_dec_v max v(v_dec) from=200n to=300n
 
 * Held pedestal at 0.4, 0.8 and 1.2 V
 .meas tran p04 find v(error) at=38n

@@ -138,6 +138,10 @@ Set up and run one conversion run (the DC staircase) at a corner:
 make sim CORNER=tt MODE=fast
 ```
 
+The Makefile stops at once, before it builds or empties anything, when CORNER, MODE or PDK_ROOT is
+wrong, and names the variable. The long targets print a line a minute while their run goes on,
+because signoff prints a run's rows only when it ends.
+
 Run everything that CI runs (build, unit tests and `signoff run`):
 
 ```
@@ -146,15 +150,15 @@ make check
 
 | Target | What it does |
 |---|---|
-| `make sim` | DC staircase at CORNER (tt, ss_cold, ff_hot) in MODE (fast, slow) |
-| `make fit` | 64-conversion sine and its four-parameter fit at CORNER |
+| `make sim` | DC staircase at CORNER (tt, ss_cold, ff_hot) in MODE (fast, slow): the nominal run and, at tt in fast mode, the three mismatch samples of the function_mismatch row (SAMPLES=0 for the nominal run alone) |
+| `make fit` | 64-conversion sine and its four-parameter fit at CORNER in MODE, with the model's SINAD on the same instants (about 20 minutes in fast mode) |
 | `make test` | builds the model, then the unit tests of the measurement code and the model |
 | `make check` | build, tests and the whole sign-off run |
 | `make crossings` | the block benches at the four crossings, outside CI (Binas crossings) |
 | `make reference` | the DC staircase at tighter tolerance and the power bench at a 0.05 ns step, at tt in both modes, outside CI |
 | `make model` | builds the real-number model's record driver with Verilator, build/model/binas_model_run |
-| `make model-sndr` | the model bench at CORNER, printing its SNDR, offset and gain error |
-| `make dnl` | the model bench at CORNER, printing its sine-histogram DNL, INL and missing codes |
+| `make model-sndr` | the model bench at CORNER on SAMPLES mismatch samples (two by default), printing its SNDR, offset and gain error; fast mode only, because the model's low-power timing is not measured yet |
+| `make dnl` | the same model bench, printing its sine-histogram DNL, INL and missing codes |
 | `make cdac-gds` | draws the CDAC array, build/gds/binas_cdac.gds |
 | `make drc`, `make lvs`, `make pex` | the array's design-rule check, layout-versus-schematic match and extraction |
 | `make cdac-png` | the picture of the array below |

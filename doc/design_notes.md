@@ -66,15 +66,19 @@ top of attempt 2. It brought the gate dip to -7 mV and the figure to 2.003 V, bu
 turn-off made the pedestal depend on the input (bow of 3.1 LSB at ff_hot, 2.6 LSB at tt), so it
 was not kept.
 
-The row stays unmet at ff_hot, and the bootstrap alone cannot meet it. The clock block's trackb
-overshoots VDD by 11 mV when CLK rises, before any bootstrap node moves, so the gate-off device
-sees 1.991 V whatever the bootstrap does (a 50 fF load on trackb moved it by 1.5 mV). Every other
-device that spans the rails sees its own few millivolts of coupling above 1.98 V. A 1.98 V rule at
-a 1.98 V supply leaves no room for any edge, so the remaining 37 mV at ff_hot (1.6 % of the
-supply) can only be closed by a clamp of the clock outputs or by a different reading of the rule
-for devices that sit between the rails. With the converter's decoupling block (binas_decap) added
-to the bench, to see whether the bench's supply bounce was the cause, ff_hot still gave 2.0186 V,
-so the bench was left as it was.
+The row stays unmet at ff_hot. An earlier reading of this row blamed the clock block's trackb,
+but the bench's per-device figures (`signoff sim signoff/binas.toml bootstrap --corner ff_hot`,
+schematic, attempt 3) put the worst pair inside the bootstrap: XMtop and XMpgate_hold both reach
+2.017 V, the charge device 2.017 V, the start device 2.008 V and the cascode 2.005 V, while the
+gate-off device on trackb sees 1.992 V. The design review (Review of the third build, R35) places
+the top pair's peak on the rising edge of track, with pgate 24 mV above the local VDD and the
+switch gate at -19 mV. Every device that spans the rails sees its own few millivolts of coupling
+above 1.98 V, so a 1.98 V rule at a 1.98 V supply leaves no room for any edge. The remaining 37 mV
+at ff_hot (1.6 % of the supply) could only be closed by a clamp on the switching nodes or by a
+different reading of the rule for devices that sit between the rails. With the converter's
+decoupling block (binas_decap) added to the bench, to see whether the bench's supply bounce was
+the cause, ff_hot still gave 2.0186 V, so the bench was left as it was. The row carries its three
+attempts as out of reach in the sign-off configuration and stays on the pending list.
 
 **Bootstrap bench stopped after the capture change.** The bench drives the switch from binas_clock,
 which gained the ports ready and last in the capture change, and ngspice stopped on too few
