@@ -41,7 +41,7 @@ xcp5_1 top_p botp5 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 xcp4_0 top_p botp4 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 
 * Bridge P side
-xcp_bridge lsb_p top_p sky130_fd_pr__cap_mim_m3_1 w=3 l=3  $ one unit and no termination keep the LSB group exactly binary; top plate on lsb_p, so its met3 plate loads top_p
+xcp_bridge lsb_p top_p sky130_fd_pr__cap_mim_m3_1 w=3 l=3  $ no termination keeps the LSB group exactly binary; top plate on lsb_p, so its met3 plate loads top_p
 
 * Place P side LSB group
 xcp3_0 lsb_p botp3 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
@@ -94,7 +94,7 @@ xcn5_1 top_n botn5 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 xcn4_0 top_n botn4 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 
 * Bridge N side
-xcn_bridge lsb_n top_n sky130_fd_pr__cap_mim_m3_1 w=3 l=3  $ one unit and no termination keep the LSB group exactly binary; top plate on lsb_n, so its met3 plate loads top_n
+xcn_bridge lsb_n top_n sky130_fd_pr__cap_mim_m3_1 w=3 l=3  $ no termination keeps the LSB group exactly binary; top plate on lsb_n, so its met3 plate loads top_n
 
 * Place N side LSB group
 xcn3_0 lsb_n botn3 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
@@ -113,7 +113,7 @@ xcn1_0 lsb_n botn1 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 xcn1_1 lsb_n botn1 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 xcn0_0 lsb_n botn0 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 
-* Fill the 8 x 12 core (two units a half, as the bridges sit north of it) and its ring with dummies
+* Dummies: the south and north rings, a dummy column beside every pair, and one in each half's core
 xcdummy0 vss vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 xcdummy1 vss vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 xcdummy2 vss vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
@@ -162,5 +162,65 @@ xcdummy44 vss vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 xcdummy45 vss vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 xcdummy46 vss vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 xcdummy47 vss vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xcdummy48 vss vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xcdummy49 vss vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xcdummy50 vss vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xcdummy51 vss vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xcdummy52 vss vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xcdummy53 vss vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xcdummy54 vss vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xcdummy55 vss vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xcdummy56 vss vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xcdummy57 vss vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xcdummy58 vss vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xcdummy59 vss vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xcdummy60 vss vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xcdummy61 vss vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xcdummy62 vss vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xcdummy63 vss vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xcdummy64 vss vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xcdummy65 vss vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xcdummy66 vss vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xcdummy67 vss vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xcdummy68 vss vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xcdummy69 vss vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xcdummy70 vss vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xcdummy71 vss vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xcdummy72 vss vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xcdummy73 vss vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xcdummy74 vss vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xcdummy75 vss vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xcdummy76 vss vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xcdummy77 vss vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xcdummy78 vss vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xcdummy79 vss vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xcdummy80 vss vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xcdummy81 vss vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xcdummy82 vss vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xcdummy83 vss vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xcdummy84 vss vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xcdummy85 vss vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xcdummy86 vss vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xcdummy87 vss vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xcdummy88 vss vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xcdummy89 vss vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xcdummy90 vss vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xcdummy91 vss vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xcdummy92 vss vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xcdummy93 vss vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xcdummy94 vss vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xcdummy95 vss vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xcdummy96 vss vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xcdummy97 vss vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xcdummy98 vss vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xcdummy99 vss vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xcdummy100 vss vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xcdummy101 vss vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xcdummy102 vss vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xcdummy103 vss vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xcdummy104 vss vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xcdummy105 vss vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xcdummy106 vss vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xcdummy107 vss vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 
 .ends binas_cdac
