@@ -46,7 +46,9 @@ SMALL_VIAS = 3                # via3 rows under a core unit's pad, which keeps i
 SMALL_INSET = 0.935
 
 # Bridge: one unit whose lsb_p pad is drawn BRIDGE_PAD square over its top_p plate. Trimming in
-# wiring and not in capm area keeps the trim at every MIM corner.
+# wiring and not in capm area keeps the trim at every MIM corner. Near 1.85 um, every 0.01 um of
+# pad side moves the bridge by 0.0043 fF and bits 3 to 0 together by 0.0028 LSB at tt (0.65 LSB
+# a fF of bridge); a longer capm moved them by 0.021 LSB every 0.005 um but split the corners.
 BRIDGE_PAD = 1.85
 BRIDGE_ENC = 0.4              # its plate, wider than a unit's so that the pad's fringe lands on it
 

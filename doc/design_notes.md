@@ -570,3 +570,36 @@ rising edge), and every bit took 1. Verilator starts them at 0, so the two simul
 the first code. The record driver now counts conversions only after the first CLK rise, which
 clears the logic. The logic itself is unchanged, and its behaviour before the first clear is the
 subject of the Icarus reset test.
+
+## CDAC wiring
+
+Figures are from the extracted array (`signoff run signoff/binas_cdac.toml` and `signoff sim
+signoff/binas_cdac.toml cdac_weights` at single corners, on the layout of this change). The DNL
+is the figure array_dnl_nominal, with no mismatch.
+
+**Through tracks under the core made small bits heavy.** The first redraw ran every bottom-plate
+track on met2 under its own column, in lanes that crossed the row gaps. Each crossing under the
+pads of the units either side added about 0.007 fF to top_p, and the runs that start furthest
+north cross the most gaps, so a unit of bits 6, 5 and 4 carried 1.074 to 1.081 fF of wiring
+against 1.051 fF for bit 8. Each core column now takes its stubs into the met3 of the dummy
+column beside it, and the tracks run south under that merged vss plate. Every unit then has the
+same stub and the same exposed met2, and the MSB units carry 0.614 to 0.617 fF each.
+
+**Gap spines and full pads put lsb_p over its limit.** With a met4 spine in the gap of the L pair
+and standard pads, lsb_p had 6.8 fF besides its own capacitors (lsb_parasitic at most 4 fF),
+most of it from the spine over the south ring and the pads' fringe onto the vss dummy columns.
+The L columns now take a spine over their own plates, a bar across row 7 and one strap to the
+bridge, every core unit has a 3 x 3 via3 pad, and the north ring has a hole under the strap. This
+leaves 3.995 to 3.998 fF at the three corners, so the row is met with almost no margin.
+
+**A bridge trimmed in capm length held only at tt.** Drawing the bridge's capm 3.1 um long gave
+0.027 LSB at tt and 0.1005 LSB at ff_hot. The L units then had 0.64 fF of wiring against 1.02 fF
+for the M units, and the capm trim scales with the MIM corner while the wiring does not. With
+the same small pad on every core unit the two sides differ by 0.02 fF a unit, and the bridge is
+trimmed by the size of its lsb_p pad over a plate widened to 0.4 um. The array then gives 0.027
+to 0.037 LSB at tt, ss_cold and ff_hot, and at most 0.154 LSB over the ten mismatch samples at tt.
+
+**Magic checks capm.8 from the via2's surround.** Stub via2 cut 0.1 um from the capm, as the rule
+reads, gave 384 capm.8 errors in Magic, and via3 0.08 um from a capm failed KLayout's capm.5 at
+0.14 um. The stub's via2 now sit 0.16 um from the capm, which takes the row gap to 1.77 um for the
+stub to keep 1.34 um from the next capm, and no dummy ties through a via3 next to a capm.
