@@ -56,7 +56,7 @@ ROWS = 8
 BITS = [8, 7, 6, 5, 4, 3, 2, 1, 0]
 
 # Bits of one half, south to north, per column. Each half is common-centroid about its centre,
-# the spine of the L pair between rows 3 and 4: (column, row) maps to (mirror column, 7 - row),
+# the gap of the L pair between rows 3 and 4: (column, row) maps to (mirror column, 7 - row),
 # but bit 4 and bit 0, whose partners are the dummies "D". Row 0 and row 7 see a dummy on one
 # side, so bits 8 and 7 put a quarter of their units there.
 COLUMNS = {
@@ -67,7 +67,6 @@ COLUMNS = {
     "M2": [6, 6, 5, "D", 7, 7, 7, 7],
     "M3": [8, 8, 8, 8, 8, 8, 8, 8],
 }
-MIRROR = {"M0": "M3", "M1": "M2", "L0": "L1", "L1": "L0", "M2": "M1", "M3": "M0"}
 
 # Grid columns of the P half, west to east: a dummy column apart from every pair, so that no
 # LSB plate lies near top_p and every M column has one dummy column beside it
@@ -103,7 +102,7 @@ def units(half="p"):
 
 
 def half_centre(half="p"):
-    """Centre of one half's core: the spine of its L pair, between rows 3 and 4."""
+    """Centre of one half's core: the gap of its L pair, between rows 3 and 4."""
     x = column_x("L0") + CAP + GAP_X / 2
     return (x if half == "p" else WIDTH - x, (row_y(0) + row_y(ROWS - 1) + CAP) / 2)
 
