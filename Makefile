@@ -138,11 +138,11 @@ build/gds/binas_cdac.gds: layout/cdac.py
 	mkdir -p build/gds
 	$(PYTHON_EXE) layout/cdac.py $@
 
-# Picture of the drawn array
+# Picture of the drawn array, with Python 3 that has both klayout and matplotlib
 cdac-png: doc/cdac_layout.png
 
 doc/cdac_layout.png: build/gds/binas_cdac.gds layout/plot.py
-	$(PYTHON_EXE) layout/plot.py $< $@
+	$(PYTHON) layout/plot.py $< $@
 
 drc: cdac-gds
 	signoff run $(CDAC) --only drc
