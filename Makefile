@@ -39,8 +39,8 @@ build/logic/binas_sar.json: rtl/binas_sar.sv synth/binas_sar.tcl
 	mkdir -p build/logic
 	LIBERTY=$(LIBERTY) OUT=build/logic TMPDIR=/tmp yosys -q -l build/logic/yosys.log -c synth/binas_sar.tcl
 	# A latch and an and2 mapped in place of the kit clock gate would pass the netlist, so count the cells
-	@grep -Eq '^ +10 +[0-9.]+ +sky130_fd_sc_hd__dlclkp_1$$' build/logic/binas_sar.stat \
-		|| (echo "binas_sar.stat: expected 10 sky130_fd_sc_hd__dlclkp_1 cells"; exit 1)
+	@grep -Eq '^ +11 +[0-9.]+ +sky130_fd_sc_hd__dlclkp_1$$' build/logic/binas_sar.stat \
+		|| (echo "binas_sar.stat: expected 11 sky130_fd_sc_hd__dlclkp_1 cells"; exit 1)
 
 # Icarus's SDF reader takes a dot in an instance name for a scope, so the netlist for the flow has plain names
 build/logic/binas_sar_hd.v: build/logic/binas_sar.json synth/plain_names.py
@@ -59,7 +59,7 @@ build/flow/ff_hot.sdf: build/logic/binas_sar_hd.v $(FLOW_FILES)
 flow-loads:
 	mkdir -p build/flow-loads
 	printf '* tt\n.lib $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice tt\n.param vdd=1.8 vrefp=1.2 vrefn=0.4 vcm=0.8\n' > build/flow-loads/header.spice
-	cat spice/binas_driver.spice spice/binas_clock.spice > build/flow-loads/schematic_tt.spice
+	cat spice/binas_driver.spice spice/binas_clock.spice spice/binas_ring.spice > build/flow-loads/schematic_tt.spice
 	$(PYTHON) flow/loads.py build/flow-loads/header.spice build/flow-loads/schematic_tt.spice flow/loads.tcl
 
 # Gate view of the routed logic for the power and capture benches

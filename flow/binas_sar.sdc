@@ -2,35 +2,41 @@
 
 current_design binas_sar
 
-# Pick the corner bound
-# The stock flow loads both corners in one session and takes the slow bound, and the report
-# loads one corner at a time with its own bound.
-if {[info exists ::env(LOGIC_NS)]} {
-    set logic_ns $::env(LOGIC_NS)
-} else {
-    set logic_ns 1.8
+# Take the bounds of the session's corner
+# Every session, in the flow and in the re-timing, loads one corner and sets both.
+foreach name {LOGIC_NS FIRST_READY_NS} {
+    if {![info exists ::env($name)]} {
+        error "binas_sar.sdc: $name is unset"
+    }
 }
+set logic_ns $::env(LOGIC_NS)
+set first_ready_ns $::env(FIRST_READY_NS)
 set setup_ns 0.2
+set en_window_ns 2.0
 
 # Ready from the comparator
 # The fastest ring runs at 2.79 ns with ready high for at least 1.07 ns (ff_hot), so the clock is
-# set tighter than both.
-create_clock -name ready -period 2.5 -waveform {0 1.0} [get_ports ready]
+# set tighter than both. Its edges lie first_ready_ns after track falls, the earliest that the
+# first decision of a conversion can come at this corner.
+create_clock -name ready -period 2.5 -waveform [list $first_ready_ns [expr {$first_ready_ns + 1.0}]] \
+    [get_ports ready]
 
-# Load strobe of the result, after D0's flip-flops
-create_generated_clock -name load -source [get_ports ready] -divide_by 1 \
-    [get_pins load_gate_kit_or/X]
-
-# DONE at its pin, after the delay cell
-create_generated_clock -name done_pin -source [get_pins load_gate_kit_or/X] -divide_by 1 \
-    [get_ports done]
+# Track from the clock block, falling at the start of each conversion (fast mode)
+create_clock -name track -period 100 -waveform {0 25} [get_ports track]
 
 set_propagated_clock [all_clocks]
 set_timing_derate -early 0.95
 set_timing_derate -late 1.05
 
-# Drive like the co-simulated view
-set_input_transition 0.15 [all_inputs]
+# Drive ready as the comparator's output stage does
+# The stage is an inverter of P 2 um and N 1 um at standard threshold. The kit's inv_2 (hvt P
+# 2 um) rises more slowly and its inv_1 (N 0.65 um) falls more slowly, so each edge takes the
+# weaker cell. The ring and the clock block hang on the same net (flow/loads.tcl).
+set_driving_cell -rise -lib_cell sky130_fd_sc_hd__inv_2 -pin Y -input_transition_rise 0.2 -input_transition_fall 0.2 \
+    [get_ports ready]
+set_driving_cell -fall -lib_cell sky130_fd_sc_hd__inv_1 -pin Y -input_transition_rise 0.2 -input_transition_fall 0.2 \
+    [get_ports ready]
+set_input_transition 0.15 [get_ports {track en outp outn}]
 
 # Load each output with the pins that it drives in the converter
 # The ports are timed as if they drove the drivers and the clock block directly, with the route
@@ -45,15 +51,29 @@ set_input_delay -clock ready -rise -0.07 [get_ports {outp outn}]
 set_input_delay -clock ready -clock_fall -fall 0 -add_delay [get_ports {outp outn}]
 set_multicycle_path -setup 0 -rise_from [get_ports {outp outn}]
 
-# Clear released ahead of the first ready
-# The ring starts from trackb after the sampling switch opens, so the first ready rises at least
-# 1 ns after track falls, and the last ready of the previous conversion lies a track phase back. Outputs return to VCM within the 25 ns track phase, so the asynchronous
-# clear has no bound to the outputs here.
-set_input_delay -clock ready [expr 2.5 - 1.0] [get_ports {track en}]
+# Clear released as track falls
+# Track reaches the clear as a clock, and the first ready comes first_ready_ns after its fall, so
+# the release and the arming flip-flop are timed against that ready. The last ready of the
+# conversion before comes at least 15 ns ahead of the fall, so neither has a removal or hold bound.
+set_false_path -hold -from [get_clocks track] -to [get_clocks ready]
+
+# EN kept away from track's fall
+# EN is asynchronous. It must not rise within en_window_ns of track falling, which sets the
+# arming flip-flop's recovery and removal.
+set_input_delay -clock track -clock_fall -max [expr {100.0 - $en_window_ns}] [get_ports en]
+set_input_delay -clock track -clock_fall -min $en_window_ns [get_ports en]
+
+# No ready timing from EN
+# EN rising finds the arming flip-flop cleared, so no ready passes the clock gates until track
+# has fallen again, and the release of the bit and DATA flip-flops has no bound to ready.
+set_false_path -from [get_ports en] -to [get_clocks ready]
+
+# Outputs return to VCM within the 25 ns track phase, so the asynchronous clear has no bound to
+# the outputs here.
 set_false_path -from [get_ports {track en}] -to [all_outputs]
 
 # Ready to the driver controls within logic_ns
-set_output_delay -clock ready [expr 2.5 - $logic_ns] [get_ports {up* dn*}]
+set_output_delay -clock ready [expr {2.5 - $logic_ns}] [get_ports {up* dn*}]
 set_output_delay -clock ready -min 0 [get_ports {up* dn*}]
 
 # Stop and last within a ready cycle
@@ -61,19 +81,12 @@ set_output_delay -clock ready -min 0 [get_ports {up* dn*}]
 # have the whole cycle.
 set_output_delay -clock ready 0 [get_ports {stop last}]
 
-# D0 into DATA[0] on the strobe that it raises
-set d0_flops [get_cells -quiet {g_bit_0__decided_p_* g_bit_0__decided_n_*}]
-if {[llength $d0_flops] != 2} {
-    error "binas_sar.sdc: D0's two flip-flops not found"
-}
-set_multicycle_path -setup 0 -from $d0_flops -to [get_clocks load]
-
-# No bit changes after D0's ready
-# Each clock gate passes only its own bit's ready, so D9 to D1 are settled when the load strobe
-# rises, and D0 is meant to be captured on it.
-set_false_path -hold -from [get_clocks ready] -to [get_clocks load]
-
 # DATA settled before DONE at the pins
-set_output_delay -clock done_pin -max $setup_ns [get_ports {data*}]
-set_output_delay -clock done_pin -min 0 [get_ports {data*}]
-set_multicycle_path -setup 0 -to [get_ports {data*}]
+# Both leave flip-flops on bit 0's strobe, so the margin is a data check of each DATA pin
+# against DONE's rise rather than a clock generated on DONE.
+# DONE rises only when its delayed flag does, and the undelayed flag rose earlier, so that arc is
+# cut to time the rise through the delay cell. Its fall, through the cut arc, has no bound.
+set_disable_timing -from B -to X [get_cells done_gate_kit_and]
+foreach port [get_ports {data[*]}] {
+    set_data_check -rise_from [get_ports done] -to $port -setup $setup_ns
+}

@@ -7,15 +7,14 @@ export PLATFORM = sky130hd
 export SYNTH_NETLIST_FILES = $(BINAS_ROOT)/build/logic/binas_sar_hd.v
 export SDC_FILE = $(BINAS_ROOT)/flow/binas_sar.sdc
 
-# Repair at both extreme corners
-export CORNERS = slow fast
-export SLOW_LIB_FILES = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ss_n40C_1v60.lib
-export FAST_LIB_FILES = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ff_100C_1v95.lib
+# Load one corner a session, named by flow/run.sh
+export CORNERS = $(BINAS_CORNER)
+export $(shell echo $(BINAS_CORNER) | tr a-z A-Z)_LIB_FILES = $(BINAS_LIB)
 export HOLD_SLACK_MARGIN = 0.05
 export SETUP_SLACK_MARGIN = 0.05
 
-export CORE_UTILIZATION = 25
-export PLACE_DENSITY = 0.5
+export CORE_UTILIZATION = 40
+export PLACE_DENSITY = 0.65
 export NUM_CORES = 2
 
 # Keep the delay cells, skip the clock trees, leave the ports to the kit buffers outside

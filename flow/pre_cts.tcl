@@ -1,6 +1,5 @@
 # Hide the clocks from the tree builder
 
-# Ready reaches ten clock gates and each gated copy two flip-flops, and every buffer of a tree adds
-# to the ready-to-driver delay that logic_ns bounds, so the nets stay as placed.
-delete_generated_clock [get_clocks {done_pin load}]
-delete_clock [get_clocks ready]
+# Ready reaches eleven clock gates through its kit buffer and each gated copy two flip-flops, and every
+# buffer of a tree adds to the ready-to-driver delay that logic_ns bounds, so the nets stay as placed.
+delete_clock [get_clocks {ready track}]

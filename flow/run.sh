@@ -5,8 +5,23 @@ set -euo pipefail
 root=$(pwd)
 work=${FLOW_WORK:-$root/build/flow}
 export BINAS_LOADS=${BINAS_LOADS:-$root/flow/loads.tcl}
+kit_lib=$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib
+
+# Corners: Liberty, logic_ns and the earliest first ready after track falls
+# The first ready comes with the ring's first edge and the fastest decision (model_timing deck:
+# 1.61, 0.99 and 0.78 ns after track at ss_cold, tt and ff_hot), taken about 10 % lower.
+declare -A liberty=([ss_cold]=sky130_fd_sc_hd__ss_n40C_1v60.lib [tt]=sky130_fd_sc_hd__tt_025C_1v80.lib [ff_hot]=sky130_fd_sc_hd__ff_100C_1v95.lib)
+declare -A logic_ns=([ss_cold]=1.8 [tt]=0.9 [ff_hot]=0.6)
+declare -A first_ready_ns=([ss_cold]=1.45 [tt]=0.9 [ff_hot]=0.7)
+corners="ss_cold tt ff_hot"
+
+# Run the stock flow with one corner loaded
 flow_make() {
-    make -C "$FLOW_HOME" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" BINAS_ROOT="$root" "$@"
+    local corner=$1
+    shift
+    LOGIC_NS=${logic_ns[$corner]} FIRST_READY_NS=${first_ready_ns[$corner]} \
+        make -C "$FLOW_HOME" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" BINAS_ROOT="$root" \
+        BINAS_CORNER="$corner" BINAS_LIB="$kit_lib/${liberty[$corner]}" "$@"
 }
 
 # Start from the synthesized netlist
@@ -14,15 +29,32 @@ test -f build/logic/binas_sar_hd.v || { echo "flow: build/logic/binas_sar_hd.v i
 rm -rf "$work"
 mkdir -p "$work"
 
-# Place, build the clock tree and route
-echo "flow: placing and routing binas_sar"
-flow_make > "$work/flow.log" 2>&1 || { tail -40 "$work/flow.log"; echo "flow: the stock flow failed"; exit 1; }
+# Place, build the clock tree and route at the slow corner
+# A session with both corners loaded mixes their delays and holds every corner to one bound, so
+# the flow repairs at ss_cold, where the ready-to-driver path is longest against its bound.
+echo "flow: placing and routing binas_sar at ss_cold"
+flow_make ss_cold > "$work/flow.log" 2>&1 || { tail -40 "$work/flow.log"; echo "flow: the stock flow failed"; exit 1; }
+results=$work/results/sky130hd/binas_sar/base
+
+# Repeat the stock final report at the other corners
+# Each runs in its own flow variant on a copy of the filled layout, with the committed
+# constraints and that corner's bounds.
+for corner in tt ff_hot; do
+    echo "flow: final report at $corner"
+    variant=$work/results/sky130hd/binas_sar/$corner
+    mkdir -p "$variant"
+    cp "$results/6_1_fill.odb" "$variant/6_1_fill.odb"
+    cp flow/binas_sar.sdc "$variant/6_1_fill.sdc"
+    flow_make "$corner" FLOW_VARIANT="$corner" do-6_report > "$work/final_$corner.log" 2>&1 \
+        || { tail -40 "$work/final_$corner.log"; echo "flow: the final report at $corner failed"; exit 1; }
+done
 
 # Time the routed netlist one corner at a time
-results=$work/results/sky130hd/binas_sar/base
-for corner in ss_cold ff_hot; do
+for corner in $corners; do
     echo "flow: timing $corner"
-    CORNER=$corner RESULTS=$results REPORT="$work/$corner" BINAS_ROOT="$root" openroad -no_init -no_splash -threads 2 -exit flow/report.tcl \
+    CORNER=$corner LIBERTY=$kit_lib/${liberty[$corner]} LOGIC_NS=${logic_ns[$corner]} FIRST_READY_NS=${first_ready_ns[$corner]} \
+        RESULTS=$results REPORT="$work/$corner" BINAS_ROOT="$root" \
+        openroad -no_init -no_splash -threads 2 -exit flow/report.tcl \
         > "$work/$corner.log" 2>&1 || { tail -20 "$work/$corner.log"; echo "flow: timing at $corner failed"; exit 1; }
 done
 echo "flow: done"

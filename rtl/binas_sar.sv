@@ -21,6 +21,7 @@ module binas_sar (
     logic [9:0] decided;
     logic [9:0] enable;
     logic [9:0] strobe;
+    logic       ready_gates;
     logic       load;
     logic       done_early;
     logic       done_late;
@@ -28,18 +29,24 @@ module binas_sar (
     // Clear the conversion on track or disable
     assign clear_n = en & ~track;
 
-    // Arm the conversion in the track phase
+    // Arm the conversion as track falls
     // EN rising while CLK is low would otherwise restart the ring on the held sample while the
-    // plates still return to VCM, so a conversion only follows a track phase with EN high.
+    // plates still return to VCM, so a conversion only follows a track fall with EN high.
     binas_arm arm (
         .track (track),
         .en    (en),
         .armed (armed)
     );
 
+    // Pass ready to the clock gates through one kit buffer
+    binas_ready_buffer ready_buffer (
+        .a (ready),
+        .x (ready_gates)
+    );
+
     // Open one bit at a time, D9 first
     assign decided = bit_p | bit_n;
-    assign enable  = {10{armed}} & {~decided[9], decided[9:1] & ~decided[8:0]};
+    assign enable  = {armed & ~decided[9], decided[9:1] & ~decided[8:0]};
 
     // Capture each decision on its own gated copy of ready
     // The gate's latch follows the enable only while ready is low, so the enable that a capture
@@ -49,7 +56,7 @@ module binas_sar (
         logic decided_n;
 
         binas_clock_gate gate (
-            .clock  (ready),
+            .clock  (ready_gates),
             .enable (enable[k]),
             .gated  (strobe[k])
         );
@@ -75,16 +82,15 @@ module binas_sar (
     assign last = decided[1];
     assign stop = decided[0];
 
-    // Form the load strobe in named cells
-    // D0's flip-flop feeds both DATA[0] and this strobe, so the strobe passes a kit delay cell
-    // to give DATA[0] its setup time. The flow defines the load clock on the OR's output.
-    binas_load_gate load_gate (
-        .a (bit_p[0]),
-        .b (bit_n[0]),
-        .x (load)
+    // Raise done and load the result on the capture of D0
+    // DATA[0] takes outp on D0's own ready, so no strobe is formed from the decision. A second
+    // gate on bit 0's enable clocks the result, which keeps eleven flip-flops off D0's strobe.
+    binas_clock_gate load_gate (
+        .clock  (ready_gates),
+        .enable (enable[0]),
+        .gated  (load)
     );
 
-    // Raise done and load the result on the capture of D0
     always_ff @(posedge load or negedge clear_n)
         if (!clear_n)
             done_early <= 1'b0;
@@ -95,7 +101,7 @@ module binas_sar (
         if (!en)
             data <= 10'd0;
         else
-            data <= bit_p;
+            data <= {bit_p[9:1], outp};
 
     // Hold DONE back behind DATA
     // DATA and done leave flip-flops on the same strobe, so DONE passes a kit delay cell to rise
@@ -105,9 +111,14 @@ module binas_sar (
         .x (done_late)
     );
 
-    // Keep DONE low while EN is low
-    // EN clears DATA at once, and DONE would otherwise still rise out of the delay cell on the cleared code.
-    assign done = done_late & en;
+    // Drop DONE with the undelayed flag
+    // EN or track clears done_early at once, while the delay cell's output falls only after its
+    // delay, so DONE takes both and never rises again on a cleared code after a short EN pulse.
+    binas_done_gate done_gate (
+        .late  (done_late),
+        .early (done_early),
+        .done  (done)
+    );
 
 endmodule
 
@@ -136,28 +147,19 @@ module binas_clock_gate (
 
 endmodule
 
-// Load strobe of the result
-module binas_load_gate (
+// Buffer of ready into the clock gates
+module binas_ready_buffer (
     input  logic a,
-    input  logic b,
     output logic x
 );
 
 `ifdef SYNTHESIS
-    logic either;
-
-    sky130_fd_sc_hd__or2_2 kit_or (
+    sky130_fd_sc_hd__clkbuf_16 kit_buffer (
         .A (a),
-        .B (b),
-        .X (either)
-    );
-
-    sky130_fd_sc_hd__dlygate4sd1_1 kit_delay (
-        .A (either),
         .X (x)
     );
 `else
-    assign x = a | b;
+    assign x = a;
 `endif
 
 endmodule
@@ -179,7 +181,26 @@ module binas_done_delay (
 
 endmodule
 
-// Conversion arming latch
+// DONE from the delayed and the undelayed flag
+module binas_done_gate (
+    input  logic late,
+    input  logic early,
+    output logic done
+);
+
+`ifdef SYNTHESIS
+    sky130_fd_sc_hd__and2_1 kit_and (
+        .A (late),
+        .B (early),
+        .X (done)
+    );
+`else
+    assign done = late & early;
+`endif
+
+endmodule
+
+// Conversion arming flip-flop
 module binas_arm (
     input  logic track,
     input  logic en,
@@ -187,23 +208,18 @@ module binas_arm (
 );
 
 `ifdef SYNTHESIS
-    logic open;
-
-    sky130_fd_sc_hd__or2b_1 kit_open (
-        .A   (track),
-        .B_N (en),
-        .X   (open)
-    );
-
-    sky130_fd_sc_hd__dlxtp_1 kit_latch (
-        .D    (en),
-        .GATE (open),
-        .Q    (armed)
+    sky130_fd_sc_hd__dfrtn_1 kit_flop (
+        .CLK_N   (track),
+        .D       (1'b1),
+        .RESET_B (en),
+        .Q       (armed)
     );
 `else
-    always_latch
-        if (track || !en)
-            armed = en;
+    always_ff @(negedge track or negedge en)
+        if (!en)
+            armed <= 1'b0;
+        else
+            armed <= 1'b1;
 `endif
 
 endmodule

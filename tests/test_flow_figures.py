@@ -1,3 +1,4 @@
+import json
 import shutil
 import sys
 from pathlib import Path
@@ -7,7 +8,8 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "flow"))
 import figures  # noqa: E402
 
-KNOWN = Path(__file__).parent / "cases" / "flow_known"
+CASES = Path(__file__).parent / "cases"
+KNOWN = CASES / "flow_known"
 
 
 @pytest.fixture
@@ -22,6 +24,64 @@ def test_known_reports():
     assert result["violations"] == 4
     assert result["setup_slack_ns"] == pytest.approx(0.0623)
     assert result["hold_slack_ns"] == pytest.approx(0.3289)
+    assert result["ready_slack_ns"] == pytest.approx(0.0623)
+    assert result["ready_slack_tt_ns"] == pytest.approx(0.0898)
+    assert result["ready_slack_ff_hot_ns"] == pytest.approx(0.0763)
+
+
+def test_final_report_disagreeing_fails():
+    with pytest.raises(figures.ReportError, match="ff_hot: the flow's final setup slack"):
+        figures.figures(CASES / "flow_known_disagree")
+
+
+def test_missing_ready_section_fails():
+    with pytest.raises(figures.ReportError, match="tt.rpt"):
+        figures.figures(CASES / "flow_known_missing")
+
+
+def final_report(work, corner):
+    return work / "logs/sky130hd/binas_sar" / figures.VARIANTS[corner] / "6_report.json"
+
+
+def set_final(work, corner, key, value):
+    path = final_report(work, corner)
+    metrics = json.loads(path.read_text())
+    metrics[key] = value
+    path.write_text(json.dumps(metrics))
+
+
+@pytest.mark.parametrize("gap, fails", [(0.0009, False), (0.0015, True), (-0.0015, True)])
+def test_final_hold_within_tolerance(work, gap, fails):
+    set_final(work, "tt", "finish__timing__hold__ws", 0.5012 + gap)
+    if fails:
+        with pytest.raises(figures.ReportError, match="tt: the flow's final hold slack"):
+            figures.figures(work)
+    else:
+        figures.figures(work)
+
+
+def test_missing_final_report_fails(work):
+    final_report(work, "ss_cold").unlink()
+    with pytest.raises(figures.ReportError, match="6_report.json is missing"):
+        figures.figures(work)
+
+
+def test_final_report_without_hold_fails(work):
+    path = final_report(work, "ff_hot")
+    metrics = json.loads(path.read_text())
+    del metrics["finish__timing__hold__ws"]
+    path.write_text(json.dumps(metrics))
+    with pytest.raises(figures.ReportError, match="finish__timing__hold__ws"):
+        figures.figures(work)
+
+
+@pytest.mark.parametrize("slow, typical, fast, worst", [(-0.3, 0.1, 0.2, -0.3), (0.2, -0.3, 0.1, -0.3),
+                                                        (0.1, 0.2, -0.3, -0.3)])
+def test_worst_ready_slack_in_any_corner(work, slow, typical, fast, worst):
+    set_line(work / "ss_cold.rpt", "ready_slack", f"ready_slack {slow}")
+    set_line(work / "tt.rpt", "ready_slack", f"ready_slack {typical}")
+    set_line(work / "ff_hot.rpt", "ready_slack", f"ready_slack {fast}")
+    assert figures.figures(work)["ready_slack_ns"] == pytest.approx(worst)
 
 
 def set_line(path, start, line):
@@ -33,6 +93,8 @@ def set_line(path, start, line):
 def test_worst_setup_in_either_corner(work, slow, fast, worst):
     set_line(work / "ss_cold.rpt", "worst slack max", f"worst slack max {slow}")
     set_line(work / "ff_hot.rpt", "worst slack max", f"worst slack max {fast}")
+    set_final(work, "ss_cold", "finish__timing__setup__ws", slow)
+    set_final(work, "ff_hot", "finish__timing__setup__ws", fast)
     assert figures.figures(work)["setup_slack_ns"] == pytest.approx(worst)
 
 
@@ -40,6 +102,8 @@ def test_worst_setup_in_either_corner(work, slow, fast, worst):
 def test_worst_hold_in_either_corner(work, slow, fast, worst):
     set_line(work / "ss_cold.rpt", "worst slack min", f"worst slack min {slow}")
     set_line(work / "ff_hot.rpt", "worst slack min", f"worst slack min {fast}")
+    set_final(work, "ss_cold", "finish__timing__hold__ws", slow)
+    set_final(work, "ff_hot", "finish__timing__hold__ws", fast)
     assert figures.figures(work)["hold_slack_ns"] == pytest.approx(worst)
 
 
