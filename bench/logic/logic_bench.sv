@@ -28,6 +28,22 @@ module logic_bench;
     bit         counting;
     bit         must_finish;
     bit         was_disturbed;
+    real        clk_fell;
+    real        en_fell;
+    int         readies;
+    int         conversion_id;
+    int         flag_checks;
+    int         abort_checks;
+    real        pulse_widths[5] = '{0.2, 0.5, 1.0, 2.0, 5.0};
+    int         pulse_index;
+    real        en_width;
+    bit         settled;
+
+    // A DONE that starts while the clear is still on its way belongs to the conversion before
+    localparam real CLEAR_GRACE = 1.0;
+
+    // Last and stop must follow their capture within the fastest ring period
+    localparam real FLAG_NS = 2.5;
 
     typedef enum {CHANGE_EN, CHANGE_SPD, CHANGE_CLK} change_t;
 
@@ -67,9 +83,63 @@ module logic_bench;
     always @(negedge clk)
         short_track = $realtime - clk_rose < 24.999;
 
+    // Note the edges that end a conversion
+    // A conversion counts its ready pulses only from a CLK fall with EN high, since after EN falls
+    // the model's ring restarts on the held sample while the logic stays disarmed.
+    always @(negedge clk) begin
+        clk_fell = $realtime;
+        readies = 0;
+        settled = (en === 1'b1);
+    end
+
+    always @(negedge en) begin
+        en_fell = $realtime;
+        settled = 1'b0;
+    end
+
+    always @(posedge clk)
+        settled = 1'b0;
+
+    always @(negedge clk or negedge en or posedge clk)
+        conversion_id++;
+
+    // Check last after the ninth capture and stop after the tenth
+    always @(posedge adc.ready) begin
+        int count;
+        int id;
+
+        readies++;
+        count = readies;
+        id = conversion_id;
+        fork
+            begin
+                #(FLAG_NS);
+                if (id == conversion_id && settled) begin
+                    flag_checks++;
+                    if (adc.sar.last !== (count >= 9) || adc.sar.stop !== (count >= 10)) begin
+                        failures++;
+                        $display("logic_bench: last %b and stop %b %.1f ns after ready %0d, at %.3f ns",
+                                 adc.sar.last, adc.sar.stop, FLAG_NS, count, $realtime);
+                    end
+                end
+            end
+        join_none
+    end
+
     // Check every code that DONE flags
     always @(posedge done) begin
         logic [9:0] expected;
+
+        // Refuse a DONE after CLK rose or EN fell, until CLK falls again
+        if (clk === 1'b1 && $realtime - clk_rose > CLEAR_GRACE) begin
+            failures++;
+            $display("logic_bench: DONE rose %.3f ns into a track phase, at %.3f ns", $realtime - clk_rose, $realtime);
+        end
+        if (en_fell > clk_fell && $realtime - en_fell > CLEAR_GRACE) begin
+            failures++;
+            $display("logic_bench: DONE rose %.3f ns after a %.1f ns EN pulse in the same conversion, at %.3f ns",
+                     $realtime - en_fell, en_width, $realtime);
+        end
 
         done_count++;
         if ($realtime - data_changed < setup_ns) begin
@@ -134,8 +204,13 @@ module logic_bench;
     endtask
 
     // Disturb one conversion at an offset from CLK falling, then check the next one
-    // A negative offset lands in the track phase.
+    // A negative offset lands in the track phase. EN and CLK pulses take the widths in turn.
     task automatic disturb(input change_t signal, input real offset, input real period);
+        real width;
+
+        width = pulse_widths[pulse_index % $size(pulse_widths)];
+        if (signal != CHANGE_SPD)
+            pulse_index++;
         set_input(random_input());
         clk = 1'b1;
         fork
@@ -148,13 +223,16 @@ module logic_bench;
                 #(25.0 + offset);
                 case (signal)
                     CHANGE_EN: begin
+                        abort_checks++;
+                        en_width = width;
                         en = 1'b0;
-                        #2 en = 1'b1;
+                        #(width) en = 1'b1;
                     end
                     CHANGE_SPD: spd = ~spd;
                     CHANGE_CLK: begin
+                        abort_checks++;
                         clk = ~clk;
-                        #2 clk = ~clk;
+                        #(width) clk = ~clk;
                     end
                 endcase
             end
@@ -178,6 +256,15 @@ module logic_bench;
         short_codes = 0;
         short_wrong = 0;
         clk_rose = 0.0;
+        clk_fell = 0.0;
+        en_fell = 0.0;
+        readies = 0;
+        conversion_id = 0;
+        flag_checks = 0;
+        abort_checks = 0;
+        pulse_index = 0;
+        en_width = 0.0;
+        settled = 1'b0;
         short_track = 1'b0;
         data_changed = 0.0;
         if (!$value$plusargs("setup_ns=%f", setup_ns))
@@ -238,6 +325,8 @@ module logic_bench;
                  conversions, completed, aborted);
         $display("logic_bench: %0d codes after a CLK high phase under 25 ns were not checked, %0d of them differ from the model's",
                  short_codes, short_wrong);
+        $display("logic_bench: last and stop checked after %0d captures, %0d EN and CLK pulses of 0.2 to 5 ns",
+                 flag_checks, abort_checks);
         $display("failures = %0d", failures);
         $finish;
     end

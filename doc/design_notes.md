@@ -570,3 +570,42 @@ rising edge), and every bit took 1. Verilator starts them at 0, so the two simul
 the first code. The record driver now counts conversions only after the first CLK rise, which
 clears the logic. The logic itself is unchanged, and its behaviour before the first clear is the
 subject of the Icarus reset test.
+
+## Logic as routed
+
+**The stock flow's final report showed -2.31 ns.** With both corners loaded in one session, the
+generated load and DONE clocks took their latency from the fast corner inside the slow check, and
+the flow's repair never saw the fast bound because LOGIC_NS was unset there. The load strobe is now
+a second clock gate on bit 0's enable, DATA[0] takes outp on it, and DATA against DONE is a data
+check, so no clock is generated. The stock flow runs with ss_cold alone (LOGIC_NS and
+FIRST_READY_NS set), and its final report step is run again at tt and ff_hot, each in its own flow
+variant. On this tree the flow's final slack and the re-timing agreed within 0.0001 ns at all
+three corners, and flow/figures.py fails beyond 0.001 ns.
+
+**DATA on bit 0's own gate slowed D0.** Clocking the eleven result flip-flops from D0's clock gate
+put thirteen loads on one dlclkp_1, and stop missed its cycle by 0.62 ns at ss_cold. The result
+now has its own gate.
+
+**The data check timed DONE through its undelayed input.** DONE is the AND of the delayed and the
+undelayed flag, and the check took the early input, so DATA missed by 0.16 ns at ff_hot. The
+gate is a named kit cell whose undelayed arc is cut in the constraints.
+
+**Track could not carry an input delay.** OpenSTA refuses an input delay on the port that defines
+a clock (STA-0441), so the clear's release is timed with track as a clock. Its removal check
+against the ready edge before track falls has no counterpart in the circuit, because the last
+ready of a conversion comes at least 15 ns earlier, and that hold check is cut.
+
+**The ready-to-driver path misses logic_ns with the real drive.** With ready driven by the
+comparator's stage (inv_2 rising, inv_1 falling, 11.7 fF of ring, clock block and route outside
+the block) and a clkbuf_16 inside, the flow of this tree gave ready slack of -0.130, -0.094 and
+-0.088 ns at ss_cold, tt and ff_hot (flow/run.sh, routed netlist with its extracted parasitics).
+At ss_cold the path is 0.15 ns of port, 0.36 ns of buffer, 0.33 ns of clock gate and 1.10 ns of
+dfrtp_2 into the 16-unit driver's 46 fF. A dfrtp_4 was slower (1.25 ns), a clkbuf_16 in place of
+a clkbuf_8 gained 0.003 ns, and the flow's repair left it unmet. This is not fixed yet.
+
+**The logic bench fails on the routed netlist at ss_cold.** With the new checks the bench gave 0
+failures on the RTL, 416 at ss_cold and 2 at ff_hot (signoff sim logic at tt). At ss_cold, 47 are
+a DONE after an EN low pulse of 0.2 ns, which the routed cells' delays partly swallow, and the
+rest are codes whose D8 repeats D9, because bit 8's plates move later than the model at tt allows.
+At ff_hot, last and stop were both low 2.5 ns after the ninth and tenth capture of one conversion.
+These are not fixed yet.
