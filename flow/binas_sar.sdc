@@ -29,12 +29,13 @@ set_timing_derate -early 0.95
 set_timing_derate -late 1.05
 
 # Drive ready as the comparator's output stage does
-# The stage is an inverter of P 2 um and N 1 um at standard threshold. The kit's inv_2 (hvt P
-# 2 um) rises more slowly and its inv_1 (N 0.65 um) falls more slowly, so each edge takes the
-# weaker cell. The ring and the clock block hang on the same net (flow/loads.tcl).
-set_driving_cell -rise -lib_cell sky130_fd_sc_hd__inv_2 -pin Y -input_transition_rise 0.2 -input_transition_fall 0.2 \
+# The stage is an inverter of P 12 um and N 6 um at standard threshold, and it drives the eleven
+# clock gates with no buffer between. The kit's inv_12 (hvt P 12 um) rises more slowly and its
+# inv_8 (N 5.2 um) falls more slowly, so each edge takes the weaker cell. The ring and the clock
+# block hang on the same net (flow/loads.tcl).
+set_driving_cell -rise -lib_cell sky130_fd_sc_hd__inv_12 -pin Y -input_transition_rise 0.2 -input_transition_fall 0.2 \
     [get_ports ready]
-set_driving_cell -fall -lib_cell sky130_fd_sc_hd__inv_1 -pin Y -input_transition_rise 0.2 -input_transition_fall 0.2 \
+set_driving_cell -fall -lib_cell sky130_fd_sc_hd__inv_8 -pin Y -input_transition_rise 0.2 -input_transition_fall 0.2 \
     [get_ports ready]
 set_input_transition 0.15 [get_ports {track en outp outn}]
 

@@ -1,4 +1,5 @@
-# Keep the kit delay cells and the ready buffer
+# Keep the kit delay cell and the gate of DONE
 
-# The flow removes buffers that synthesis left, and it would take these for such, and the gate of DONE keeps the name that the constraints cut.
-set_dont_touch [get_cells {ready_buffer_kit_buffer done_delay_kit_delay done_gate_kit_and}]
+# The flow removes buffers that synthesis left and would take the delay cell for one, and the gate
+# of DONE keeps the name that the constraints cut.
+set_dont_touch [get_cells {done_delay_kit_delay done_gate_kit_and}]

@@ -16,10 +16,12 @@ declare -A first_ready_ns=([ss_cold]=1.45 [tt]=0.9 [ff_hot]=0.7)
 corners="ss_cold tt ff_hot"
 
 # Run the stock flow with one corner loaded
+# The stock flow's make must not join a parallel build's jobserver, which breaks its steps, so it
+# starts with MAKEFLAGS cleared.
 flow_make() {
     local corner=$1
     shift
-    LOGIC_NS=${logic_ns[$corner]} FIRST_READY_NS=${first_ready_ns[$corner]} \
+    env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL LOGIC_NS=${logic_ns[$corner]} FIRST_READY_NS=${first_ready_ns[$corner]} \
         make -C "$FLOW_HOME" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" BINAS_ROOT="$root" \
         BINAS_CORNER="$corner" BINAS_LIB="$kit_lib/${liberty[$corner]}" "$@"
 }

@@ -21,7 +21,6 @@ module binas_sar (
     logic [9:0] decided;
     logic [9:0] enable;
     logic [9:0] strobe;
-    logic       ready_gates;
     logic       load;
     logic       done_early;
     logic       done_late;
@@ -38,12 +37,6 @@ module binas_sar (
         .armed (armed)
     );
 
-    // Pass ready to the clock gates through one kit buffer
-    binas_ready_buffer ready_buffer (
-        .a (ready),
-        .x (ready_gates)
-    );
-
     // Open one bit at a time, D9 first
     assign decided = bit_p | bit_n;
     assign enable  = {armed & ~decided[9], decided[9:1] & ~decided[8:0]};
@@ -56,7 +49,7 @@ module binas_sar (
         logic decided_n;
 
         binas_clock_gate gate (
-            .clock  (ready_gates),
+            .clock  (ready),
             .enable (enable[k]),
             .gated  (strobe[k])
         );
@@ -86,7 +79,7 @@ module binas_sar (
     // DATA[0] takes outp on D0's own ready, so no strobe is formed from the decision. A second
     // gate on bit 0's enable clocks the result, which keeps eleven flip-flops off D0's strobe.
     binas_clock_gate load_gate (
-        .clock  (ready_gates),
+        .clock  (ready),
         .enable (enable[0]),
         .gated  (load)
     );
@@ -143,23 +136,6 @@ module binas_clock_gate (
             held = enable;
 
     assign gated = clock & held;
-`endif
-
-endmodule
-
-// Buffer of ready into the clock gates
-module binas_ready_buffer (
-    input  logic a,
-    output logic x
-);
-
-`ifdef SYNTHESIS
-    sky130_fd_sc_hd__clkbuf_16 kit_buffer (
-        .A (a),
-        .X (x)
-    );
-`else
-    assign x = a;
 `endif
 
 endmodule
