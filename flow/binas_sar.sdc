@@ -85,9 +85,10 @@ set_output_delay -clock ready 0 [get_ports {stop last}]
 # DATA settled before DONE at the pins
 # Both leave flip-flops on bit 0's strobe, so the margin is a data check of each DATA pin
 # against DONE's rise rather than a clock generated on DONE.
-# DONE rises only when its delayed flag does, and the undelayed flag rose earlier, so that arc is
-# cut to time the rise through the delay cell. Its fall, through the cut arc, has no bound.
+# DONE rises only when its delayed flag does, and the undelayed flags rose earlier, so those arcs
+# are cut to time the rise through the delay cell. Its fall, through the cut arcs, has no bound.
 set_disable_timing -from B -to X [get_cells done_gate_kit_and]
+set_disable_timing -from C -to X [get_cells done_gate_kit_and]
 foreach port [get_ports {data[*]}] {
     set_data_check -rise_from [get_ports done] -to $port -setup $setup_ns
 }

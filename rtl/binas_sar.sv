@@ -24,6 +24,7 @@ module binas_sar (
     logic       load;
     logic       done_early;
     logic       done_late;
+    logic       loaded;
 
     // Clear the conversion on track or disable
     assign clear_n = en & ~track;
@@ -90,11 +91,18 @@ module binas_sar (
         else
             done_early <= 1'b1;
 
+    // Note the load beside the result
+    // A short EN pulse can clear the result's flip-flops, whose resets take EN directly, and be
+    // swallowed by the clear gate in front of done_early. A flag with the result's own reset
+    // keeps DONE from flagging the cleared code.
     always_ff @(posedge load or negedge en)
-        if (!en)
-            data <= 10'd0;
-        else
-            data <= {bit_p[9:1], outp};
+        if (!en) begin
+            data   <= 10'd0;
+            loaded <= 1'b0;
+        end else begin
+            data   <= {bit_p[9:1], outp};
+            loaded <= 1'b1;
+        end
 
     // Hold DONE back behind DATA
     // DATA and done leave flip-flops on the same strobe, so DONE passes a kit delay cell to rise
@@ -104,13 +112,14 @@ module binas_sar (
         .x (done_late)
     );
 
-    // Drop DONE with the undelayed flag
+    // Drop DONE with the undelayed flags
     // EN or track clears done_early at once, while the delay cell's output falls only after its
     // delay, so DONE takes both and never rises again on a cleared code after a short EN pulse.
     binas_done_gate done_gate (
-        .late  (done_late),
-        .early (done_early),
-        .done  (done)
+        .late   (done_late),
+        .early  (done_early),
+        .loaded (loaded),
+        .done   (done)
     );
 
 endmodule
@@ -157,21 +166,23 @@ module binas_done_delay (
 
 endmodule
 
-// DONE from the delayed and the undelayed flag
+// DONE from the delayed and the undelayed flags
 module binas_done_gate (
     input  logic late,
     input  logic early,
+    input  logic loaded,
     output logic done
 );
 
 `ifdef SYNTHESIS
-    sky130_fd_sc_hd__and2_1 kit_and (
+    sky130_fd_sc_hd__and3_1 kit_and (
         .A (late),
         .B (early),
+        .C (loaded),
         .X (done)
     );
 `else
-    assign done = late & early;
+    assign done = late & early & loaded;
 `endif
 
 endmodule

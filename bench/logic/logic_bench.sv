@@ -30,10 +30,13 @@ module logic_bench;
     bit         was_disturbed;
     real        clk_fell;
     real        en_fell;
+    real        en_rose;
+    real        en_window_ns;
     int         readies;
     int         conversion_id;
     int         flag_checks;
     int         abort_checks;
+    int         short_en_done;
     real        pulse_widths[5] = '{0.2, 0.5, 1.0, 2.0, 5.0};
     int         pulse_index;
     real        en_width;
@@ -42,8 +45,17 @@ module logic_bench;
     // A DONE that starts while the clear is still on its way belongs to the conversion before
     localparam real CLEAR_GRACE = 1.0;
 
+    // Random inputs keep 0.01 LSB from every code edge
+    localparam real EDGE_CLEARANCE = 0.01 * LSB;
+
     // Last and stop must follow their capture within the fastest ring period
     localparam real FLAG_NS = 2.5;
+
+    // EN minimum pulse width of the datasheet
+    // At ss_cold the routed clear gate (nor2b_4) takes 0.42 ns to pass EN's fall, and the kit
+    // flip-flops need a reset pulse of 0.42 ns. A shorter pulse can clear the result and leave the
+    // decisions, so only a pulse of this width or more must abort the conversion.
+    localparam real EN_MIN_PULSE_NS = 1.0;
 
     typedef enum {CHANGE_EN, CHANGE_SPD, CHANGE_CLK} change_t;
 
@@ -86,10 +98,13 @@ module logic_bench;
     // Note the edges that end a conversion
     // A conversion counts its ready pulses only from a CLK fall with EN high, since after EN falls
     // the model's ring restarts on the held sample while the logic stays disarmed.
+    // A conversion whose EN rose inside the window before CLK fell may or may not be armed, so its
+    // flags are not checked. The tasks note EN's rise before they raise it, because a rise on the
+    // same step as CLK's fall would race an always block.
     always @(negedge clk) begin
         clk_fell = $realtime;
         readies = 0;
-        settled = (en === 1'b1);
+        settled = (en === 1'b1) && $realtime - en_rose >= en_window_ns;
     end
 
     always @(negedge en) begin
@@ -135,11 +150,14 @@ module logic_bench;
             failures++;
             $display("logic_bench: DONE rose %.3f ns into a track phase, at %.3f ns", $realtime - clk_rose, $realtime);
         end
-        if (en_fell > clk_fell && $realtime - en_fell > CLEAR_GRACE) begin
+        if (en_fell > clk_fell && en_width >= EN_MIN_PULSE_NS && $realtime - en_fell > CLEAR_GRACE) begin
             failures++;
             $display("logic_bench: DONE rose %.3f ns after a %.1f ns EN pulse in the same conversion, at %.3f ns",
                      $realtime - en_fell, en_width, $realtime);
         end
+
+        if (en_fell > clk_fell && en_width < EN_MIN_PULSE_NS)
+            short_en_done++;
 
         done_count++;
         if ($realtime - data_changed < setup_ns) begin
@@ -164,9 +182,16 @@ module logic_bench;
         vinn = vcm - difference / 2.0;
     endtask
 
-    // Draw a differential input within the full scale
+    // Draw a differential input within the full scale, clear of the code edges
+    // An input within EDGE_CLEARANCE of a decision threshold is decided by the last microvolts of
+    // the plates' settling rather than by the logic (an input 8e-6 LSB above D0's threshold gave
+    // one code low at ff_hot), so it is drawn again.
     function automatic real random_input();
-        return ($urandom_range(0, 1 << 20) / real'(1 << 20) - 0.5) * FULL_SCALE;
+        real difference;
+        do
+            difference = ($urandom_range(0, 1 << 20) / real'(1 << 20) - 0.5) * FULL_SCALE;
+        while (adc.ideal_code(difference - EDGE_CLEARANCE) != adc.ideal_code(difference + EDGE_CLEARANCE));
+        return difference;
     endfunction
 
     // Close the previous conversion as CLK falls for the next one
@@ -226,7 +251,9 @@ module logic_bench;
                         abort_checks++;
                         en_width = width;
                         en = 1'b0;
-                        #(width) en = 1'b1;
+                        #(width);
+                        en_rose = $realtime;
+                        en = 1'b1;
                     end
                     CHANGE_SPD: spd = ~spd;
                     CHANGE_CLK: begin
@@ -258,10 +285,12 @@ module logic_bench;
         clk_rose = 0.0;
         clk_fell = 0.0;
         en_fell = 0.0;
+        en_rose = 0.0;
         readies = 0;
         conversion_id = 0;
         flag_checks = 0;
         abort_checks = 0;
+        short_en_done = 0;
         pulse_index = 0;
         en_width = 0.0;
         settled = 1'b0;
@@ -269,6 +298,10 @@ module logic_bench;
         data_changed = 0.0;
         if (!$value$plusargs("setup_ns=%f", setup_ns))
             setup_ns = 0.0;
+        if (!$value$plusargs("en_window_ns=%f", en_window_ns)) begin
+            $display("logic_bench: no +en_window_ns");
+            $finish;
+        end
         if (!$value$plusargs("seed=%d", seed))
             seed = 1;
         void'($urandom(seed));
@@ -278,7 +311,9 @@ module logic_bench;
         spd = 1'b1;
         clk = 1'b1;
         set_input(LSB / 4.0);
-        #100 en = 1'b1;
+        #100;
+        en_rose = $realtime;
+        en = 1'b1;
         convert(100.0, 1'b0);
 
         // Convert random inputs in both modes
@@ -327,6 +362,8 @@ module logic_bench;
                  short_codes, short_wrong);
         $display("logic_bench: last and stop checked after %0d captures, %0d EN and CLK pulses of 0.2 to 5 ns",
                  flag_checks, abort_checks);
+        $display("logic_bench: EN pulses of %.1f ns or more must abort, %0d shorter ones gave DONE",
+                 EN_MIN_PULSE_NS, short_en_done);
         $display("failures = %0d", failures);
         $finish;
     end

@@ -48,7 +48,7 @@ simulate() {
         echo "logic: $name printed no $figure"
         exit 1
     fi
-    grep -E '^(logic_bench|reset_test):' "$work/$name.log" | grep -v 'outputs known' | tail -5 || true
+    grep -E '^(logic_bench|reset_test):' "$work/$name.log" | grep -v 'outputs known' | tail -6 || true
     echo "logic: $name gave $figure = $value"
     echo "$value"  > "$work/$name.figure"
 }
@@ -62,22 +62,43 @@ for corner in ss_cold ff_hot; do
 done
 
 # Take the model's parameters from this circuit's blocks, devices silent
-# The bench checks every code against the model's noiseless code.
-echo "logic: simulating the blocks for the model's parameters"
-python3 -c 'import sys; from binas import model
+# The bench checks every code against the model's noiseless code. The RTL runs at signoff's
+# corner, and each routed run at its own, from a header moved to that corner's entry of the
+# limits file.
+block_parameters() {
+    local header=$1 logic=$2 temp=$3 folder=$4
+    mkdir -p "$folder"
+    python3 -c 'import sys; from binas import model
 found = model.block_parameters(sys.argv[1], sys.argv[2], sys.argv[3], float(sys.argv[4]), float(sys.argv[5]), silent=True)
 model.write_parameters(found, sys.argv[6])' \
-    "$SIGNOFF_HEADER" "$SIGNOFF_NETLIST" "$work" "$SIGNOFF_LOGIC_NS" "$SIGNOFF_TEMP" "$work/model.params"
+        "$header" "$SIGNOFF_NETLIST" "$folder" "$logic" "$temp" "$folder/model.params"
+}
+
+echo "logic: simulating the blocks for the model's parameters at ${SIGNOFF_CORNER:-tt}"
+block_parameters "$SIGNOFF_HEADER" "$SIGNOFF_LOGIC_NS" "$SIGNOFF_TEMP" "$work"
 params=(+binas_params=$work/model.params +seed=${SIGNOFF_SEED:-1})
 
 # Leave the logic's own delay to the routed netlist
 # The model's path to the drivers holds logic_ns for the zero-delay RTL, and the routed
-# netlist brings its own delay in its place.
-cp "$work/model.params" "$work/routed.params"
-awk -v logic="$SIGNOFF_LOGIC_NS" '$1 == "path_ns" { printf "path_ns = %.6g\n", $3 - logic; found = 1 }
-    END { exit !found }' "$work/model.params" >> "$work/routed.params" \
-    || { echo "logic: $work/model.params has no path_ns"; exit 1; }
-routed_params=(+binas_params=$work/routed.params +seed=${SIGNOFF_SEED:-1})
+# netlist brings its own delay in its place, so each corner's path drops that corner's logic_ns.
+for corner in ss_cold ff_hot; do
+    mkdir -p "$work/$corner"
+    python3 bench/logic/corner_header.py "$SIGNOFF_HEADER" "$corner" "$work/$corner/header.spice" > "$work/$corner.corner"
+    logic=$(sed -n 's/^logic_ns = //p' "$work/$corner.corner")
+    temp=$(sed -n 's/^temp = //p' "$work/$corner.corner")
+    head -1 "$work/$corner.corner"
+    echo "logic: simulating the blocks for the model's parameters at $corner"
+    block_parameters "$work/$corner/header.spice" "$logic" "$temp" "$work/$corner"
+    grep -v '^path_ns ' "$work/$corner/model.params" > "$work/$corner/routed.params"
+    awk -v logic="$logic" '$1 == "path_ns" { printf "path_ns = %.6g\n", $3 - logic; found = 1 }
+        END { exit !found }' "$work/$corner/model.params" >> "$work/$corner/routed.params" \
+        || { echo "logic: $work/$corner/model.params has no path_ns"; exit 1; }
+    echo "logic: $corner takes path_ns = $(sed -n 's/^path_ns = //p' "$work/$corner/routed.params") ns without its logic_ns of $logic ns"
+done
+
+# Take EN's window around CLK's fall from the constraints
+en_window=$(sed -n 's/^set en_window_ns \([0-9.]*\)$/\1/p' flow/binas_sar.sdc)
+test -n "$en_window" || { echo "logic: flow/binas_sar.sdc sets no en_window_ns"; exit 1; }
 
 # Reset test on the RTL and on the routed netlist at both corners
 compile reset_rtl reset_test rtl "" bench/logic/reset_test.sv
@@ -88,14 +109,15 @@ for corner in ss_cold ff_hot; do
     simulate "reset_$corner" reset_unknowns +sdf=$work/$corner.sdf
 done
 
-# Logic bench around the model, on the RTL and on the routed netlist at both corners
+# Logic bench around the model, on the RTL and on the routed netlist at both corners, each with its corner's model
 # The routed runs also require every DATA pin to settle 0.2 ns before DONE.
 compile bench_rtl logic_bench rtl "" bench/logic/logic_bench.sv model/binas_model.sv
-simulate bench_rtl failures "${params[@]}"
+simulate bench_rtl failures "${params[@]}" +en_window_ns=$en_window
 compile bench_routed logic_bench routed "$model_scope" bench/logic/logic_bench.sv model/binas_model.sv
 for corner in ss_cold ff_hot; do
     cp "$work/bench_routed.vvp" "$work/bench_$corner.vvp"
-    simulate "bench_$corner" failures +sdf=$work/$corner.sdf +setup_ns=0.2 "${routed_params[@]}"
+    simulate "bench_$corner" failures +sdf=$work/$corner.sdf +setup_ns=0.2 +en_window_ns=$en_window \
+        +binas_params=$work/$corner/routed.params +seed=${SIGNOFF_SEED:-1}
 done
 
 # Sum the figures
