@@ -534,10 +534,11 @@ failure in Icarus, on the RTL with the model's ideal parameters.
 ss_cold, on the routed netlist with its delays, flagged 346 wrong codes, all after a 2 ns EN low
 pulse inside a conversion. EN low cleared the decisions and sent the drivers to VCM, and EN high
 at once re-enabled the ring on the held sample, so the first decisions came before the plates
-were back at VCM. The logic now has an arming latch (binas_arm, a kit dlxtp_1 opened by track or
+were back at VCM. The logic then had an arming latch (binas_arm, a kit dlxtp_1 opened by track or
 EN low): a conversion is captured only after a track phase with EN high, and a conversion cut by
 EN gives no DONE. The same bench then gave no failure on the RTL and on the routed netlist at both
-corners.
+corners. That latch raced in the routed logic and was replaced by a flip-flop on track's fall
+(under Logic as routed).
 
 **A 2 ns CLK pulse gives a code off by one.** A CLK high phase of 2 ns is a track phase too short
 for the plates to return to VCM, so the conversion that follows can end one code from the model's
@@ -601,11 +602,88 @@ the block) and a clkbuf_16 inside, the flow of this tree gave ready slack of -0.
 -0.088 ns at ss_cold, tt and ff_hot (flow/run.sh, routed netlist with its extracted parasitics).
 At ss_cold the path is 0.15 ns of port, 0.36 ns of buffer, 0.33 ns of clock gate and 1.10 ns of
 dfrtp_2 into the 16-unit driver's 46 fF. A dfrtp_4 was slower (1.25 ns), a clkbuf_16 in place of
-a clkbuf_8 gained 0.003 ns, and the flow's repair left it unmet. This is not fixed yet.
+a clkbuf_8 gained 0.003 ns, and the flow's repair left it unmet. The stronger ready stage below
+closes it.
 
 **The logic bench fails on the routed netlist at ss_cold.** With the new checks the bench gave 0
 failures on the RTL, 416 at ss_cold and 2 at ff_hot (signoff sim logic at tt). At ss_cold, 47 are
 a DONE after an EN low pulse of 0.2 ns, which the routed cells' delays partly swallow, and the
 rest are codes whose D8 repeats D9, because bit 8's plates move later than the model at tt allows.
 At ff_hot, last and stop were both low 2.5 ns after the ninth and tenth capture of one conversion.
-These are not fixed yet.
+All three kinds were traced and fixed on a later tree, as the entries below describe.
+
+**A stronger ready stage closes the ready-to-driver path.** The clkbuf_16 between the ready pin
+and the clock gates cost 0.36 ns at ss_cold. The comparator's output stage (XMrd7 and XMrd8) is
+now P 12 um and N 6 um, with its delay stage (XMrd5 and XMrd6) at 2 and 1 um, and it drives the
+eleven clock gates with no buffer in the block. The constraints take the kit's inv_12 for the
+rising edge and inv_8 for the falling one, each weaker than the stage. In a copy of the comparator
+bench at ss_cold with 45 fF on ready, the stage's input edges took 73 and 135 ps (20 to 80 %),
+inside the 0.2 ns that the constraints give the driving cell. The flow bench of `make logic`, run
+from a clean clone of commit 10c4367, then gave ready slack of 0.214, 0.106 and 0.057 ns at
+ss_cold, tt and ff_hot (routed netlist with its extracted parasitics, 5 % derate), setup slack
+of 0.057 ns and hold slack of 0.113 ns. Two other candidates were judged in a one-off OpenSTA
+session on a hand netlist of one bit, without route. With the old drive and buffer, a dfrtp_1
+with a buf_4 to buf_12 on up8 and dn8 was 0.13 to 0.17 ns worse at ss_cold than the dfrtp_2
+alone, because the buffer adds more than the lighter flip-flop saves. A dfrtp_4 behind the new stage was 0.16 ns worse than the
+dfrtp_2 at ss_cold. The comparator bench (`signoff sim signoff/binas.toml comparator`) gave these
+figures before and after the change.
+
+| Figure | ss_cold before | ss_cold after | ff_hot before | ff_hot after |
+|---|---|---|---|---|
+| tdec_margin_ns | 0.367 | 0.330 | 0.111 | 0.081 |
+| ready_margin_ns (outp to ready) | 0.154 | 0.193 | 0.074 | 0.105 |
+| energy_fj | 347 | 429 | 513 | 687 |
+
+Note that the comparator bench still loads ready with a buf_1 and 8 fF, lighter than the eleven
+clock gates.
+
+**The routed logic bench used the typical model at every corner.** The D8 codes that repeated D9
+at ss_cold came from the tt model's plate timing beside the ss_cold routed delays. Each routed run
+now takes the model's parameters from block simulations at its own corner. Its header is made
+from the tt header that signoff gives, moved to the corner's entry of the limits file, and its
+path to the drivers drops that corner's logic_ns once. That leaves 0.066 ns at ss_cold and
+0.033 ns at ff_hot for the driver cell. With this change, those codes were gone.
+
+**A short EN pulse gave DONE on a cleared code.** With each corner's model, the bench flagged
+DONE with DATA = 0 three times at ss_cold after a 0.2 ns EN pulse near the load, and once at
+ff_hot after a 5 ns pulse that began 0.1 ns before DONE rose. The result's flip-flops take EN on
+their resets directly, while done_early is cleared through the clear gate (nor2b_4, 0.42 ns to
+pass EN's fall at ss_cold). A pulse shorter than that gate's delay clears the result and leaves
+the flag. DONE is now the AND of the delayed flag, done_early and a load flag that has the
+result's own reset, so a pulse that clears the result also keeps DONE low. Its two undelayed arcs
+are cut in the constraints, as the first one was.
+
+**The EN minimum pulse width is 1 ns.** At ss_cold the clear gate takes 0.42 ns to pass EN's fall
+and the kit flip-flops need a 0.42 ns reset pulse, so a shorter pulse can clear part of the logic.
+The bench holds every EN pulse of 1 ns or more inside a conversion to an abort, and checks every
+code that DONE flags whatever the width. In the same clean-clone `make logic`, the bench gave 0
+failures on the RTL and at both routed corners, and 61 pulses of 0.2 ns at ss_cold were
+swallowed, their conversions ending with DONE and the right code.
+
+**Last and stop were low after one conversion's ninth and tenth capture.** The two failures at
+ff_hot, and the same pair at ss_cold once each corner had its own model, came from the bench. In
+slow mode at an offset of -5 ns, the 5 ns EN pulse rose on the same step as CLK fell, inside the
+2 ns window that EN must keep from CLK's fall. The logic was correctly left unarmed, but the
+bench's check of that conversion read EN's new value in an always block that ran before the
+block noting its rise. The tasks now note EN's rise before they raise it, and a conversion whose
+EN rose inside the window, which the constraints' en_window_ns sets, has no flag check.
+
+**A random input on a code edge gave a code one low at ff_hot.** The input lay 8e-6 LSB above
+D0's threshold, where the last microvolts of the plates' settling decide. Random inputs are now
+drawn again when they fall within 0.01 LSB of a code edge of the model. The code edges
+themselves are tested a quarter LSB either side.
+
+**The old arming latch fails the new bench.** A copy of the tree with main's binas_arm (a
+dlxtp_1 opened by or2b of track and EN) in place of the flip-flop, through `make flow` and
+`signoff sim signoff/binas.toml logic --corner tt`, gave 520 failures: 0 on the RTL, 217 at
+ss_cold and 303 at ff_hot, nearly all a DONE after an EN pulse of 1 ns or more and the rest wrong
+codes. The RTL cannot see the race, because its latch closes on the same step as EN rises.
+
+**The planted DONE slip is caught by the data check.** With the DONE delay cell swapped for a
+buf_1 (the done_delay_buffer fault) on this tree, `make -j4 flow` gave setup slack of -0.106 ns
+at ff_hot and -0.066 ns at tt, both on the data checks of DATA against DONE.
+
+**The stock flow's make is kept off a parallel build's jobserver.** A parallel make passes its
+jobserver to the stock flow's make in MAKEFLAGS. flow/run.sh now clears MAKEFLAGS, MFLAGS and
+MAKELEVEL for that make, and `make -j4 flow` then ran to the end on the tree with the planted
+fault. The failure without the change was not reproduced here.
