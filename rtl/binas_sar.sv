@@ -114,7 +114,8 @@ module binas_sar (
 
     // Drop DONE with the undelayed flags
     // EN or track clears done_early at once, while the delay cell's output falls only after its
-    // delay, so DONE takes both and never rises again on a cleared code after a short EN pulse.
+    // delay, so DONE takes both flags and the load flag, and never rises on a cleared code after
+    // a short EN pulse.
     binas_done_gate done_gate (
         .late   (done_late),
         .early  (done_early),
