@@ -74,7 +74,7 @@ model.write_parameters(found, sys.argv[6])' \
         "$header" "$SIGNOFF_NETLIST" "$folder" "$logic" "$temp" "$folder/model.params"
 }
 
-echo "logic: simulating the blocks for the model's parameters at ${SIGNOFF_CORNER:-tt}"
+echo "logic: simulating the blocks for the model's parameters at $SIGNOFF_CORNER"
 block_parameters "$SIGNOFF_HEADER" "$SIGNOFF_LOGIC_NS" "$SIGNOFF_TEMP" "$work"
 params=(+binas_params=$work/model.params +seed=${SIGNOFF_SEED:-1})
 
@@ -109,7 +109,8 @@ for corner in ss_cold ff_hot; do
     simulate "reset_$corner" reset_unknowns +sdf=$work/$corner.sdf
 done
 
-# Logic bench around the model, on the RTL and on the routed netlist at both corners, each with its corner's model
+# Logic bench around the model, on the RTL and on the routed netlist at both corners
+# Each run takes the model of its own corner.
 # The routed runs also require every DATA pin to settle 0.2 ns before DONE.
 compile bench_rtl logic_bench rtl "" bench/logic/logic_bench.sv model/binas_model.sv
 simulate bench_rtl failures "${params[@]}" +en_window_ns=$en_window

@@ -687,3 +687,12 @@ at ff_hot and -0.066 ns at tt, both on the data checks of DATA against DONE.
 jobserver to the stock flow's make in MAKEFLAGS. flow/run.sh now clears MAKEFLAGS, MFLAGS and
 MAKELEVEL for that make, and `make -j4 flow` then ran to the end on the tree with the planted
 fault. The failure without the change was not reproduced here.
+
+**The capture bench left every bit at VCM once ready was unbuffered.** `signoff sim
+signoff/binas.toml capture --corner ss_cold` gave no completed conversion, 13 ring pulses a
+conversion and a measure that found nothing. The gate view put a buf_1 on outp and outn but, after
+the change above, none on ready, so the decisions reached the flip-flops with the clock gates'
+edge. In a copy of the deck that saved the logic's inner nodes, outp rose at 37.97 ns and bit 9's
+gated ready at 38.31 ns, and bit 9 never took the decision. The routed block has no input cells,
+so the gate view now ties each input to its core node with no cell between. The same run then
+gave 0 bits at VCM, 4 conversions completed, 10 ring pulses each and a capture setup of 0.268 ns.
