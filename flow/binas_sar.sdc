@@ -4,21 +4,22 @@ current_design binas_sar
 
 # Take the bounds of the session's corner
 # Every session, in the flow and in the re-timing, loads one corner and sets both.
-foreach name {LOGIC_NS FIRST_READY_NS} {
+foreach name {LOGIC_NS FIRST_READY_NS READY_HIGH_NS} {
     if {![info exists ::env($name)]} {
         error "binas_sar.sdc: $name is unset"
     }
 }
 set logic_ns $::env(LOGIC_NS)
 set first_ready_ns $::env(FIRST_READY_NS)
+set ready_high_ns $::env(READY_HIGH_NS)
 set setup_ns 0.2
 set en_window_ns 2.0
 
 # Ready from the comparator
-# The fastest ring runs at 2.79 ns with ready high for at least 1.07 ns (ff_hot), so the clock is
-# set tighter than both. Its edges lie first_ready_ns after track falls, the earliest that the
-# first decision of a conversion can come at this corner.
-create_clock -name ready -period 2.5 -waveform [list $first_ready_ns [expr {$first_ready_ns + 1.0}]] \
+# The fastest ring runs at 2.79 ns, and ready's shortest high phase at this corner is
+# ready_high_ns, so the clock is set tighter than both. Its edges lie first_ready_ns after track
+# falls, the earliest that the first decision of a conversion can come at this corner.
+create_clock -name ready -period 2.5 -waveform [list $first_ready_ns [expr {$first_ready_ns + $ready_high_ns}]] \
     [get_ports ready]
 
 # Track from the clock block, falling at the start of each conversion (fast mode)

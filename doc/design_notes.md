@@ -694,5 +694,14 @@ conversion and a measure that found nothing. The gate view put a buf_1 on outp a
 the change above, none on ready, so the decisions reached the flip-flops with the clock gates'
 edge. In a copy of the deck that saved the logic's inner nodes, outp rose at 37.97 ns and bit 9's
 gated ready at 38.31 ns, and bit 9 never took the decision. The routed block has no input cells,
-so the gate view now ties each input to its core node with no cell between. The same run then
-gave 0 bits at VCM, 4 conversions completed, 10 ring pulses each and a capture setup of 0.268 ns.
+so the gate view now ties each input to its core node with no cell between. The same command,
+run again, gave 0 bits at VCM, 4 conversions completed, 10 ring pulses each and a capture setup
+of 0.268 ns.
+
+**Ready's high phase was shorter than the constraints said.** The capture bench at ff_hot gave a
+shortest ready high phase of 0.917 ns, where the constraints held 1.0 ns at every corner (from an
+earlier 1.07 ns). Set to 0.85 ns at every corner, the clock moved the ss_cold hold check of outp's
+fall into D0's flip-flop to -0.037 ns, although ready stays high for at least 2.06 ns there. The
+high phase is now a bound of each corner in flow/run.sh (1.8, 1.3 and 0.85 ns at ss_cold, tt and
+ff_hot, below the capture bench's 2.06, 1.45 and 0.92 ns), and `make flow` gave setup slack of
+0.057 ns and hold slack of 0.131 ns with it.
