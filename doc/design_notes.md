@@ -624,8 +624,8 @@ ss_cold, tt and ff_hot (routed netlist with its extracted parasitics, 5 % derate
 of 0.057 ns and hold slack of 0.113 ns. Two other candidates were judged in a one-off OpenSTA
 session on a hand netlist of one bit, without route. With the old drive and buffer, a dfrtp_1
 with a buf_4 to buf_12 on up8 and dn8 was 0.13 to 0.17 ns worse at ss_cold than the dfrtp_2
-alone, because the buffer adds more than the lighter flip-flop saves. A dfrtp_4 behind the new stage was 0.16 ns worse than the
-dfrtp_2 at ss_cold. The comparator bench (`signoff sim signoff/binas.toml comparator`) gave these
+alone, because the buffer adds more than the lighter flip-flop saves. A dfrtp_4 behind the new
+stage was 0.16 ns worse than the dfrtp_2 at ss_cold. The comparator bench (`signoff sim signoff/binas.toml comparator`) gave these
 figures before and after the change.
 
 | Figure | ss_cold before | ss_cold after | ff_hot before | ff_hot after |
@@ -680,8 +680,8 @@ ss_cold and 303 at ff_hot, nearly all a DONE after an EN pulse of 1 ns or more a
 codes. The RTL cannot see the race, because its latch closes on the same step as EN rises.
 
 **The planted DONE slip is caught by the data check.** With the DONE delay cell swapped for a
-buf_1 (the done_delay_buffer fault) on this tree, `make -j4 flow` gave setup slack of -0.106 ns
-at ff_hot and -0.066 ns at tt, both on the data checks of DATA against DONE.
+buf_1 (the done_delay_buffer fault) on commits 10c4367 and 7d36acd, `make -j4 flow` gave setup
+slack of -0.106 ns at ff_hot and -0.066 ns at tt, both on the data checks of DATA against DONE.
 
 **The stock flow's make is kept off a parallel build's jobserver.** A parallel make passes its
 jobserver to the stock flow's make in MAKEFLAGS. flow/run.sh now clears MAKEFLAGS, MFLAGS and
