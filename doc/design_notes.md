@@ -683,10 +683,11 @@ codes. The RTL cannot see the race, because its latch closes on the same step as
 buf_1 (the done_delay_buffer fault) on commits 10c4367 and 7d36acd, `make -j4 flow` gave setup
 slack of -0.106 ns at ff_hot and -0.066 ns at tt, both on the data checks of DATA against DONE.
 
-**The stock flow's make is kept off a parallel build's jobserver.** A parallel make passes its
-jobserver to the stock flow's make in MAKEFLAGS. flow/run.sh now clears MAKEFLAGS, MFLAGS and
-MAKELEVEL for that make, and `make -j4 flow` then ran to the end on the tree with the planted
-fault. The failure without the change was not reproduced here.
+**The stock flow failed under a parallel make.** In a copy of commit 5c6401a with the old
+flow/run.sh, `make -j4 flow` stopped after 1.4 s with "No rule to make target
+.../2_1_floorplan.sdc", because the stock flow's make took the parallel build's jobserver and
+options from MAKEFLAGS. flow/run.sh now clears MAKEFLAGS, MFLAGS and MAKELEVEL for that make, and
+`make -j4 flow` then ran to the end on the tree with the planted fault.
 
 **The capture bench left every bit at VCM once ready was unbuffered.** `signoff sim
 signoff/binas.toml capture --corner ss_cold` gave no completed conversion, 13 ring pulses a
