@@ -12,7 +12,9 @@ agreement found at ff_hot, and its fix has not had a review of its own either.
 Rows V1 to V3 come from a review of the first version of the bit-cycle change that answers R12
 and R13, made before that version was built; the review simulated the cases named. Rows V4 to V6
 come from a second review of the revised change, also before it was built; it estimated V5 by
-hand and simulated the other two cases.
+hand and simulated the other two cases. Rows R27 to R36 come from the review of the third build,
+which simulated the cases that it names; R20 to R26 and R37 of that review are still open and stand
+in the pending list.
 
 .. list-table::
    :header-rows: 1
@@ -296,3 +298,78 @@ hand and simulated the other two cases.
      - A clocked feedback inverter holds the latch while ready is high.
      - clock bench in both modes; staircase and ripple in low-power mode (rows ring_pulses_min
        and ring_pulses_max).
+   * - R27
+     - The arming latch raced in the routed logic: with EN rising during a conversion its gate
+       closed after its setup time, so a 2 ns EN pulse re-armed the conversion on moving plates.
+     - serious
+     - Each conversion is armed by a dfrtn_1 clocked on track's fall with D tied high and cleared
+       by EN low, so the flow times EN's recovery and removal against that edge (EN must not
+       rise within 2 ns of the fall).
+     - logic bench on the RTL and the routed netlist at ss_cold and ff_hot, EN and CLK pulses of
+       0.2 to 5 ns (row logic_bench); the old latch gives 520 failures there.
+   * - R28
+     - The ready-to-driver bound held only for an ideal ready edge; driven by a kit buf_1 the path
+       took 2.97 ns at ss_cold against 1.8 ns.
+     - serious
+     - The comparator's ready stage was widened (P 12 um, N 6 um) to drive the eleven clock gates
+       directly, and the constraints drive ready as inv_12 rising and inv_8 falling with the
+       ring and clock block on the net. tt is timed beside ss_cold and ff_hot.
+     - flow bench, row ready_slack at ss_cold, tt and ff_hot; comparator bench rows at every
+       corner.
+   * - R29
+     - The stock flow's own final report showed -2.31 ns, because one session mixed both corners
+       in generated clocks and LOGIC_NS was unset in it.
+     - serious
+     - No clock is generated (DATA against DONE is a data check), the stock flow runs with
+       ss_cold alone, and its final report step runs again at tt and ff_hot. The figures script
+       fails when the flow's final reports and the re-timing differ by more than 0.001 ns.
+     - flow bench (rows setup_slack, hold_slack, ready_slack); unit tests of the figures script
+       with a disagreeing and a missing report.
+   * - R30
+     - make logic printed failures and exited 0, and counted the logic's delay twice.
+     - serious
+     - make logic runs the logic and flow benches through signoff sim, and the routed runs take
+       the model of their own corner with the logic's delay taken out once.
+     - make logic from a clean clone (0 failures, exit 0); the planted fault d0_from_n_side.
+   * - R31
+     - The logic bench could not see R27, stop or last, and no fault tested the routed timing.
+     - serious
+     - The bench requires no DONE until the next CLK fall after an EN low pulse of 1 ns or more
+       (the datasheet's EN minimum pulse width), checks every flagged code after shorter pulses,
+       and checks last after the ninth capture and stop after the tenth.
+     - logic bench (row logic_bench); the planted fault done_delay_buffer, caught by row
+       setup_slack.
+   * - R32
+     - The co-simulation bridges carried logic_ns, one budget a corner, for every output.
+     - moderate
+     - The flow writes the routed arrival of every output at ss_cold, tt and ff_hot, and the
+       co-simulated view delays each output by its own arrival at the corner nearest the run's
+       logic_ns.
+     - every converter bench; rows logic_delay_low and logic_delay_high compare the converter's
+       ready-to-driver delay with the routed timing of its corner.
+   * - R33
+     - DONE rose again on a cleared code after an EN pulse shorter than the DONE delay cell.
+     - moderate
+     - DONE is gated by a load flag that EN clears as it clears DATA, and by the undelayed flag.
+     - logic bench with EN pulses from 0.2 ns (row logic_bench).
+   * - R34
+     - The array's wiring, not gradients, set its DNL: 0.21 to 0.25 LSB with no mismatch.
+     - moderate
+     - Bottom-plate tracks run on met2 under the dummy columns, every unit has the same stub and
+       pad, a dummy column stands beside every pair, the bridge reaches top_p through eight
+       via3, and the bridge is trimmed once by its pad, with the trim's sensitivity beside it.
+     - row array_dnl_nominal of the drawn array at every corner; unit test of each bit's
+       centroid for both halves, which a swapped column fails.
+   * - R35
+     - The bootstrap row is out of reach as written, and its worst pair is inside the bootstrap.
+     - minor
+     - The row keeps its limit and carries its three attempts as out of reach; the design notes
+       name XMtop and XMpgate_hold from the bench's per-device figures.
+     - bootstrap bench at every corner (row bootstrap_pair_voltage, printed as unmet).
+   * - R36
+     - The project was hard to use for a newcomer, and the datasheet could not be integrated from.
+     - moderate
+     - The Makefile checks CORNER, MODE and PDK_ROOT before any rule runs, fit takes MODE, the
+       long targets print a line a minute, and the README says what make sim runs. The
+       datasheet's timing table and per-pin reference current are not built yet.
+     - unit tests of the Makefile's checks; the datasheet items stand in the pending list.
