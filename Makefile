@@ -9,9 +9,9 @@ LIBERTY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_
 PYTHON ?= python3
 RTL := rtl/binas_sar.sv rtl/binas_cosim.sv
 
-.PHONY: all cosim gates flow flow-loads logic model sim fit model-sndr dnl test check clean cdac-gds drc lvs pex cdac-png crossings reference datasheet plots
+.PHONY: all cosim gates flow delays flow-loads logic model sim fit model-sndr dnl test check clean cdac-gds drc lvs pex cdac-png crossings reference datasheet plots
 
-all: cosim gates model cdac-gds
+all: cosim gates delays model cdac-gds
 
 # Co-simulated logic for d_cosim
 cosim: build/cosim/binas_cosim.so
@@ -50,10 +50,16 @@ build/logic/binas_sar_hd.v: build/logic/binas_sar.json synth/plain_names.py
 ROUTED := build/flow/results/sky130hd/binas_sar/base/6_final.v
 FLOW_FILES := flow/run.sh flow/config.mk flow/binas_sar.sdc flow/loads.tcl flow/report.tcl flow/keep_delays.tcl flow/pre_cts.tcl flow/post_cts.tcl
 
-flow: build/flow/ff_hot.sdf
+flow: build/flow/ff_hot.sdf build/flow/routed_delays.spice
 
 build/flow/ff_hot.sdf: build/logic/binas_sar_hd.v $(FLOW_FILES)
 	flow/run.sh
+
+# Routed arrivals at the ports for the converter benches (flow/run.sh writes them too)
+delays: build/flow/routed_delays.spice
+
+build/flow/routed_delays.spice: build/flow/ff_hot.sdf flow/delays.tcl
+	openroad -no_init -no_splash -exit flow/delays.tcl
 
 # Output loads of the logic from the schematics at tt (flow/loads.tcl is committed)
 flow-loads:

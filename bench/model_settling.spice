@@ -10,7 +10,7 @@
 * Stop after the fast pass, with a coarser step than the block bench
 * At ss_cold a 50 ps step moved the decision values by at most 2 uV from a 10 ps one.
 .tran 50p {first+9*cycle}
-.save v(top_p) v(top_n) v(botp8) v(botp7)
+.save v(top_p) v(top_n) v(botp8) v(botp7) v(dn8) v(up7)
 
 * Read the array before the first move, at each decision and at the end of each cycle
 .meas tran start find par('v(top_p)-v(top_n)') at={first-0.2n}
@@ -38,6 +38,12 @@
 .meas tran tleave7 when v(botp7)={vcm+10m} rise=1 td=1n
 .meas tran leave_dn_ns param='(tleave8-first)*1e9'
 .meas tran leave_up_ns param='(tleave7-first-cycle)*1e9'
+
+* Time from the logic edge to the driver control, through the kit buffer
+.meas tran tcontrol8 when v(dn8)={vdd/2} rise=1 td=1n
+.meas tran tcontrol7 when v(up7)={vdd/2} rise=1 td=1n
+.meas tran cell_dn_ns param='(tcontrol8-first)*1e9'
+.meas tran cell_up_ns param='(tcontrol7-first-cycle)*1e9'
 
 * The bench's budget, for the model's time scale
 .meas tran buffer_ns param='buffer*1e9'

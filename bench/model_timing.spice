@@ -5,6 +5,13 @@
 .include fixture.spice
 .option klu
 
+* Load the comparator outputs with the routed logic's inputs of the nearest sign-off corner
+.include ../build/flow/routed_delays.spice
+.func routed(ss, tt, ff) {logic_ns > 1.35 ? ss : (logic_ns < 0.75 ? ff : tt)}
+.param load_outp={routed(routed_ss_cold_outp_load, routed_tt_outp_load, routed_ff_hot_outp_load)}
+.param load_outn={routed(routed_ss_cold_outn_load, routed_tt_outn_load, routed_ff_hot_outn_load)}
+.param load_ready={routed(routed_ss_cold_ready_load, routed_tt_ready_load, routed_ff_hot_ready_load)}
+
 vss vss 0 0
 vinp_park vinp_src 0 {vcm}
 vinn_park vinn_src 0 {vcm}
@@ -26,9 +33,9 @@ xrn_a top_lo inn_a vss sky130_fd_pr__res_high_po_0p35 l=100
 xcp_a inp_a vss sky130_fd_pr__cap_mim_m3_1 w=18.3 l=18.3
 xcn_a inn_a vss sky130_fd_pr__cap_mim_m3_1 w=18.3 l=18.3
 xcomp_a inp_a inn_a ring_a outp_a outn_a ready_a vdd vss binas_comparator
-xlp_a outp_a vss vss vdd vdd lp_a sky130_fd_sc_hd__buf_1
-xln_a outn_a vss vss vdd vdd ln_a sky130_fd_sc_hd__buf_1
-xlr_a ready_a vss vss vdd vdd lr_a sky130_fd_sc_hd__buf_1
+clp_a outp_a vss {load_outp}
+cln_a outn_a vss {load_outn}
+clr_a ready_a vss {load_ready}
 
 * Comparator at 100 mV on a kit buffer of the same ring clock, for the fastest decision
 xckbuf_b ring_a vss vss vdd vdd ring_b sky130_fd_sc_hd__buf_2
@@ -40,9 +47,9 @@ xrn_b top_big_n inn_b vss sky130_fd_pr__res_high_po_0p35 l=100
 xcp_b inp_b vss sky130_fd_pr__cap_mim_m3_1 w=18.3 l=18.3
 xcn_b inn_b vss sky130_fd_pr__cap_mim_m3_1 w=18.3 l=18.3
 xcomp_b inp_b inn_b ring_b outp_b outn_b ready_b vdd vss binas_comparator
-xlp_b outp_b vss vss vdd vdd lp_b sky130_fd_sc_hd__buf_1
-xln_b outn_b vss vss vdd vdd ln_b sky130_fd_sc_hd__buf_1
-xlr_b ready_b vss vss vdd vdd lr_b sky130_fd_sc_hd__buf_1
+clp_b outp_b vss {load_outp}
+cln_b outn_b vss {load_outn}
+clr_b ready_b vss {load_ready}
 
 * Ring enabled at 1 ns whose ready comes late, at 10 ns, long after its natural high phase
 * ready falls at 12 ns, after the ring has let clk fall, as the comparator's reset would. The
@@ -61,12 +68,12 @@ xrn_c vcm inn_c vss sky130_fd_pr__res_high_po_0p35 l=100
 xcp_c inp_c vss sky130_fd_pr__cap_mim_m3_1 w=18.3 l=18.3
 xcn_c inn_c vss sky130_fd_pr__cap_mim_m3_1 w=18.3 l=18.3
 xcomp_c inp_c inn_c ring_w outp_c outn_c ready_c vdd vss binas_comparator
-xlp_c outp_c vss vss vdd vdd lp_c sky130_fd_sc_hd__buf_1
-xln_c outn_c vss vss vdd vdd ln_c sky130_fd_sc_hd__buf_1
-xlr_c ready_c vss vss vdd vdd lr_c sky130_fd_sc_hd__buf_1
+clp_c outp_c vss {load_outp}
+cln_c outn_c vss {load_outn}
+clr_c ready_c vss {load_ready}
 
 .tran 50p 30n
-.save v(clk_early) v(ring_en_a) v(ring_a) v(ready_a) v(lr_a) v(ring_b) v(ready_b) v(ready_w) v(ring_w)
+.save v(clk_early) v(ring_en_a) v(ring_a) v(ready_a) v(ring_b) v(ready_b) v(ready_w) v(ring_w)
 + v(ready_c) v(half_vdd)
 
 .control
@@ -82,13 +89,11 @@ meas tran t_fall2 when v(ring_a)=$&half fall=2
 meas tran t_rise5 when v(ring_a)=$&half rise=5
 meas tran t_ready2 when v(ready_a)=$&half rise=2
 meas tran t_ready_fall2 when v(ready_a)=$&half fall=2
-meas tran t_cell2 when v(lr_a)=$&half rise=2
 let enable_ns = (t_enable - t_clk_fall) * 1e9
 let start_fast_ns = (t_first - t_clk_fall) * 1e9
 let period_fast_ns = (t_rise5 - t_rise2) / 3 * 1e9
 let high_fast_ns = (t_fall2 - t_rise2) * 1e9
 let reset_ns = (t_ready_fall2 - t_fall2) * 1e9
-let cell_ns = (t_cell2 - t_ready2) * 1e9
 
 * Decisions at half an LSB, 100 mV and 1 uV
 meas tran b_rise2 when v(ring_b)=$&half rise=2
@@ -111,7 +116,6 @@ echo "start_fast_ns = $&start_fast_ns"
 echo "period_fast_ns = $&period_fast_ns"
 echo "high_fast_ns = $&high_fast_ns"
 echo "reset_ns = $&reset_ns"
-echo "cell_ns = $&cell_ns"
 echo "decision_half_ns = $&decision_half_ns"
 echo "decision_large_ns = $&decision_large_ns"
 echo "decision_micro_ns = $&decision_micro_ns"

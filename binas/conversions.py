@@ -19,7 +19,7 @@ class Conversion:
     decisions: int = 0
     ring_pulses: int = 0
     ready_to_drive: float = None
-    cell_delay: float = None
+    first_driver: str = None
     data_setup: float = None
 
     @property
@@ -42,18 +42,18 @@ def at(time, values, when):
 
 
 def first_move(waves, half, ready, end):
-    """Delays from the first ready to the bit-8 driver control: the whole path, and its kit cells alone.
+    """Delay from the first ready to the first rise of a bit-8 driver control, and that control's name.
 
-    drive and drive_level are the sums of up8 and dn8, at the kit buffer outputs and at the
-    dac_bridge outputs; exactly one of the pair rises after D9.
+    Exactly one of up8 and dn8 rises after D9.
     """
     time = waves["time"]
-    moved = [edge for edge in crossings(time, waves["drive"], half, True) if ready < edge < end]
-    left = [edge for edge in crossings(time, waves["drive_level"], half, True) if ready < edge < end]
-    entered = [edge for edge in crossings(time, waves["ready_cell"], half, True) if edge > ready]
-    if not moved or not left or not entered:
+    moves = []
+    for name in ("up8", "dn8"):
+        moves += [(edge, name) for edge in crossings(time, waves[name], half, True) if ready < edge < end][:1]
+    if not moves:
         return None, None
-    return moved[0] - ready, (entered[0] - ready) + (moved[0] - left[0])
+    edge, name = min(moves)
+    return edge - ready, name
 
 
 def setup(waves, half, start, flag, end):
@@ -72,7 +72,7 @@ def setup(waves, half, start, flag, end):
 def decode(waves, vdd):
     """Every conversion whose window lies wholly in the run.
 
-    waves holds time, clk, done, ready, ring, vin, ready_cell, drive_level, drive and d9 to d0.
+    waves holds time, clk, done, ready, ring, vin, up8, dn8 and d9 to d0.
     A conversion without a DONE
     rising edge in its window has code None.
     """
@@ -97,7 +97,7 @@ def decode(waves, vdd):
         if len(decisions) >= 10:
             item.last_decision = float(decisions[9])
         if len(decisions):
-            item.ready_to_drive, item.cell_delay = first_move(waves, half, decisions[0], item.end)
+            item.ready_to_drive, item.first_driver = first_move(waves, half, decisions[0], item.end)
         flags = inside(done)
         if len(flags):
             item.code = sum(int(at(time, waves[bit], flags[0]) > half) << (9 - place) for place, bit in enumerate(BITS))

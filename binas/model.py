@@ -20,7 +20,14 @@ from . import histogram, sinefit, transfer, weights
 ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "bench"
 RUNNER = ROOT / "build" / "model" / "binas_model_run"
+ROUTED = ROOT / "build" / "flow" / "routed_delays.spice"
 BITS = 9
+
+# Ports of the routed logic in the delays file that the flow writes
+ROUTED_CORNERS = ("ss_cold", "tt", "ff_hot")
+ROUTED_OUTPUTS = (*(f"{side}{k}" for side in ("up", "dn") for k in range(BITS)), "stop", "last", "done",
+                  *(f"data{k}" for k in range(10)))
+ROUTED_INPUTS = ("track", "en", "outp", "outn", "ready")
 
 # Comparator inputs of the benches: half an LSB, 1 uV and 100 mV differential
 HALF_LSB = 0.8e-3
@@ -107,11 +114,51 @@ def array(values):
     return found
 
 
-def timing(values, logic_ns):
+def routed_corner(logic_ns):
+    """The sign-off corner whose routed delays a run takes, told by logic_ns as the benches tell it."""
+    return "ss_cold" if logic_ns > 1.35 else "ff_hot" if logic_ns < 0.75 else "tt"
+
+
+def routed_delays(logic_ns, path=None):
+    """Arrivals and transitions at each output (s) and loads of each input (F) of the routed logic,
+    at the sign-off corner nearest logic_ns.
+
+    Every line of the file must be a comment or one of its values, and every corner must hold every
+    value, each positive.
+    """
+    path = Path(ROUTED if path is None else path)
+    if not path.is_file():
+        raise ValueError(f"{path} is missing (make flow writes it)")
+    corners = "|".join(ROUTED_CORNERS)
+    values = {}
+    for number, line in enumerate(path.read_text().splitlines(), start=1):
+        if not line.strip() or line.startswith("*"):
+            continue
+        found = re.fullmatch(rf"\.param routed_({corners})_(\w+)=([0-9.]+(?:e[-+]?[0-9]+)?)", line.strip())
+        if not found or not float(found.group(3)) > 0:
+            raise ValueError(f"{path}:{number}: not a routed delay: {line.strip()[:60]!r}")
+        values[found.group(1), found.group(2)] = float(found.group(3))
+    names = [f"{port}_{edge}{kind}" for port in ROUTED_OUTPUTS for edge in ("rise", "fall") for kind in ("", "_slew")]
+    names += [f"{port}_load" for port in ROUTED_INPUTS]
+    missing = [f"{corner}_{name}" for corner in ROUTED_CORNERS for name in names if (corner, name) not in values]
+    if missing:
+        raise ValueError(f"{path} has no {', '.join(missing[:4])}{' and more' if len(missing) > 4 else ''}")
+    corner = routed_corner(logic_ns)
+    return {name: values[corner, name] for name in names}
+
+
+def routed_path_ns(logic_ns, path=None):
+    """The slowest rise of a driver control after ready in the routed logic, at the corner nearest logic_ns."""
+    delays = routed_delays(logic_ns, path)
+    return max(delays[f"{side}{k}_rise"] for side in ("up", "dn") for k in range(BITS)) * 1e9
+
+
+def timing(values, path_ns):
     """Comparator decisions, ring edges and the path to the drivers, from the model's timing deck.
 
     The decision time follows the log of one over the input below half an LSB, with the time
-    constant that the 1 uV decision gives, and is interpolated in log input up to 100 mV.
+    constant that the 1 uV decision gives, and is interpolated in log input up to 100 mV. path_ns
+    runs from ready at the logic's pin to the driver control.
     """
     regeneration = (values["decision_micro_ns"] - values["decision_half_ns"]) / math.log(HALF_LSB / MICRO)
     if not regeneration > 0 or not values["decision_large_ns"] <= values["decision_half_ns"]:
@@ -120,12 +167,16 @@ def timing(values, logic_ns):
     found = {key: values[key] for key in ("start_fast_ns", "period_fast_ns", "high_fast_ns", "reset_ns", "wait_fast_ns")}
     found |= {"decision_ns": values["decision_half_ns"], "decision_input": HALF_LSB, "regeneration_ns": regeneration,
               "fastest_ns": values["decision_large_ns"], "fastest_input": LARGE,
-              "path_ns": values["cell_ns"] + logic_ns}
+              "path_ns": path_ns}
     return found
 
 
 def settling(values):
-    """Each bit's residual at its next decision, as a share of its own step, and the time scale."""
+    """Each bit's residual at its next decision, as a share of its own step, and the time scale.
+
+    The deck moves the driver controls through kit buffers, whose delay is taken off, because the
+    model's path to the drivers already ends at the control.
+    """
     found = {}
     before = values["start"]
     for k in range(BITS - 1, -1, -1):
@@ -134,8 +185,8 @@ def settling(values):
             raise ValueError(f"bit {k} made no step in the settling deck")
         found[f"residual{k}"] = (values[f"end{k}"] - values[f"fast{k}"]) / step
         before = values[f"end{k}"]
-    found["leave_ns"] = max(values["leave_dn_ns"], values["leave_up_ns"])
-    found["settle_ns"] = values["buffer_ns"] + values["window_ns"]
+    found["leave_ns"] = max(values["leave_dn_ns"] - values["cell_dn_ns"], values["leave_up_ns"] - values["cell_up_ns"])
+    found["settle_ns"] = values["buffer_ns"] + values["window_ns"] - min(values["cell_dn_ns"], values["cell_up_ns"])
     return found
 
 
@@ -153,11 +204,11 @@ def block_parameters(header, netlist, folder, logic_ns, temperature, silent=Fals
                             [*(f"weight{side}{k}" for side in "pn" for k in range(BITS)), "charge", "step",
                              *(f"{node}{s}" for node in weights.NODES for s in range(25))]))
     found |= timing(simulate("model_timing", deck("model_timing.spice", nominal, netlist, "Ring and comparator timing"),
-                             folder, ["start_fast_ns", "period_fast_ns", "high_fast_ns", "reset_ns", "cell_ns",
+                             folder, ["start_fast_ns", "period_fast_ns", "high_fast_ns", "reset_ns",
                                       "decision_half_ns", "decision_large_ns", "decision_micro_ns", "wait_fast_ns"]),
-                    logic_ns)
+                    routed_path_ns(logic_ns))
     found |= settling(simulate("model_settling", deck("model_settling.spice", nominal, netlist, "DAC settling"), folder,
-                               ["start", "leave_dn_ns", "leave_up_ns", "buffer_ns", "window_ns",
+                               ["start", "leave_dn_ns", "leave_up_ns", "cell_dn_ns", "cell_up_ns", "buffer_ns", "window_ns",
                                 *(f"{kind}{k}" for kind in ("fast", "end") for k in range(BITS))]))
     if not silent:
         found["offset"] = simulate("comparator_offset", deck("comparator_offset.spice", header, netlist, "Comparator offset"),

@@ -1,8 +1,9 @@
 """Figures of the whole-converter benches, printed as name = value.
 
 Usage: python3 -m binas.post staircase|sine64|ripple|spd_change [waves file]
-The waveform file defaults to waves.txt in $SIGNOFF_DIR; vdd and the logic delay come from
-$SIGNOFF_VDD and $SIGNOFF_LOGIC_NS. After sine64 the model runs on the same sampling instants
+The waveform file defaults to waves.txt in $SIGNOFF_DIR; vdd and logic_ns come from $SIGNOFF_VDD
+and $SIGNOFF_LOGIC_NS, and the routed logic's delays of the corner nearest logic_ns from the file
+that the flow writes. After sine64 the model runs on the same sampling instants
 (model_sinad_db, sinad_gap_db), with its parameters from this run's netlist and corner.
 """
 
@@ -16,7 +17,7 @@ import numpy as np
 
 from . import align, conversions, model, sinefit, transfer, waves
 
-SIGNALS = ["clk", "done", "ready", "ring", "vin", "ready_cell", "drive_level", "drive", "overlap", *conversions.BITS]
+SIGNALS = ["clk", "done", "ready", "ring", "vin", "up8", "dn8", "overlap", *conversions.BITS]
 COUNTS = {"staircase": 16, "sine64": 64, "ripple": 32, "spd_change": 8}
 SINE_CYCLES = 29 / 64
 SINE64_CYCLES = 29
@@ -29,19 +30,22 @@ def last(found, count):
     return found[-count:]
 
 
-def timing(found, logic_ns):
-    """Ring pulses, last-bit margin, logic delay and DATA setup, over every conversion."""
+def timing(found, routed):
+    """Ring pulses, last-bit margin, logic delay and DATA setup, over every conversion.
+
+    routed holds the routed logic's rise arrivals in seconds from ready to up8 and to dn8.
+    """
     margins = [item.margin for item in found if item.margin is not None]
     figures = {"ring_pulses_min": min(item.ring_pulses for item in found),
                "ring_pulses_max": max(item.ring_pulses for item in found),
                "decisions_min": min(item.decisions for item in found)}
     if len(margins) == len(found):
         figures["last_bit_margin_ns"] = min(margins) * 1e9
-    # Hold the whole ready-to-driver delay against logic_ns plus the kit cells on the path
-    ratios = [item.ready_to_drive * 1e9 / (logic_ns + item.cell_delay * 1e9) for item in found if item.ready_to_drive is not None]
+    # Hold the ready-to-driver delay at the logic's pins against the routed timing of that control
+    ratios = [item.ready_to_drive / routed[item.first_driver] for item in found if item.ready_to_drive is not None]
     if len(ratios) == len(found):
         figures["ready_to_drive_ns"] = max(item.ready_to_drive for item in found) * 1e9
-        figures["cell_delay_ns"] = max(item.cell_delay for item in found) * 1e9
+        figures["routed_drive_ns"] = max(routed[item.first_driver] for item in found) * 1e9
         figures["logic_delay_ratio_min"] = min(ratios)
         figures["logic_delay_ratio_max"] = max(ratios)
     setups = [item.data_setup for item in found if item.data_setup is not None]
@@ -65,11 +69,11 @@ def overlap_ns(table, vdd):
     return float(np.sum(falls - rises)) * 1e9
 
 
-def figures(bench, table, vdd, logic_ns):
+def figures(bench, table, vdd, routed):
     found = last(conversions.decode(table, vdd), COUNTS[bench])
     codes = [item.code for item in found]
     result = {"conversions": len(found), "completed": sum(code is not None for code in codes)}
-    result |= timing(found, logic_ns)
+    result |= timing(found, routed)
     result["drive_overlap_ns"] = overlap_ns(table, vdd)
     if bench == "staircase":
         result |= transfer.staircase([item.vin for item in found], codes)
@@ -154,8 +158,10 @@ def main(argv):
         return 2
     print(f"binas.post: reading {path} for {argv[0]}", file=sys.stderr)
     try:
+        delays = model.routed_delays(logic_ns)
+        routed = {name: delays[f"{name}_rise"] for name in ("up8", "dn8")}
         table = waves.read(path, SIGNALS)
-        result = figures(argv[0], table, vdd, logic_ns)
+        result = figures(argv[0], table, vdd, routed)
     except (ValueError, RuntimeError, KeyError) as error:
         print(f"Error: binas.post: {error}", file=sys.stderr)
         return 1

@@ -26,3 +26,7 @@ for corner in ss_cold ff_hot; do
         > "$work/$corner.log" 2>&1 || { tail -20 "$work/$corner.log"; echo "flow: timing at $corner failed"; exit 1; }
 done
 echo "flow: done"
+
+# Write the routed delays for the converter benches
+RESULTS=$results DELAYS="$work/routed_delays.spice" BINAS_ROOT="$root" openroad -no_init -no_splash -exit flow/delays.tcl \
+    || { echo "flow: the routed delays failed"; exit 1; }

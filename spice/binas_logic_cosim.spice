@@ -1,63 +1,136 @@
 * Binas SAR logic, co-simulated view
+.include ../build/flow/routed_delays.spice
+
+* Take the routed delays of the nearest sign-off corner
+* logic_ns tells the corner (1.8, 0.9 and 0.6 ns at ss_cold, tt and ff_hot), and a crossing takes
+* the delays of the corner whose logic_ns band it falls in, as the settling circuit picks its budget.
+.func routed(ss, tt, ff) {logic_ns > 1.35 ? ss : (logic_ns < 0.75 ? ff : tt)}
+
+* Drive one output from the event domain
+* The routed arrival already holds the block's cells and the load of its pin, so the bridge only
+* places the 50 % point of a linear ramp on it, with the routed 20 to 80 % transition, and follows
+* the supply. The adc_bridge and d_cosim take 1 ps each, which the buffer leaves out.
+.subckt binas_logic_output event out vdd vss rise=1n fall=1n rise_slew=0.1n fall_slew=0.1n
+adelay event late binas_logic_delay
+.model binas_logic_delay d_buffer rise_delay={rise-rise_slew/1.2-2p} fall_delay={fall-fall_slew/1.2-2p} input_load=1f
+aramp [late] [level] binas_logic_ramp
+.model binas_logic_ramp dac_bridge out_low=0 out_high=1 out_undef=0.5 t_rise={rise_slew/0.6} t_fall={fall_slew/0.6} input_load=1f
+bout out vss v={v(vdd, vss)*v(level)}
+.ends
+
 .subckt binas_logic track en outp outn ready up8 up7 up6 up5 up4 up3 up2 up1 up0 dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0 stop last done d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 vdd vss
 
-* Buffer inputs in kit cells
-xin_track track vss vss vdd vdd track_cell sky130_fd_sc_hd__buf_1
-xin_en en vss vss vdd vdd en_cell sky130_fd_sc_hd__buf_1
-xin_outp outp vss vss vdd vdd outp_cell sky130_fd_sc_hd__buf_1
-xin_outn outn vss vss vdd vdd outn_cell sky130_fd_sc_hd__buf_1
-xin_ready ready vss vss vdd vdd ready_cell sky130_fd_sc_hd__buf_1
+* Load each input with the routed block's pins and wires
+cin_track track vss {routed(routed_ss_cold_track_load, routed_tt_track_load, routed_ff_hot_track_load)}
+cin_en en vss {routed(routed_ss_cold_en_load, routed_tt_en_load, routed_ff_hot_en_load)}
+cin_outp outp vss {routed(routed_ss_cold_outp_load, routed_tt_outp_load, routed_ff_hot_outp_load)}
+cin_outn outn vss {routed(routed_ss_cold_outn_load, routed_tt_outn_load, routed_ff_hot_outn_load)}
+cin_ready ready vss {routed(routed_ss_cold_ready_load, routed_tt_ready_load, routed_ff_hot_ready_load)}
 
-* Cross into the event domain
+* Cross into the event domain at half the supply
 * Set every bridge delay, because XSPICE defaults to 1 ns.
-aadc [ready_cell outn_cell outp_cell en_cell track_cell] [ready_event outn_event outp_event en_event track_event] binas_adc_bridge
-.model binas_adc_bridge adc_bridge in_low={0.35*vdd} in_high={0.65*vdd} rise_delay=1p fall_delay=1p
+aadc [ready outn outp en track] [ready_event outn_event outp_event en_event track_event] binas_adc_bridge
+.model binas_adc_bridge adc_bridge in_low={0.45*vdd} in_high={0.55*vdd} rise_delay=1p fall_delay=1p
 
-* Run the RTL with the routed logic delay
+* Run the RTL
 * Port order follows the vector bits from the top down: in_bits[4] (ready) first, out_bits[30] (d9) first.
 acosim [ready_event outn_event outp_event en_event track_event] [d9_event d8_event d7_event d6_event d5_event d4_event d3_event d2_event d1_event d0_event done_event last_event stop_event dn8_event dn7_event dn6_event dn5_event dn4_event dn3_event dn2_event dn1_event dn0_event up8_event up7_event up6_event up5_event up4_event up3_event up2_event up1_event up0_event] binas_sar_cosim
-.model binas_sar_cosim d_cosim simulation="$ROOT/build/cosim/binas_cosim.so" delay={logic_ns*1n}
-
-* Cross back with sharp ramps
-adac [d9_event d8_event d7_event d6_event d5_event d4_event d3_event d2_event d1_event d0_event done_event last_event stop_event dn8_event dn7_event dn6_event dn5_event dn4_event dn3_event dn2_event dn1_event dn0_event up8_event up7_event up6_event up5_event up4_event up3_event up2_event up1_event up0_event] [d9_level d8_level d7_level d6_level d5_level d4_level d3_level d2_level d1_level d0_level done_level last_level stop_level dn8_level dn7_level dn6_level dn5_level dn4_level dn3_level dn2_level dn1_level dn0_level up8_level up7_level up6_level up5_level up4_level up3_level up2_level up1_level up0_level] binas_dac_bridge
-.model binas_dac_bridge dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=0.1n t_fall=0.1n input_load=1f
+.model binas_sar_cosim d_cosim simulation="$ROOT/build/cosim/binas_cosim.so" delay=1p
 
 * Drive the driver controls, the last-cycle flag and the ring stop
-xout_up8 up8_level vss vss vdd vdd up8 sky130_fd_sc_hd__buf_2
-xout_up7 up7_level vss vss vdd vdd up7 sky130_fd_sc_hd__buf_2
-xout_up6 up6_level vss vss vdd vdd up6 sky130_fd_sc_hd__buf_2
-xout_up5 up5_level vss vss vdd vdd up5 sky130_fd_sc_hd__buf_2
-xout_up4 up4_level vss vss vdd vdd up4 sky130_fd_sc_hd__buf_2
-xout_up3 up3_level vss vss vdd vdd up3 sky130_fd_sc_hd__buf_2
-xout_up2 up2_level vss vss vdd vdd up2 sky130_fd_sc_hd__buf_2
-xout_up1 up1_level vss vss vdd vdd up1 sky130_fd_sc_hd__buf_2
-xout_up0 up0_level vss vss vdd vdd up0 sky130_fd_sc_hd__buf_2
-xout_dn8 dn8_level vss vss vdd vdd dn8 sky130_fd_sc_hd__buf_2
-xout_dn7 dn7_level vss vss vdd vdd dn7 sky130_fd_sc_hd__buf_2
-xout_dn6 dn6_level vss vss vdd vdd dn6 sky130_fd_sc_hd__buf_2
-xout_dn5 dn5_level vss vss vdd vdd dn5 sky130_fd_sc_hd__buf_2
-xout_dn4 dn4_level vss vss vdd vdd dn4 sky130_fd_sc_hd__buf_2
-xout_dn3 dn3_level vss vss vdd vdd dn3 sky130_fd_sc_hd__buf_2
-xout_dn2 dn2_level vss vss vdd vdd dn2 sky130_fd_sc_hd__buf_2
-xout_dn1 dn1_level vss vss vdd vdd dn1 sky130_fd_sc_hd__buf_2
-xout_dn0 dn0_level vss vss vdd vdd dn0 sky130_fd_sc_hd__buf_2
-xout_stop stop_level vss vss vdd vdd stop sky130_fd_sc_hd__buf_2
-xout_last last_level vss vss vdd vdd last sky130_fd_sc_hd__buf_2
+xout_up8 up8_event up8 vdd vss binas_logic_output
++ rise={routed(routed_ss_cold_up8_rise, routed_tt_up8_rise, routed_ff_hot_up8_rise)} fall={routed(routed_ss_cold_up8_fall, routed_tt_up8_fall, routed_ff_hot_up8_fall)}
++ rise_slew={routed(routed_ss_cold_up8_rise_slew, routed_tt_up8_rise_slew, routed_ff_hot_up8_rise_slew)} fall_slew={routed(routed_ss_cold_up8_fall_slew, routed_tt_up8_fall_slew, routed_ff_hot_up8_fall_slew)}
+xout_up7 up7_event up7 vdd vss binas_logic_output
++ rise={routed(routed_ss_cold_up7_rise, routed_tt_up7_rise, routed_ff_hot_up7_rise)} fall={routed(routed_ss_cold_up7_fall, routed_tt_up7_fall, routed_ff_hot_up7_fall)}
++ rise_slew={routed(routed_ss_cold_up7_rise_slew, routed_tt_up7_rise_slew, routed_ff_hot_up7_rise_slew)} fall_slew={routed(routed_ss_cold_up7_fall_slew, routed_tt_up7_fall_slew, routed_ff_hot_up7_fall_slew)}
+xout_up6 up6_event up6 vdd vss binas_logic_output
++ rise={routed(routed_ss_cold_up6_rise, routed_tt_up6_rise, routed_ff_hot_up6_rise)} fall={routed(routed_ss_cold_up6_fall, routed_tt_up6_fall, routed_ff_hot_up6_fall)}
++ rise_slew={routed(routed_ss_cold_up6_rise_slew, routed_tt_up6_rise_slew, routed_ff_hot_up6_rise_slew)} fall_slew={routed(routed_ss_cold_up6_fall_slew, routed_tt_up6_fall_slew, routed_ff_hot_up6_fall_slew)}
+xout_up5 up5_event up5 vdd vss binas_logic_output
++ rise={routed(routed_ss_cold_up5_rise, routed_tt_up5_rise, routed_ff_hot_up5_rise)} fall={routed(routed_ss_cold_up5_fall, routed_tt_up5_fall, routed_ff_hot_up5_fall)}
++ rise_slew={routed(routed_ss_cold_up5_rise_slew, routed_tt_up5_rise_slew, routed_ff_hot_up5_rise_slew)} fall_slew={routed(routed_ss_cold_up5_fall_slew, routed_tt_up5_fall_slew, routed_ff_hot_up5_fall_slew)}
+xout_up4 up4_event up4 vdd vss binas_logic_output
++ rise={routed(routed_ss_cold_up4_rise, routed_tt_up4_rise, routed_ff_hot_up4_rise)} fall={routed(routed_ss_cold_up4_fall, routed_tt_up4_fall, routed_ff_hot_up4_fall)}
++ rise_slew={routed(routed_ss_cold_up4_rise_slew, routed_tt_up4_rise_slew, routed_ff_hot_up4_rise_slew)} fall_slew={routed(routed_ss_cold_up4_fall_slew, routed_tt_up4_fall_slew, routed_ff_hot_up4_fall_slew)}
+xout_up3 up3_event up3 vdd vss binas_logic_output
++ rise={routed(routed_ss_cold_up3_rise, routed_tt_up3_rise, routed_ff_hot_up3_rise)} fall={routed(routed_ss_cold_up3_fall, routed_tt_up3_fall, routed_ff_hot_up3_fall)}
++ rise_slew={routed(routed_ss_cold_up3_rise_slew, routed_tt_up3_rise_slew, routed_ff_hot_up3_rise_slew)} fall_slew={routed(routed_ss_cold_up3_fall_slew, routed_tt_up3_fall_slew, routed_ff_hot_up3_fall_slew)}
+xout_up2 up2_event up2 vdd vss binas_logic_output
++ rise={routed(routed_ss_cold_up2_rise, routed_tt_up2_rise, routed_ff_hot_up2_rise)} fall={routed(routed_ss_cold_up2_fall, routed_tt_up2_fall, routed_ff_hot_up2_fall)}
++ rise_slew={routed(routed_ss_cold_up2_rise_slew, routed_tt_up2_rise_slew, routed_ff_hot_up2_rise_slew)} fall_slew={routed(routed_ss_cold_up2_fall_slew, routed_tt_up2_fall_slew, routed_ff_hot_up2_fall_slew)}
+xout_up1 up1_event up1 vdd vss binas_logic_output
++ rise={routed(routed_ss_cold_up1_rise, routed_tt_up1_rise, routed_ff_hot_up1_rise)} fall={routed(routed_ss_cold_up1_fall, routed_tt_up1_fall, routed_ff_hot_up1_fall)}
++ rise_slew={routed(routed_ss_cold_up1_rise_slew, routed_tt_up1_rise_slew, routed_ff_hot_up1_rise_slew)} fall_slew={routed(routed_ss_cold_up1_fall_slew, routed_tt_up1_fall_slew, routed_ff_hot_up1_fall_slew)}
+xout_up0 up0_event up0 vdd vss binas_logic_output
++ rise={routed(routed_ss_cold_up0_rise, routed_tt_up0_rise, routed_ff_hot_up0_rise)} fall={routed(routed_ss_cold_up0_fall, routed_tt_up0_fall, routed_ff_hot_up0_fall)}
++ rise_slew={routed(routed_ss_cold_up0_rise_slew, routed_tt_up0_rise_slew, routed_ff_hot_up0_rise_slew)} fall_slew={routed(routed_ss_cold_up0_fall_slew, routed_tt_up0_fall_slew, routed_ff_hot_up0_fall_slew)}
+xout_dn8 dn8_event dn8 vdd vss binas_logic_output
++ rise={routed(routed_ss_cold_dn8_rise, routed_tt_dn8_rise, routed_ff_hot_dn8_rise)} fall={routed(routed_ss_cold_dn8_fall, routed_tt_dn8_fall, routed_ff_hot_dn8_fall)}
++ rise_slew={routed(routed_ss_cold_dn8_rise_slew, routed_tt_dn8_rise_slew, routed_ff_hot_dn8_rise_slew)} fall_slew={routed(routed_ss_cold_dn8_fall_slew, routed_tt_dn8_fall_slew, routed_ff_hot_dn8_fall_slew)}
+xout_dn7 dn7_event dn7 vdd vss binas_logic_output
++ rise={routed(routed_ss_cold_dn7_rise, routed_tt_dn7_rise, routed_ff_hot_dn7_rise)} fall={routed(routed_ss_cold_dn7_fall, routed_tt_dn7_fall, routed_ff_hot_dn7_fall)}
++ rise_slew={routed(routed_ss_cold_dn7_rise_slew, routed_tt_dn7_rise_slew, routed_ff_hot_dn7_rise_slew)} fall_slew={routed(routed_ss_cold_dn7_fall_slew, routed_tt_dn7_fall_slew, routed_ff_hot_dn7_fall_slew)}
+xout_dn6 dn6_event dn6 vdd vss binas_logic_output
++ rise={routed(routed_ss_cold_dn6_rise, routed_tt_dn6_rise, routed_ff_hot_dn6_rise)} fall={routed(routed_ss_cold_dn6_fall, routed_tt_dn6_fall, routed_ff_hot_dn6_fall)}
++ rise_slew={routed(routed_ss_cold_dn6_rise_slew, routed_tt_dn6_rise_slew, routed_ff_hot_dn6_rise_slew)} fall_slew={routed(routed_ss_cold_dn6_fall_slew, routed_tt_dn6_fall_slew, routed_ff_hot_dn6_fall_slew)}
+xout_dn5 dn5_event dn5 vdd vss binas_logic_output
++ rise={routed(routed_ss_cold_dn5_rise, routed_tt_dn5_rise, routed_ff_hot_dn5_rise)} fall={routed(routed_ss_cold_dn5_fall, routed_tt_dn5_fall, routed_ff_hot_dn5_fall)}
++ rise_slew={routed(routed_ss_cold_dn5_rise_slew, routed_tt_dn5_rise_slew, routed_ff_hot_dn5_rise_slew)} fall_slew={routed(routed_ss_cold_dn5_fall_slew, routed_tt_dn5_fall_slew, routed_ff_hot_dn5_fall_slew)}
+xout_dn4 dn4_event dn4 vdd vss binas_logic_output
++ rise={routed(routed_ss_cold_dn4_rise, routed_tt_dn4_rise, routed_ff_hot_dn4_rise)} fall={routed(routed_ss_cold_dn4_fall, routed_tt_dn4_fall, routed_ff_hot_dn4_fall)}
++ rise_slew={routed(routed_ss_cold_dn4_rise_slew, routed_tt_dn4_rise_slew, routed_ff_hot_dn4_rise_slew)} fall_slew={routed(routed_ss_cold_dn4_fall_slew, routed_tt_dn4_fall_slew, routed_ff_hot_dn4_fall_slew)}
+xout_dn3 dn3_event dn3 vdd vss binas_logic_output
++ rise={routed(routed_ss_cold_dn3_rise, routed_tt_dn3_rise, routed_ff_hot_dn3_rise)} fall={routed(routed_ss_cold_dn3_fall, routed_tt_dn3_fall, routed_ff_hot_dn3_fall)}
++ rise_slew={routed(routed_ss_cold_dn3_rise_slew, routed_tt_dn3_rise_slew, routed_ff_hot_dn3_rise_slew)} fall_slew={routed(routed_ss_cold_dn3_fall_slew, routed_tt_dn3_fall_slew, routed_ff_hot_dn3_fall_slew)}
+xout_dn2 dn2_event dn2 vdd vss binas_logic_output
++ rise={routed(routed_ss_cold_dn2_rise, routed_tt_dn2_rise, routed_ff_hot_dn2_rise)} fall={routed(routed_ss_cold_dn2_fall, routed_tt_dn2_fall, routed_ff_hot_dn2_fall)}
++ rise_slew={routed(routed_ss_cold_dn2_rise_slew, routed_tt_dn2_rise_slew, routed_ff_hot_dn2_rise_slew)} fall_slew={routed(routed_ss_cold_dn2_fall_slew, routed_tt_dn2_fall_slew, routed_ff_hot_dn2_fall_slew)}
+xout_dn1 dn1_event dn1 vdd vss binas_logic_output
++ rise={routed(routed_ss_cold_dn1_rise, routed_tt_dn1_rise, routed_ff_hot_dn1_rise)} fall={routed(routed_ss_cold_dn1_fall, routed_tt_dn1_fall, routed_ff_hot_dn1_fall)}
++ rise_slew={routed(routed_ss_cold_dn1_rise_slew, routed_tt_dn1_rise_slew, routed_ff_hot_dn1_rise_slew)} fall_slew={routed(routed_ss_cold_dn1_fall_slew, routed_tt_dn1_fall_slew, routed_ff_hot_dn1_fall_slew)}
+xout_dn0 dn0_event dn0 vdd vss binas_logic_output
++ rise={routed(routed_ss_cold_dn0_rise, routed_tt_dn0_rise, routed_ff_hot_dn0_rise)} fall={routed(routed_ss_cold_dn0_fall, routed_tt_dn0_fall, routed_ff_hot_dn0_fall)}
++ rise_slew={routed(routed_ss_cold_dn0_rise_slew, routed_tt_dn0_rise_slew, routed_ff_hot_dn0_rise_slew)} fall_slew={routed(routed_ss_cold_dn0_fall_slew, routed_tt_dn0_fall_slew, routed_ff_hot_dn0_fall_slew)}
+xout_stop stop_event stop vdd vss binas_logic_output
++ rise={routed(routed_ss_cold_stop_rise, routed_tt_stop_rise, routed_ff_hot_stop_rise)} fall={routed(routed_ss_cold_stop_fall, routed_tt_stop_fall, routed_ff_hot_stop_fall)}
++ rise_slew={routed(routed_ss_cold_stop_rise_slew, routed_tt_stop_rise_slew, routed_ff_hot_stop_rise_slew)} fall_slew={routed(routed_ss_cold_stop_fall_slew, routed_tt_stop_fall_slew, routed_ff_hot_stop_fall_slew)}
+xout_last last_event last vdd vss binas_logic_output
++ rise={routed(routed_ss_cold_last_rise, routed_tt_last_rise, routed_ff_hot_last_rise)} fall={routed(routed_ss_cold_last_fall, routed_tt_last_fall, routed_ff_hot_last_fall)}
++ rise_slew={routed(routed_ss_cold_last_rise_slew, routed_tt_last_rise_slew, routed_ff_hot_last_rise_slew)} fall_slew={routed(routed_ss_cold_last_fall_slew, routed_tt_last_fall_slew, routed_ff_hot_last_fall_slew)}
 
-* Drive the result pins
-xout_d9 d9_level vss vss vdd vdd d9 sky130_fd_sc_hd__buf_2
-xout_d8 d8_level vss vss vdd vdd d8 sky130_fd_sc_hd__buf_2
-xout_d7 d7_level vss vss vdd vdd d7 sky130_fd_sc_hd__buf_2
-xout_d6 d6_level vss vss vdd vdd d6 sky130_fd_sc_hd__buf_2
-xout_d5 d5_level vss vss vdd vdd d5 sky130_fd_sc_hd__buf_2
-xout_d4 d4_level vss vss vdd vdd d4 sky130_fd_sc_hd__buf_2
-xout_d3 d3_level vss vss vdd vdd d3 sky130_fd_sc_hd__buf_2
-xout_d2 d2_level vss vss vdd vdd d2 sky130_fd_sc_hd__buf_2
-xout_d1 d1_level vss vss vdd vdd d1 sky130_fd_sc_hd__buf_2
-xout_d0 d0_level vss vss vdd vdd d0 sky130_fd_sc_hd__buf_2
-
-* Delay DONE behind DATA
-* DATA and the done strobe leave the logic together, so DONE passes a kit delay cell to rise after every DATA pin has settled.
-xdone_delay done_level vss vss vdd vdd done_late sky130_fd_sc_hd__dlygate4sd3_1
-xout_done done_late vss vss vdd vdd done sky130_fd_sc_hd__buf_2
+* Drive the result pins and DONE
+xout_done done_event done vdd vss binas_logic_output
++ rise={routed(routed_ss_cold_done_rise, routed_tt_done_rise, routed_ff_hot_done_rise)} fall={routed(routed_ss_cold_done_fall, routed_tt_done_fall, routed_ff_hot_done_fall)}
++ rise_slew={routed(routed_ss_cold_done_rise_slew, routed_tt_done_rise_slew, routed_ff_hot_done_rise_slew)} fall_slew={routed(routed_ss_cold_done_fall_slew, routed_tt_done_fall_slew, routed_ff_hot_done_fall_slew)}
+xout_d9 d9_event d9 vdd vss binas_logic_output
++ rise={routed(routed_ss_cold_data9_rise, routed_tt_data9_rise, routed_ff_hot_data9_rise)} fall={routed(routed_ss_cold_data9_fall, routed_tt_data9_fall, routed_ff_hot_data9_fall)}
++ rise_slew={routed(routed_ss_cold_data9_rise_slew, routed_tt_data9_rise_slew, routed_ff_hot_data9_rise_slew)} fall_slew={routed(routed_ss_cold_data9_fall_slew, routed_tt_data9_fall_slew, routed_ff_hot_data9_fall_slew)}
+xout_d8 d8_event d8 vdd vss binas_logic_output
++ rise={routed(routed_ss_cold_data8_rise, routed_tt_data8_rise, routed_ff_hot_data8_rise)} fall={routed(routed_ss_cold_data8_fall, routed_tt_data8_fall, routed_ff_hot_data8_fall)}
++ rise_slew={routed(routed_ss_cold_data8_rise_slew, routed_tt_data8_rise_slew, routed_ff_hot_data8_rise_slew)} fall_slew={routed(routed_ss_cold_data8_fall_slew, routed_tt_data8_fall_slew, routed_ff_hot_data8_fall_slew)}
+xout_d7 d7_event d7 vdd vss binas_logic_output
++ rise={routed(routed_ss_cold_data7_rise, routed_tt_data7_rise, routed_ff_hot_data7_rise)} fall={routed(routed_ss_cold_data7_fall, routed_tt_data7_fall, routed_ff_hot_data7_fall)}
++ rise_slew={routed(routed_ss_cold_data7_rise_slew, routed_tt_data7_rise_slew, routed_ff_hot_data7_rise_slew)} fall_slew={routed(routed_ss_cold_data7_fall_slew, routed_tt_data7_fall_slew, routed_ff_hot_data7_fall_slew)}
+xout_d6 d6_event d6 vdd vss binas_logic_output
++ rise={routed(routed_ss_cold_data6_rise, routed_tt_data6_rise, routed_ff_hot_data6_rise)} fall={routed(routed_ss_cold_data6_fall, routed_tt_data6_fall, routed_ff_hot_data6_fall)}
++ rise_slew={routed(routed_ss_cold_data6_rise_slew, routed_tt_data6_rise_slew, routed_ff_hot_data6_rise_slew)} fall_slew={routed(routed_ss_cold_data6_fall_slew, routed_tt_data6_fall_slew, routed_ff_hot_data6_fall_slew)}
+xout_d5 d5_event d5 vdd vss binas_logic_output
++ rise={routed(routed_ss_cold_data5_rise, routed_tt_data5_rise, routed_ff_hot_data5_rise)} fall={routed(routed_ss_cold_data5_fall, routed_tt_data5_fall, routed_ff_hot_data5_fall)}
++ rise_slew={routed(routed_ss_cold_data5_rise_slew, routed_tt_data5_rise_slew, routed_ff_hot_data5_rise_slew)} fall_slew={routed(routed_ss_cold_data5_fall_slew, routed_tt_data5_fall_slew, routed_ff_hot_data5_fall_slew)}
+xout_d4 d4_event d4 vdd vss binas_logic_output
++ rise={routed(routed_ss_cold_data4_rise, routed_tt_data4_rise, routed_ff_hot_data4_rise)} fall={routed(routed_ss_cold_data4_fall, routed_tt_data4_fall, routed_ff_hot_data4_fall)}
++ rise_slew={routed(routed_ss_cold_data4_rise_slew, routed_tt_data4_rise_slew, routed_ff_hot_data4_rise_slew)} fall_slew={routed(routed_ss_cold_data4_fall_slew, routed_tt_data4_fall_slew, routed_ff_hot_data4_fall_slew)}
+xout_d3 d3_event d3 vdd vss binas_logic_output
++ rise={routed(routed_ss_cold_data3_rise, routed_tt_data3_rise, routed_ff_hot_data3_rise)} fall={routed(routed_ss_cold_data3_fall, routed_tt_data3_fall, routed_ff_hot_data3_fall)}
++ rise_slew={routed(routed_ss_cold_data3_rise_slew, routed_tt_data3_rise_slew, routed_ff_hot_data3_rise_slew)} fall_slew={routed(routed_ss_cold_data3_fall_slew, routed_tt_data3_fall_slew, routed_ff_hot_data3_fall_slew)}
+xout_d2 d2_event d2 vdd vss binas_logic_output
++ rise={routed(routed_ss_cold_data2_rise, routed_tt_data2_rise, routed_ff_hot_data2_rise)} fall={routed(routed_ss_cold_data2_fall, routed_tt_data2_fall, routed_ff_hot_data2_fall)}
++ rise_slew={routed(routed_ss_cold_data2_rise_slew, routed_tt_data2_rise_slew, routed_ff_hot_data2_rise_slew)} fall_slew={routed(routed_ss_cold_data2_fall_slew, routed_tt_data2_fall_slew, routed_ff_hot_data2_fall_slew)}
+xout_d1 d1_event d1 vdd vss binas_logic_output
++ rise={routed(routed_ss_cold_data1_rise, routed_tt_data1_rise, routed_ff_hot_data1_rise)} fall={routed(routed_ss_cold_data1_fall, routed_tt_data1_fall, routed_ff_hot_data1_fall)}
++ rise_slew={routed(routed_ss_cold_data1_rise_slew, routed_tt_data1_rise_slew, routed_ff_hot_data1_rise_slew)} fall_slew={routed(routed_ss_cold_data1_fall_slew, routed_tt_data1_fall_slew, routed_ff_hot_data1_fall_slew)}
+xout_d0 d0_event d0 vdd vss binas_logic_output
++ rise={routed(routed_ss_cold_data0_rise, routed_tt_data0_rise, routed_ff_hot_data0_rise)} fall={routed(routed_ss_cold_data0_fall, routed_tt_data0_fall, routed_ff_hot_data0_fall)}
++ rise_slew={routed(routed_ss_cold_data0_rise_slew, routed_tt_data0_rise_slew, routed_ff_hot_data0_rise_slew)} fall_slew={routed(routed_ss_cold_data0_fall_slew, routed_tt_data0_fall_slew, routed_ff_hot_data0_fall_slew)}
 .ends

@@ -18,7 +18,10 @@ def pulse(time, starts, width):
 
 
 def converter_run(codes, period=100e-9, ring=5e-9, lose=(), pulses=10, logic=0.9e-9, data_lead=0.5e-9):
-    """A synthetic run: one warm-up conversion, then one per code, with DATA data_lead before DONE."""
+    """A synthetic run: one warm-up conversion, then one per code, with DATA data_lead before DONE.
+
+    The first driver control rises logic after the first ready, up8 for codes below 512 and dn8 above.
+    """
     count = len(codes) + 1
     time = np.arange(0, 10e-9 + count * period + 30e-9, STEP)
     rises = [10e-9 + k * period for k in range(count + 1)]
@@ -40,10 +43,10 @@ def converter_run(codes, period=100e-9, ring=5e-9, lose=(), pulses=10, logic=0.9
     table |= bits
     table["ring"] = pulse(time, ring_starts, ring / 2)
     table["ready"] = pulse(time, [start + 1e-9 for start in ring_starts], ring / 2 - 1e-9)
-    table["ready_cell"] = pulse(time, [start + 1.1e-9 for start in ring_starts], ring / 2 - 1e-9)
-    first = [rises[k] + 25e-9 + 0.3e-9 + 1.1e-9 for k in range(count)]
-    table["drive_level"] = pulse(time, [edge + logic for edge in first], 60e-9)
-    table["drive"] = pulse(time, [edge + logic + 0.2e-9 for edge in first], 60e-9)
+    first = [rises[k] + 25e-9 + 0.3e-9 + 1e-9 + logic for k in range(count)]
+    high = [k == 0 or codes[k - 1] >= 512 for k in range(count)]
+    table["dn8"] = pulse(time, [edge for edge, up in zip(first, high) if up], 60e-9)
+    table["up8"] = pulse(time, [edge for edge, up in zip(first, high) if not up], 60e-9)
     table["done"] = pulse(time, done_starts, 40e-9)
     table["overlap"] = np.zeros_like(time)
     return table
@@ -81,10 +84,13 @@ def test_an_extra_ring_pulse_is_counted():
     assert found[1].margin == pytest.approx(75e-9 - 0.3e-9 - 9 * 5e-9 - 1e-9, abs=2 * STEP)
 
 
+ROUTED = {"up8": 0.9e-9, "dn8": 0.8e-9}
+
+
 def test_a_short_conversion_has_no_margin():
     found = conversions.decode(converter_run([100, 200], pulses=9), VDD)
     assert found[1].margin is None
-    assert "last_bit_margin_ns" not in post.timing(found, 0.9)
+    assert "last_bit_margin_ns" not in post.timing(found, ROUTED)
 
 
 def test_post_figures_from_a_file(tmp_path, monkeypatch, capsys):
@@ -133,16 +139,25 @@ def test_a_missing_file_fails(tmp_path):
 @pytest.mark.parametrize("logic", [0.9e-9, 0.45e-9])
 def test_logic_path_follows_the_delay(logic):
     found = conversions.decode(converter_run([100, 600], logic=logic), VDD)
-    figures = post.timing(found, 0.9)
-    assert figures["cell_delay_ns"] == pytest.approx(0.3, abs=0.02)
-    assert figures["logic_delay_ratio_max"] == pytest.approx((logic * 1e9 + 0.3) / 1.2, abs=0.02)
-    assert figures["ready_to_drive_ns"] == pytest.approx(logic * 1e9 + 0.3, abs=0.02)
+    assert [item.first_driver for item in found] == ["dn8", "up8", "dn8"]
+    figures = post.timing(found, ROUTED)
+    assert figures["ready_to_drive_ns"] == pytest.approx(logic * 1e9, abs=0.02)
+    assert figures["logic_delay_ratio_min"] == pytest.approx(logic / 0.9e-9, abs=0.02)
+    assert figures["logic_delay_ratio_max"] == pytest.approx(logic / 0.8e-9, abs=0.02)
+    assert figures["routed_drive_ns"] == pytest.approx(0.9)
+
+
+def test_each_conversion_is_held_to_the_control_that_moved():
+    found = conversions.decode(converter_run([100, 200], logic=0.9e-9), VDD)
+    figures = post.timing(found, ROUTED)
+    assert figures["logic_delay_ratio_min"] == pytest.approx(1.0, abs=0.02)
+    assert figures["logic_delay_ratio_max"] == pytest.approx(0.9 / 0.8, abs=0.02)
 
 
 @pytest.mark.parametrize("lead", [0.5e-9, -0.3e-9])
 def test_data_setup_keeps_its_sign(lead):
     found = conversions.decode(converter_run([100, 600, 300], data_lead=lead), VDD)
-    assert post.timing(found, 0.9)["data_setup_ns"] == pytest.approx(lead * 1e9, abs=0.02)
+    assert post.timing(found, ROUTED)["data_setup_ns"] == pytest.approx(lead * 1e9, abs=0.02)
 
 
 def test_post_needs_the_logic_delay(tmp_path, monkeypatch):

@@ -166,7 +166,8 @@ def test_transfer_line_gain_follows_the_weights():
 
 
 def test_settling_residuals_are_shares_of_each_step():
-    values = {"start": 0.0, "leave_dn_ns": 0.2, "leave_up_ns": 0.4, "buffer_ns": 0.4, "window_ns": 1.2}
+    values = {"start": 0.0, "leave_dn_ns": 0.2, "leave_up_ns": 0.4, "cell_dn_ns": 0.0, "cell_up_ns": 0.0,
+              "buffer_ns": 0.4, "window_ns": 1.2}
     level = 0.0
     for k in range(8, -1, -1):
         step = (-1) ** k * 2.0 ** k * STEP
@@ -181,17 +182,27 @@ def test_settling_residuals_are_shares_of_each_step():
     assert model.settling(values)["leave_ns"] == 0.5
 
 
+def test_settling_times_start_at_the_driver_control():
+    values = {"start": 0.0, "leave_dn_ns": 0.5, "leave_up_ns": 0.45, "cell_dn_ns": 0.15, "cell_up_ns": 0.05,
+              "buffer_ns": 0.4, "window_ns": 1.2}
+    for k in range(9):
+        values[f"end{k}"], values[f"fast{k}"] = 2.0 * (k + 1), 2.0 * (k + 1) - 0.01
+    found = model.settling(values)
+    assert found["leave_ns"] == pytest.approx(0.4)
+    assert found["settle_ns"] == pytest.approx(1.55)
+
+
 def test_decision_time_constant_from_two_decisions():
     values = {"decision_half_ns": 0.5, "decision_micro_ns": 0.5 + 0.02 * math.log(800), "decision_large_ns": 0.35,
               "start_fast_ns": 0.8, "period_fast_ns": 3.8, "high_fast_ns": 1.9, "reset_ns": 0.3,
-              "wait_fast_ns": 1.0, "cell_ns": 0.05}
-    found = model.timing(values, 0.9)
+              "wait_fast_ns": 1.0}
+    found = model.timing(values, 0.95)
     assert found["regeneration_ns"] == pytest.approx(0.02)
     assert found["path_ns"] == pytest.approx(0.95)
     with pytest.raises(ValueError):
-        model.timing(values | {"decision_micro_ns": 0.45}, 0.9)
+        model.timing(values | {"decision_micro_ns": 0.45}, 0.95)
     with pytest.raises(ValueError):
-        model.timing(values | {"decision_large_ns": 0.6}, 0.9)
+        model.timing(values | {"decision_large_ns": 0.6}, 0.95)
 
 
 def test_a_parameter_file_needs_every_key(tmp_path):
