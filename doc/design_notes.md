@@ -570,3 +570,28 @@ rising edge), and every bit took 1. Verilator starts them at 0, so the two simul
 the first code. The record driver now counts conversions only after the first CLK rise, which
 clears the logic. The logic itself is unchanged, and its behaviour before the first clear is the
 subject of the Icarus reset test.
+
+## Routed delays in the converter
+
+**The clears reached no output in the delays script.** The first version of flow/delays.tcl found
+no path from track or EN to the falls of up, dn, stop, last and DONE. OpenSTA skips the reset pins'
+arcs of the flip-flops unless `sta_preset_clear_arcs_enabled` is set, and the constraints declare
+those paths false. The script now sets the variable and lifts that exception in its own session.
+
+**DONE had no arrival as data.** The constraints define a clock on the DONE port for the DATA
+setup check, so every path into it ends as a clock source and the search returned none. The delays
+session removes a clock defined on an output port before it times the ports.
+
+**The ready launch took EN's paths as well.** Paths launched by the ready clock include those from
+track and EN, whose input delays are given against ready, and the first DONE arrival came out as
+EN's 1.73 ns. A path from ready now counts only when it starts at a flip-flop, and a path from an
+input port has that port's input delay taken off.
+
+**The converter's operating point failed once its outputs followed the supply.** A first wrapper
+drove each output through a behavioural source of v(vdd) times the bridge's 0-to-1 level, so the
+controls would follow the supply ripple as the kit buffers did. At tt the operating point then
+failed gmin and source stepping, and the transient start had not finished after 19 CPU minutes of
+the staircase (the earlier wrapper solved it by gmin stepping in seconds, run on the same deck cut
+to one conversion). The dac_bridge now drives each output to the nominal supply itself, and the
+operating point solves directly. The driver controls therefore no longer move with the ripple on
+VDD.
