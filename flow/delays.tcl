@@ -6,6 +6,7 @@ set corners {
     tt      {sky130_fd_sc_hd__tt_025C_1v80.lib 0.9}
     ff_hot  {sky130_fd_sc_hd__ff_100C_1v95.lib 0.6}
 }
+# Find the routed block and the file to write
 set root [file normalize [file join [file dirname [info script]] ..]]
 if {![info exists ::env(BINAS_ROOT)]} {
     set ::env(BINAS_ROOT) $root
@@ -21,6 +22,7 @@ if {![info exists ::env(DELAYS)]} {
 }
 set delays $::env(DELAYS)
 
+# List the ports
 set outputs {}
 foreach side {up dn} {
     for {set bit 0} {$bit < 9} {incr bit} {
@@ -103,10 +105,13 @@ read_sdc $::env(BINAS_ROOT)/flow/binas_sar.sdc
 
 # Open the paths that the constraints leave out
 # The clears reach the outputs through the flip-flops' reset pins, which the search skips by
-# default, and the constraints declare them false. A clock defined on an output port (DONE) ends
-# every path there, so it is removed to time the port as data.
+# default, and the constraints declare them false.
 set sta_preset_clear_arcs_enabled 1
 unset_path_exceptions -from [get_ports {track en}] -to [all_outputs]
+
+# Launch from the clock on ready and the clocks generated from it
+# A clock defined on an output port (DONE) ends every path there, so it is removed to time the
+# port as data.
 set launch {}
 foreach clock [all_clocks] {
     set sources [get_property $clock sources]
