@@ -28,9 +28,11 @@ cin_outn outn vss {routed(routed_ss_cold_outn_load, routed_tt_outn_load, routed_
 cin_ready ready vss {routed(routed_ss_cold_ready_load, routed_tt_ready_load, routed_ff_hot_ready_load)}
 
 * Cross into the event domain at half the supply
-* Set every bridge delay, because XSPICE defaults to 1 ns.
+* The routed arrivals count from the 50 % point of each input, so both thresholds sit there: with
+* 45 and 55 % the slow ready edge added up to 0.07 ns to the path at tt. Set every bridge delay,
+* because XSPICE defaults to 1 ns.
 aadc [ready outn outp en track] [ready_event outn_event outp_event en_event track_event] binas_adc_bridge
-.model binas_adc_bridge adc_bridge in_low={0.45*vdd} in_high={0.55*vdd} rise_delay=1p fall_delay=1p
+.model binas_adc_bridge adc_bridge in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=1p fall_delay=1p
 
 * Run the RTL
 * Port order follows the vector bits from the top down: in_bits[4] (ready) first, out_bits[30] (d9) first.
