@@ -23,6 +23,10 @@ RUNNER = ROOT / "build" / "model" / "binas_model_run"
 ROUTED = ROOT / "build" / "flow" / "routed_delays.spice"
 BITS = 9
 
+# Kit buffers that the parameter decks place around the blocks
+KIT_CELLS = ("sky130_fd_sc_hd__buf_1", "sky130_fd_sc_hd__buf_2")
+KIT_LIBRARY = Path("sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
+
 # Ports of the routed logic in the delays file that the flow writes
 ROUTED_CORNERS = ("ss_cold", "tt", "ff_hot")
 ROUTED_OUTPUTS = (*(f"{side}{k}" for side in ("up", "dn") for k in range(BITS)), "stop", "last", "done",
@@ -68,6 +72,36 @@ def deck(bench, header, netlist, title):
         found = re.match(r"\s*\.include\s+(\S+)\s*$", line, re.I)
         body.append(f".include {(BENCHES / found.group(1)).resolve()}" if found else line)
     return "\n".join([f"* {title}", f".include {header}", f".include {netlist}", *body])
+
+
+def with_kit_cells(netlist, folder):
+    """This run's netlist, or a copy with the kit buffers of the parameter decks added from the kit.
+
+    A converter run on the routed delays holds no kit cell, so its netlist lacks the buffers that
+    the timing and settling decks use to shape their stimuli.
+    """
+    text = Path(netlist).read_text()
+    missing = [cell for cell in KIT_CELLS if not re.search(rf"^\.subckt\s+{cell}\s", text, re.M | re.I)]
+    if not missing:
+        return Path(netlist)
+    library = Path(os.environ.get("PDK_ROOT", "")) / KIT_LIBRARY
+    if not library.is_file():
+        raise ValueError(f"{netlist} lacks {', '.join(missing)}, and the kit library {library} is missing")
+    lines, added, inside = library.read_text().splitlines(), [], False
+    for line in lines:
+        words = line.split()
+        if words[:1] and words[0].lower() == ".subckt":
+            inside = len(words) > 1 and words[1] in missing
+        if inside:
+            added.append(line)
+            if words[:1] and words[0].lower() == ".ends":
+                inside = False
+    found = {line.split()[1] for line in added if line.lower().startswith(".subckt")}
+    if found != set(missing):
+        raise ValueError(f"the kit library {library} has no {', '.join(sorted(set(missing) - found))}")
+    path = Path(folder) / "netlist_kit.spice"
+    path.write_text(text.rstrip("\n") + "\n\n* Kit buffers of the parameter decks\n" + "\n".join(added) + "\n")
+    return path
 
 
 def without_mismatch(header, folder):
@@ -199,6 +233,7 @@ def block_parameters(header, netlist, folder, logic_ns, temperature, silent=Fals
     """
     folder = Path(folder)
     nominal = without_mismatch(header, folder)
+    netlist = with_kit_cells(netlist, folder)
     found = {"temperature": temperature, "silent": 1 if silent else 0, "offset": 0.0, "noise": 0.0}
     found |= array(simulate("cdac_weights", deck("cdac_weights.spice", header, netlist, "CDAC weights"), folder,
                             [*(f"weight{side}{k}" for side in "pn" for k in range(BITS)), "charge", "step",

@@ -252,3 +252,47 @@ def test_a_deck_with_an_error_fails(tmp_path):
     assert values["level"] == 0.5
     with pytest.raises(RuntimeError):
         model.simulate("good", "* good\nv1 a 0 1\nr1 a 0 1k\n.op\n.end\n", tmp_path, ["level"])
+
+
+KIT_TEXT = """* kit
+.subckt sky130_fd_sc_hd__and2_0 A B VGND VNB VPB VPWR X
+.ends
+.subckt sky130_fd_sc_hd__buf_1 A VGND VNB VPB VPWR X
+X0 VGND A X VNB sky130_fd_pr__nfet_01v8 w=520000u l=150000u
+.ends
+.subckt sky130_fd_sc_hd__buf_2 A VGND VNB VPB VPWR X
+X0 VGND A X VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u
+.ends
+"""
+
+
+def kit_root(tmp_path, text=KIT_TEXT):
+    library = tmp_path / "pdk" / model.KIT_LIBRARY
+    library.parent.mkdir(parents=True)
+    library.write_text(text)
+    return tmp_path / "pdk"
+
+
+def test_a_netlist_without_kit_buffers_gets_them_from_the_kit(tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", str(kit_root(tmp_path)))
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt binas_ring a b\n.ends\n")
+    text = model.with_kit_cells(netlist, tmp_path).read_text()
+    assert ".subckt binas_ring" in text
+    assert ".subckt sky130_fd_sc_hd__buf_1" in text and ".subckt sky130_fd_sc_hd__buf_2" in text
+    assert "and2_0" not in text and text.count(".ends") == 3
+
+
+def test_a_netlist_with_kit_buffers_is_kept(tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "none"))
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(KIT_TEXT)
+    assert model.with_kit_cells(netlist, tmp_path) == netlist
+
+
+def test_a_kit_without_the_buffers_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", str(kit_root(tmp_path, KIT_TEXT.split(".subckt sky130_fd_sc_hd__buf_2")[0])))
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt binas_ring a b\n.ends\n")
+    with pytest.raises(ValueError, match="buf_2"):
+        model.with_kit_cells(netlist, tmp_path)
