@@ -599,8 +599,8 @@ VDD.
 **The logic delay rose with the bridge's threshold.** With the adc_bridge switching at 45 and
 55 % of the supply, the staircase at tt gave logic_delay_high 1.098 against its 1.1, because ready
 at the logic's pin, loaded by the routed block's 56 fF, takes about 0.07 ns to climb from 50 to
-55 %. The routed arrivals count from the 50 % point, so both thresholds now sit there, and the
-staircase at ss_cold went from 1.025 to 1.078 to 1.002 to 1.065.
+55 %. The routed arrivals count from the 50 % point, so both thresholds now sit there. The
+staircase at ss_cold then gave ratios of 1.002 to 1.065, where it had given 1.025 to 1.078.
 
 **The model agreement lost its kit buffers.** Once the converter held no kit cell, signoff's
 netlist of a sine64 run held none either, and the model's timing deck, which shapes its stimuli
