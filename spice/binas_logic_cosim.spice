@@ -10,7 +10,8 @@
 * The routed arrival already holds the block's cells and the load of its pin, so the bridge only
 * places the 50 % point of a linear ramp on it, with the routed 20 to 80 % transition. The
 * adc_bridge and d_cosim take 1 ps each, which the buffer leaves out. The ramp swings to the
-* nominal supply: a source that followed the supply node left the operating point unsolved at tt.
+* nominal supply, because a source that followed the supply node left the operating point
+* unsolved at tt.
 .subckt binas_logic_output event out rise=1n fall=1n rise_slew=0.1n fall_slew=0.1n
 adelay event late binas_logic_delay
 .model binas_logic_delay d_buffer rise_delay={rise-rise_slew/1.2-2p} fall_delay={fall-fall_slew/1.2-2p} input_load=1f
@@ -28,7 +29,7 @@ cin_outn outn vss {routed(routed_ss_cold_outn_load, routed_tt_outn_load, routed_
 cin_ready ready vss {routed(routed_ss_cold_ready_load, routed_tt_ready_load, routed_ff_hot_ready_load)}
 
 * Cross into the event domain at half the supply
-* The routed arrivals count from the 50 % point of each input, so both thresholds sit there: with
+* The routed arrivals count from the 50 % point of each input, so both thresholds sit there. With
 * 45 and 55 % the slow ready edge added up to 0.07 ns to the path at tt. Set every bridge delay,
 * because XSPICE defaults to 1 ns.
 aadc [ready outn outp en track] [ready_event outn_event outp_event en_event track_event] binas_adc_bridge
