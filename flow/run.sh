@@ -62,4 +62,13 @@ for corner in $corners; do
         openroad -no_init -no_splash -threads 2 -exit flow/report.tcl \
         > "$work/$corner.log" 2>&1 || { tail -20 "$work/$corner.log"; echo "flow: timing at $corner failed"; exit 1; }
 done
+
+# Write the routed delays for the converter benches
+# The delays script times each corner in its own session, with that corner's bounds.
+for corner in $corners; do
+    export "LOGIC_NS_$corner=${logic_ns[$corner]}" "FIRST_READY_NS_$corner=${first_ready_ns[$corner]}" \
+        "READY_HIGH_NS_$corner=${ready_high_ns[$corner]}"
+done
+RESULTS=$results DELAYS="$work/routed_delays.spice" BINAS_ROOT="$root" openroad -no_init -no_splash -exit flow/delays.tcl \
+    || { echo "flow: the routed delays failed"; exit 1; }
 echo "flow: done"

@@ -166,7 +166,8 @@ def test_transfer_line_gain_follows_the_weights():
 
 
 def test_settling_residuals_are_shares_of_each_step():
-    values = {"start": 0.0, "leave_dn_ns": 0.2, "leave_up_ns": 0.4, "buffer_ns": 0.4, "window_ns": 1.2}
+    values = {"start": 0.0, "leave_dn_ns": 0.2, "leave_up_ns": 0.4, "cell_dn_ns": 0.0, "cell_up_ns": 0.0,
+              "buffer_ns": 0.4, "window_ns": 1.2}
     level = 0.0
     for k in range(8, -1, -1):
         step = (-1) ** k * 2.0 ** k * STEP
@@ -181,17 +182,27 @@ def test_settling_residuals_are_shares_of_each_step():
     assert model.settling(values)["leave_ns"] == 0.5
 
 
+def test_settling_times_start_at_the_driver_control():
+    values = {"start": 0.0, "leave_dn_ns": 0.5, "leave_up_ns": 0.45, "cell_dn_ns": 0.15, "cell_up_ns": 0.05,
+              "buffer_ns": 0.4, "window_ns": 1.2}
+    for k in range(9):
+        values[f"end{k}"], values[f"fast{k}"] = 2.0 * (k + 1), 2.0 * (k + 1) - 0.01
+    found = model.settling(values)
+    assert found["leave_ns"] == pytest.approx(0.4)
+    assert found["settle_ns"] == pytest.approx(1.55)
+
+
 def test_decision_time_constant_from_two_decisions():
     values = {"decision_half_ns": 0.5, "decision_micro_ns": 0.5 + 0.02 * math.log(800), "decision_large_ns": 0.35,
               "start_fast_ns": 0.8, "period_fast_ns": 3.8, "high_fast_ns": 1.9, "reset_ns": 0.3,
-              "wait_fast_ns": 1.0, "cell_ns": 0.05}
-    found = model.timing(values, 0.9)
+              "wait_fast_ns": 1.0}
+    found = model.timing(values, 0.95)
     assert found["regeneration_ns"] == pytest.approx(0.02)
     assert found["path_ns"] == pytest.approx(0.95)
     with pytest.raises(ValueError):
-        model.timing(values | {"decision_micro_ns": 0.45}, 0.9)
+        model.timing(values | {"decision_micro_ns": 0.45}, 0.95)
     with pytest.raises(ValueError):
-        model.timing(values | {"decision_large_ns": 0.6}, 0.9)
+        model.timing(values | {"decision_large_ns": 0.6}, 0.95)
 
 
 def test_a_parameter_file_needs_every_key(tmp_path):
@@ -241,3 +252,47 @@ def test_a_deck_with_an_error_fails(tmp_path):
     assert values["level"] == 0.5
     with pytest.raises(RuntimeError):
         model.simulate("good", "* good\nv1 a 0 1\nr1 a 0 1k\n.op\n.end\n", tmp_path, ["level"])
+
+
+KIT_TEXT = """* kit
+.subckt sky130_fd_sc_hd__and2_0 A B VGND VNB VPB VPWR X
+.ends
+.subckt sky130_fd_sc_hd__buf_1 A VGND VNB VPB VPWR X
+X0 VGND A X VNB sky130_fd_pr__nfet_01v8 w=520000u l=150000u
+.ends
+.subckt sky130_fd_sc_hd__buf_2 A VGND VNB VPB VPWR X
+X0 VGND A X VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u
+.ends
+"""
+
+
+def kit_root(tmp_path, text=KIT_TEXT):
+    library = tmp_path / "pdk" / model.KIT_LIBRARY
+    library.parent.mkdir(parents=True)
+    library.write_text(text)
+    return tmp_path / "pdk"
+
+
+def test_a_netlist_without_kit_buffers_gets_them_from_the_kit(tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", str(kit_root(tmp_path)))
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt binas_ring a b\n.ends\n")
+    text = model.with_kit_cells(netlist, tmp_path).read_text()
+    assert ".subckt binas_ring" in text
+    assert ".subckt sky130_fd_sc_hd__buf_1" in text and ".subckt sky130_fd_sc_hd__buf_2" in text
+    assert "and2_0" not in text and text.count(".ends") == 3
+
+
+def test_a_netlist_with_kit_buffers_is_kept(tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "none"))
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(KIT_TEXT)
+    assert model.with_kit_cells(netlist, tmp_path) == netlist
+
+
+def test_a_kit_without_the_buffers_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", str(kit_root(tmp_path, KIT_TEXT.split(".subckt sky130_fd_sc_hd__buf_2")[0])))
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt binas_ring a b\n.ends\n")
+    with pytest.raises(ValueError, match="buf_2"):
+        model.with_kit_cells(netlist, tmp_path)

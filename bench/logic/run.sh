@@ -79,8 +79,8 @@ block_parameters "$SIGNOFF_HEADER" "$SIGNOFF_LOGIC_NS" "$SIGNOFF_TEMP" "$work"
 params=(+binas_params=$work/model.params +seed=${SIGNOFF_SEED:-1})
 
 # Leave the logic's own delay to the routed netlist
-# The model's path to the drivers holds logic_ns for the zero-delay RTL, and the routed
-# netlist brings its own delay in its place, so each corner's path drops that corner's logic_ns.
+# The model's path to the drivers is the routed arrival from ready to the driver control for the
+# zero-delay RTL, and the routed netlist brings that whole path itself, so its runs take none.
 for corner in ss_cold ff_hot; do
     mkdir -p "$work/$corner"
     python3 bench/logic/corner_header.py "$SIGNOFF_HEADER" "$corner" "$work/$corner/header.spice" > "$work/$corner.corner"
@@ -89,11 +89,10 @@ for corner in ss_cold ff_hot; do
     head -1 "$work/$corner.corner"
     echo "logic: simulating the blocks for the model's parameters at $corner"
     block_parameters "$work/$corner/header.spice" "$logic" "$temp" "$work/$corner"
+    grep -q '^path_ns ' "$work/$corner/model.params" || { echo "logic: $work/$corner/model.params has no path_ns"; exit 1; }
     grep -v '^path_ns ' "$work/$corner/model.params" > "$work/$corner/routed.params"
-    awk -v logic="$logic" '$1 == "path_ns" { printf "path_ns = %.6g\n", $3 - logic; found = 1 }
-        END { exit !found }' "$work/$corner/model.params" >> "$work/$corner/routed.params" \
-        || { echo "logic: $work/$corner/model.params has no path_ns"; exit 1; }
-    echo "logic: $corner takes path_ns = $(sed -n 's/^path_ns = //p' "$work/$corner/routed.params") ns without its logic_ns of $logic ns"
+    echo "path_ns = 0" >> "$work/$corner/routed.params"
+    echo "logic: $corner leaves path_ns of $(sed -n 's/^path_ns = //p' "$work/$corner/model.params") ns to the routed netlist"
 done
 
 # Take EN's window around CLK's fall from the constraints

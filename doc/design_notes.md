@@ -743,3 +743,39 @@ fall into D0's flip-flop to -0.037 ns, although ready stays high for at least 2.
 high phase is now a bound of each corner in flow/run.sh (1.8, 1.3 and 0.85 ns at ss_cold, tt and
 ff_hot, below the capture bench's 2.06, 1.45 and 0.92 ns), and `make flow` gave setup slack of
 0.057 ns and hold slack of 0.131 ns with it.
+
+## Routed delays in the converter
+
+**The clears reached no output in the delays script.** The first version of flow/delays.tcl found
+no path from track or EN to the falls of up, dn, stop, last and DONE. OpenSTA skips the reset pins'
+arcs of the flip-flops unless `sta_preset_clear_arcs_enabled` is set, and the constraints declare
+those paths false. The script now sets the variable and lifts that exception in its own session.
+
+**DONE had no arrival as data.** The constraints define a clock on the DONE port for the DATA
+setup check, so every path into it ends as a clock source and the search returned none. The delays
+session removes a clock defined on an output port before it times the ports.
+
+**The ready launch took EN's paths as well.** Paths launched by the ready clock include those from
+track and EN, whose input delays are given against ready, and the first DONE arrival came out as
+EN's 1.73 ns. A path from ready now counts only when it starts at a flip-flop, and a path from an
+input port has that port's input delay taken off.
+
+**The converter's operating point failed once its outputs followed the supply.** A first wrapper
+drove each output through a behavioural source of v(vdd) times the bridge's 0-to-1 level, so the
+controls would follow the supply ripple as the kit buffers did. At tt the operating point then
+failed gmin and source stepping, and the transient start had not finished after 19 CPU minutes of
+the staircase (the earlier wrapper solved it by gmin stepping in seconds, run on the same deck cut
+to one conversion). The dac_bridge now drives each output to the nominal supply itself, and the
+operating point solves directly. The driver controls therefore no longer move with the ripple on
+VDD.
+
+**The logic delay rose with the bridge's threshold.** With the adc_bridge switching at 45 and
+55 % of the supply, the staircase at tt gave logic_delay_high 1.098 against its 1.1, because ready
+at the logic's pin, loaded by the routed block's 56 fF, takes about 0.07 ns to climb from 50 to
+55 %. The routed arrivals count from the 50 % point, so both thresholds now sit there. The
+staircase at ss_cold then gave ratios of 1.002 to 1.065, where it had given 1.025 to 1.078.
+
+**The model agreement lost its kit buffers.** Once the converter held no kit cell, signoff's
+netlist of a sine64 run held none either, and the model's timing deck, which shapes its stimuli
+with buf_1 and buf_2, stopped on an unknown subcircuit. The model now adds the two buffers from the
+kit's standard-cell netlist when the run's own netlist lacks them.
