@@ -32,14 +32,20 @@ vmeter2 vdd vdd2 0
 xpos inp1 inn1 ring_clk outp1 outn1 ready1 vdd1 vss binas_comparator
 xneg inp2 inn2 ring_clk outp2 outn2 ready2 vdd2 vss binas_comparator
 
-* Load each output with a kit input cell
-xlp1 outp1 vss vss vdd vdd lp1 sky130_fd_sc_hd__buf_1
-xln1 outn1 vss vss vdd vdd ln1 sky130_fd_sc_hd__buf_1
-xlr1 ready1 vss vss vdd vdd lr1 sky130_fd_sc_hd__buf_1
+* Load each output with the routed logic's input net at the nearest sign-off corner
+* The logic has no input cells, so outp, outn and ready carry its pins and route directly.
+.include ../build/flow/routed_delays.spice
+.func routed(ss, tt, ff) {logic_ns > 1.35 ? ss : (logic_ns < 0.75 ? ff : tt)}
+.param load_outp={routed(routed_ss_cold_outp_load, routed_tt_outp_load, routed_ff_hot_outp_load)}
+.param load_outn={routed(routed_ss_cold_outn_load, routed_tt_outn_load, routed_ff_hot_outn_load)}
+.param load_ready={routed(routed_ss_cold_ready_load, routed_tt_ready_load, routed_ff_hot_ready_load)}
+clp1 outp1 vss {load_outp}
+cln1 outn1 vss {load_outn}
+clr1 ready1 vss {load_ready}
 cready1 ready1 vss 8f  $ estimate, the ring and clock block inputs with their route
-xlp2 outp2 vss vss vdd vdd lp2 sky130_fd_sc_hd__buf_1
-xln2 outn2 vss vss vdd vdd ln2 sky130_fd_sc_hd__buf_1
-xlr2 ready2 vss vss vdd vdd lr2 sky130_fd_sc_hd__buf_1
+clp2 outp2 vss {load_outp}
+cln2 outn2 vss {load_outn}
+clr2 ready2 vss {load_ready}
 cready2 ready2 vss 8f  $ estimate, the ring and clock block inputs with their route
 cwire_clk ring_clk vss 10f  $ estimate, clock route from the ring
 
@@ -60,12 +66,12 @@ xcp4 inp4 vss sky130_fd_pr__cap_mim_m3_1 w=18.3 l=18.3
 xcn4 inn4 vss sky130_fd_pr__cap_mim_m3_1 w=18.3 l=18.3
 xzero inp3 inn3 ring_clk_long outp3 outn3 ready3 vdd vss binas_comparator
 xmicro inp4 inn4 ring_clk_long outp4 outn4 ready4 vdd vss binas_comparator
-xlp3 outp3 vss vss vdd vdd lp3 sky130_fd_sc_hd__buf_1
-xln3 outn3 vss vss vdd vdd ln3 sky130_fd_sc_hd__buf_1
-xlr3 ready3 vss vss vdd vdd lr3 sky130_fd_sc_hd__buf_1
-xlp4 outp4 vss vss vdd vdd lp4 sky130_fd_sc_hd__buf_1
-xln4 outn4 vss vss vdd vdd ln4 sky130_fd_sc_hd__buf_1
-xlr4 ready4 vss vss vdd vdd lr4 sky130_fd_sc_hd__buf_1
+clp3 outp3 vss {load_outp}
+cln3 outn3 vss {load_outn}
+clr3 ready3 vss {load_ready}
+clp4 outp4 vss {load_outp}
+cln4 outn4 vss {load_outn}
+clr4 ready4 vss {load_ready}
 
 .tran 5p 23n
 .save v(ring_clk) v(outp1) v(outn1) v(ready1) v(outp2) v(outn2) v(ready2) v(vdd1) v(vdd2) i(vmeter1) i(vmeter2)

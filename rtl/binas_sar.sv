@@ -25,6 +25,21 @@ module binas_sar (
     logic       done_early;
     logic       done_late;
     logic       loaded;
+    logic       decision_p;
+    logic       decision_n;
+
+    // Take the decisions through one kit buffer each
+    // outp and outn fan out to eleven flip-flops, which the comparator's output stage cannot drive
+    // ahead of ready, so the comparator sees one buffer pin and the buffer drives the rest.
+    binas_input_buffer buffer_p (
+        .a (outp),
+        .x (decision_p)
+    );
+
+    binas_input_buffer buffer_n (
+        .a (outn),
+        .x (decision_n)
+    );
 
     // Clear the conversion on track or disable
     assign clear_n = en & ~track;
@@ -60,8 +75,8 @@ module binas_sar (
                 decided_p <= 1'b0;
                 decided_n <= 1'b0;
             end else begin
-                decided_p <= outp;
-                decided_n <= outn;
+                decided_p <= decision_p;
+                decided_n <= decision_n;
             end
 
         assign bit_p[k] = decided_p;
@@ -100,7 +115,7 @@ module binas_sar (
             data   <= 10'd0;
             loaded <= 1'b0;
         end else begin
-            data   <= {bit_p[9:1], outp};
+            data   <= {bit_p[9:1], decision_p};
             loaded <= 1'b1;
         end
 
@@ -122,6 +137,23 @@ module binas_sar (
         .loaded (loaded),
         .done   (done)
     );
+
+endmodule
+
+// Buffer of one comparator output
+module binas_input_buffer (
+    input  logic a,
+    output logic x
+);
+
+`ifdef SYNTHESIS
+    sky130_fd_sc_hd__buf_4 kit_buffer (
+        .A (a),
+        .X (x)
+    );
+`else
+    assign x = a;
+`endif
 
 endmodule
 
