@@ -4,7 +4,7 @@ current_design binas_sar
 
 # Take the bounds of the session's corner
 # Every session, in the flow and in the re-timing, loads one corner and sets both.
-foreach name {LOGIC_NS FIRST_READY_NS READY_HIGH_NS} {
+foreach name {LOGIC_NS FIRST_READY_NS READY_HIGH_NS DECISION_LEAD_NS} {
     if {![info exists ::env($name)]} {
         error "binas_sar.sdc: $name is unset"
     }
@@ -12,6 +12,7 @@ foreach name {LOGIC_NS FIRST_READY_NS READY_HIGH_NS} {
 set logic_ns $::env(LOGIC_NS)
 set first_ready_ns $::env(FIRST_READY_NS)
 set ready_high_ns $::env(READY_HIGH_NS)
+set decision_lead_ns $::env(DECISION_LEAD_NS)
 set setup_ns 0.2
 set en_window_ns 2.0
 
@@ -46,10 +47,10 @@ set_input_transition 0.15 [get_ports {track en outp outn}]
 source $::env(BINAS_LOADS)
 
 # Decisions arrive with ready
-# The comparator raises outp or outn 0.07 ns or more ahead of ready (its bench, ff_hot) and
+# The comparator raises outp or outn decision_lead_ns or more ahead of ready (its bench) and
 # lowers them with ready, so a bit is captured on the edge that announced it, and the falls are
 # timed from ready's fall.
-set_input_delay -clock ready -rise -0.07 [get_ports {outp outn}]
+set_input_delay -clock ready -rise [expr {-$decision_lead_ns}] [get_ports {outp outn}]
 set_input_delay -clock ready -clock_fall -fall 0 -add_delay [get_ports {outp outn}]
 set_multicycle_path -setup 0 -rise_from [get_ports {outp outn}]
 

@@ -9,7 +9,7 @@ set corners {
 
 # Take each corner's bounds from flow/run.sh
 foreach corner [dict keys $corners] {
-    foreach name {LOGIC_NS FIRST_READY_NS READY_HIGH_NS} {
+    foreach name {LOGIC_NS FIRST_READY_NS READY_HIGH_NS DECISION_LEAD_NS} {
         if {![info exists ::env(${name}_$corner)]} {
             puts "delays: ${name}_$corner is unset; flow/run.sh runs this script"
             exit 1
@@ -125,7 +125,7 @@ foreach port $::inputs {
     dict set loads $port $load
 }
 
-foreach name {LOGIC_NS FIRST_READY_NS READY_HIGH_NS} {
+foreach name {LOGIC_NS FIRST_READY_NS READY_HIGH_NS DECISION_LEAD_NS} {
     set ::env($name) $::env(${name}_$corner)
 }
 read_sdc $::env(BINAS_ROOT)/flow/binas_sar.sdc

@@ -7,14 +7,18 @@ work=${FLOW_WORK:-$root/build/flow}
 export BINAS_LOADS=${BINAS_LOADS:-$root/flow/loads.tcl}
 kit_lib=$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib
 
-# Corners: Liberty, logic_ns, the earliest first ready after track falls and ready's shortest high
+# Corners: Liberty, logic_ns, the earliest first ready after track falls, ready's shortest high and
+# the decisions' lead on ready
 # The first ready comes with the ring's first edge and the fastest decision (model_timing deck:
 # 1.61, 0.99 and 0.78 ns after track at ss_cold, tt and ff_hot), taken about 10 % lower. Ready's
-# high phase is at least 2.06, 1.45 and 0.92 ns (capture bench), also taken lower.
+# high phase is at least 2.06, 1.45 and 0.92 ns (capture bench), also taken lower. outp and outn
+# rise at least 0.157, 0.114 and 0.088 ns ahead of ready with the routed logic's loads (comparator
+# bench), taken lower too.
 declare -A liberty=([ss_cold]=sky130_fd_sc_hd__ss_n40C_1v60.lib [tt]=sky130_fd_sc_hd__tt_025C_1v80.lib [ff_hot]=sky130_fd_sc_hd__ff_100C_1v95.lib)
 declare -A logic_ns=([ss_cold]=1.8 [tt]=0.9 [ff_hot]=0.6)
 declare -A first_ready_ns=([ss_cold]=1.45 [tt]=0.9 [ff_hot]=0.7)
 declare -A ready_high_ns=([ss_cold]=1.8 [tt]=1.3 [ff_hot]=0.85)
+declare -A decision_lead_ns=([ss_cold]=0.14 [tt]=0.1 [ff_hot]=0.07)
 corners="ss_cold tt ff_hot"
 
 # Run the stock flow with one corner loaded
@@ -24,7 +28,7 @@ flow_make() {
     local corner=$1
     shift
     env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL LOGIC_NS=${logic_ns[$corner]} FIRST_READY_NS=${first_ready_ns[$corner]} \
-        READY_HIGH_NS=${ready_high_ns[$corner]} make -C "$FLOW_HOME" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" BINAS_ROOT="$root" \
+        READY_HIGH_NS=${ready_high_ns[$corner]} DECISION_LEAD_NS=${decision_lead_ns[$corner]} make -C "$FLOW_HOME" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" BINAS_ROOT="$root" \
         BINAS_CORNER="$corner" BINAS_LIB="$kit_lib/${liberty[$corner]}" "$@"
 }
 
@@ -57,7 +61,7 @@ done
 for corner in $corners; do
     echo "flow: timing $corner"
     CORNER=$corner LIBERTY=$kit_lib/${liberty[$corner]} LOGIC_NS=${logic_ns[$corner]} FIRST_READY_NS=${first_ready_ns[$corner]} \
-        READY_HIGH_NS=${ready_high_ns[$corner]} \
+        READY_HIGH_NS=${ready_high_ns[$corner]} DECISION_LEAD_NS=${decision_lead_ns[$corner]} \
         RESULTS=$results REPORT="$work/$corner" BINAS_ROOT="$root" \
         openroad -no_init -no_splash -threads 2 -exit flow/report.tcl \
         > "$work/$corner.log" 2>&1 || { tail -20 "$work/$corner.log"; echo "flow: timing at $corner failed"; exit 1; }
@@ -67,7 +71,7 @@ done
 # The delays script times each corner in its own session, with that corner's bounds.
 for corner in $corners; do
     export "LOGIC_NS_$corner=${logic_ns[$corner]}" "FIRST_READY_NS_$corner=${first_ready_ns[$corner]}" \
-        "READY_HIGH_NS_$corner=${ready_high_ns[$corner]}"
+        "READY_HIGH_NS_$corner=${ready_high_ns[$corner]}" "DECISION_LEAD_NS_$corner=${decision_lead_ns[$corner]}"
 done
 RESULTS=$results DELAYS="$work/routed_delays.spice" BINAS_ROOT="$root" openroad -no_init -no_splash -exit flow/delays.tcl \
     || { echo "flow: the routed delays failed"; exit 1; }
