@@ -191,7 +191,10 @@ plots:
 test: model
 	$(PYTHON) -m pytest -q tests
 
-check: all test
+# Build the four parts side by side, then test and sign off
+check:
+	$(MAKE) -j4 all
+	$(MAKE) test
 	signoff run signoff/binas.toml
 	signoff run $(CDAC)
 
