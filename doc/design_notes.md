@@ -779,3 +779,27 @@ staircase at ss_cold then gave ratios of 1.002 to 1.065, where it had given 1.02
 netlist of a sine64 run held none either, and the model's timing deck, which shapes its stimuli
 with buf_1 and buf_2, stopped on an unknown subcircuit. The model now adds the two buffers from the
 kit's standard-cell netlist when the run's own netlist lacks them.
+
+## Routed logic in the converter
+
+**The delays script stopped on the new constraints.** Once the logic's constraints took the first
+ready's time and ready's high phase per corner, flow/delays.tcl set only LOGIC_NS and the
+constraints stopped, and it required the clock on ready to rise at 0 where it now rises
+first_ready_ns after track falls. flow/run.sh now hands each corner's bounds to the script, and the
+script measures every arrival from that clock's own rising edge.
+
+**Ready's load was counted twice.** The delays file gave ready 74 fF at tt, which held the 11.7 fF
+of the ring, the clock block and their route that the constraints add outside the block, and the
+converter's netlist holds those itself. The script now takes each input's load before it reads
+the constraints: 62.7 fF at tt.
+
+**The decisions lagged ready with the routed loads.** Loaded with the routed logic's input nets
+(38 to 42 fF on outp and outn, 55 to 65 fF on ready) in place of a kit input cell, the comparator
+bench read a wrong decision at every corner (comparator_decisions 0 of 2 at ss_cold) and outp
+crossed half the supply 4 ps after ready at ff_hot. The output stage was sized for one kit input
+and 5 fF, and outp fans out to eleven flip-flops in the routed block. The logic now takes outp and
+outn through one kit buf_4 each (kept from the flow's repair), so the comparator sees 13 fF. The
+bench then gives 0.157, 0.114 and 0.088 ns from outp to ready at ss_cold, tt and ff_hot, and the
+constraints take 0.14, 0.1 and 0.07 ns of that lead per corner (one lead of 0.07 ns left the
+ss_cold capture of outp through the buffer at -0.006 ns). `make logic` on this tree: setup slack
+0.0155 ns, hold slack 0.111 ns, ready slack 0.046 ns (ff_hot), failures = 0.

@@ -51,9 +51,9 @@ until a delayed copy of ready (design review R12), so the falling edge comes wai
 ready and the conversion stretches by the difference. The logic captures the bit on ready as
 always, and its plate moves, but the next bit has less time to settle.
 
-The logic's up and dn outputs move a bit's plates path_ns after ready (the kit input cell and
-logic_ns). Each plate holds for leave_ns, while the kit buffer and the break before make act, and
-then settles exponentially, so that the share residual_k of its step remains at settle_ns, the
+The logic's up and dn outputs move a bit's plates path_ns after ready, the routed logic's slowest
+arrival from ready at its pin to a driver control at the run's corner (flow/delays.tcl). Each
+plate holds for leave_ns, while the driver's break before make acts, and then settles exponentially, so that the share residual_k of its step remains at settle_ns, the
 instant at which the settling bench reads it. A decision that comes so late that the plates of
 the bit before it have not moved corrupts the next bit, as in the circuit.
 
@@ -80,7 +80,7 @@ range each stop the simulation with a message.
 | start_fast_ns, period_fast_ns, high_fast_ns | ns | 1.0, 3.8, 1.9 | model_timing deck, CLK through binas_clock to the ring |
 | wait_fast_ns | ns | 0.8 | model_timing deck, a ring whose ready comes late |
 | reset_ns | ns | 0.2 | model_timing deck, ring falling edge to ready falling |
-| path_ns | ns | 1.1 | model_timing deck's kit input cell, plus logic_ns of the corner |
+| path_ns | ns | 1.1 | routed arrival from ready to the slowest up or dn rise, from the delays file that the flow writes |
 | leave_ns, settle_ns | ns | 0.4, 1.6 | model_settling deck |
 | residual0 .. residual8 | share of the step | 0 | model_settling deck |
 | start_slow_ns, period_slow_ns, high_slow_ns, wait_slow_ns | ns | 2, 25, 12.5, 5 | not measured (the bench runs fast mode) |
