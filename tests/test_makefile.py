@@ -10,8 +10,8 @@ ROOT = Path(__file__).resolve().parent.parent
 
 
 def dry_run(target, **variables):
-    """make -n TARGET with these variables, in the project's root."""
-    environment = dict(os.environ)
+    """make -n TARGET with these variables, in the project's root, outside any make that runs the tests."""
+    environment = {name: value for name, value in os.environ.items() if name not in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL")}
     environment.update(variables)
     return subprocess.run(["make", "-n", target], cwd=ROOT, env=environment, capture_output=True, text=True)
 
