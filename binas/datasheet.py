@@ -189,7 +189,7 @@ PINS = """\
 | VCM | reference input | 0.8 V | Bottom-plate level while tracking, decoupled on chip |
 | VINP, VINN | analog input | 0.4 to 1.2 V | Differential input, sampled while CLK is high |
 | CLK | input | CMOS | High for 25 ns is the track phase, and its falling edge starts a conversion |
-| EN | input | CMOS | Low resets the logic, stops the ring and parks the drivers at VCM |
+| EN | input | CMOS | Low resets the logic, stops the ring and parks the drivers at VCM; a low pulse of 1 ns or more aborts the conversion under way, and EN must not rise within 2 ns of CLK's fall |
 | SPD | input | CMOS | High selects fast mode (10 MS/s), low selects low-power mode (1 MS/s) |
 | DATA[9:0] | output | CMOS | Offset binary result, 512 just above zero differential input |
 | DONE | output | CMOS | Rises when a conversion completes, after every DATA pin has settled |"""
@@ -284,7 +284,8 @@ def render(label, loaded, pending, doc):
               "- extracted array: the drawn CDAC array as extracted from its layout, with its wiring capacitance, "
               "and every other block as a schematic with estimated wire loads,",
               "- logic as kit transistors: the SAR logic as its mapped gate netlist of sky130_fd_sc_hd cells, "
-              "otherwise the logic is the RTL co-simulated in ngspice,",
+              "otherwise the logic is the RTL co-simulated in ngspice, each output delayed by the routed "
+              "logic's own arrival at the run's corner,",
               "- schematic: the block's schematic with estimated wire loads,",
               "- model: the real-number model, with its parameters from block simulations at the same corner,",
               "- RTL and routed netlist: the logic's own bench and its OpenROAD flow.", "",

@@ -162,8 +162,8 @@ make check
 | `make cdac-gds` | draws the CDAC array, build/gds/binas_cdac.gds |
 | `make drc`, `make lvs`, `make pex` | the array's design-rule check, layout-versus-schematic match and extraction |
 | `make cdac-png` | the picture of the array below |
-| `make logic` | the Icarus reset test and the logic bench on the RTL and on the routed netlist at ss_cold and ff_hot, then the flow bench, both through `signoff sim`; it exits non-zero when a row is missed |
-| `make flow` | the SAR logic through the stock OpenROAD flow, timed at ss_cold and ff_hot |
+| `make logic` | the Icarus reset test and the logic bench on the RTL and on the routed netlist at ss_cold and ff_hot (each with the model of its own corner), then the flow bench, both through `signoff sim`; it exits non-zero when a row is missed |
+| `make flow` | the SAR logic through the stock OpenROAD flow, repaired at ss_cold and timed at ss_cold, tt and ff_hot, and the routed arrival at every port and corner for the converter benches (build/flow/routed_delays.spice) |
 | `make flow-loads` | remakes flow/loads.tcl, the output loads of the logic, from the schematics at tt |
 | `make datasheet`, `make plots` | the datasheet and its plots from a sign-off run (below) |
 
@@ -202,7 +202,7 @@ after the converter's.
 | VREFP, VREFN, VCM | reference input | 1.2, 0.4, 0.8 V | |
 | VINP, VINN | analog input | 0.4 to 1.2 V | |
 | CLK | input | CMOS | High for 25 ns is the track phase; its falling edge starts a conversion |
-| EN | input | CMOS | 0 resets the logic, stops the ring and parks the drivers at VCM |
+| EN | input | CMOS | 0 resets the logic, stops the ring and parks the drivers at VCM; a low pulse of 1 ns or more aborts the conversion under way, and EN must not rise within 2 ns of CLK's fall |
 | SPD | input | CMOS | 1 is fast mode (10 MS/s), 0 is low-power mode (1 MS/s) |
 | DATA[9:0] | output | CMOS | Offset binary, 512 just above zero differential input |
 | DONE | output | CMOS | Rises when a conversion completes, after every DATA pin has settled |
