@@ -313,7 +313,9 @@ in the pending list.
      - serious
      - The comparator's ready stage was widened (P 12 um, N 6 um) to drive the eleven clock gates
        directly, and the constraints drive ready as inv_12 rising and inv_8 falling with the
-       ring and clock block on the net. tt is timed beside ss_cold and ff_hot.
+       ring and clock block on the net. outp and outn reach the eleven flip-flops through one kit
+       buf_4 each inside the block, with their lead on ready taken per corner from the comparator
+       bench. tt is timed beside ss_cold and ff_hot.
      - flow bench, row ready_slack at ss_cold, tt and ff_hot; comparator bench rows at every
        corner.
    * - R29
