@@ -803,3 +803,10 @@ bench then gives 0.157, 0.114 and 0.088 ns from outp to ready at ss_cold, tt and
 constraints take 0.14, 0.1 and 0.07 ns of that lead per corner (one lead of 0.07 ns left the
 ss_cold capture of outp through the buffer at -0.006 ns). `make logic` on this tree: setup slack
 0.0155 ns, hold slack 0.111 ns, ready slack 0.046 ns (ff_hot), failures = 0.
+
+**The whole CI now takes 37 minutes.** The clean-clone CI run of commit 47929b9 took 2204 s on
+eight cores (spec 1516 s, faults 605 s), against 3075 s for commit f16078f. Most of the gain comes
+from the co-simulated view, which lost its 36 kit input, output and delay cells (214 of the
+converter's 732 MOSFETs): the fast-mode staircase took 3.3 minutes a corner against 5.7 to 7, and
+sine64 at tt 12 minutes against 22, with up to eight runs at once. The longest fault is
+swapped_msb_plates, whose broken conversions take the staircase 10 minutes.
