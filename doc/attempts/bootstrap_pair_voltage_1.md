@@ -14,11 +14,13 @@ charge that fills the switch gate causes as it returns through the reset device.
 `signoff sim signoff/binas.toml bootstrap` on the schematic, run in an earlier build of the
 project (design notes, Bootstrap switch; the run's folders were not kept).
 
-| Corner | vpair_max_v | Ron, worst |
-|---|---|---|
-| tt | 1.860 V | |
-| ss_cold | 1.946 V | 114 ohm |
-| ff_hot | 2.033 V | |
+| Corner | vpair_max_v |
+|---|---|
+| tt | 1.860 V |
+| ss_cold | 1.946 V |
+| ff_hot | 2.033 V |
+
+The switch's on-resistance at its worst corner was 114 ohm (the design notes do not name that corner).
 
 The bottom-plate dip halved to -25 mV and the pgate overshoot from track fell by a third, but the
 row stayed unmet at ff_hot.

@@ -11,11 +11,13 @@ added. The aim was to take the delay node's overshoot above VDD off the devices 
 `signoff sim signoff/binas.toml bootstrap` on the schematic, run in an earlier build of the
 project (design notes, Bootstrap switch; the run's folders were not kept).
 
-| Corner | vpair_max_v | Ron, worst |
-|---|---|---|
-| tt | 1.847 V | |
-| ss_cold | 1.935 V | 116 ohm |
-| ff_hot | 2.023 V | |
+| Corner | vpair_max_v |
+|---|---|
+| tt | 1.847 V |
+| ss_cold | 1.935 V |
+| ff_hot | 2.023 V |
+
+The switch's on-resistance at its worst corner was 116 ohm (the design notes do not name that corner).
 
 The delay node's overshoot fell from 45 to 16 mV and the local decap held VDD within 5 mV, but the
 switch gate still dipped to -28 mV and the row stayed unmet at ff_hot.
