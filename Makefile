@@ -91,8 +91,12 @@ gates: build/logic/binas_logic_gates.spice
 build/logic/binas_routed.json: build/flow/ff_hot.sdf synth/routed_json.tcl
 	LIBERTY=$(LIBERTY) ROUTED=$(ROUTED) JSON=$@ TMPDIR=/tmp yosys -q -l build/logic/routed.log -c synth/routed_json.tcl
 
-build/logic/binas_logic_gates.spice: build/logic/binas_routed.json scripts/logic_spice.py
-	$(PYTHON) scripts/logic_spice.py $< $@
+# Each kit cell as Magic extracts it from the kit's layout, and each routed net's extracted wiring
+build/logic/kit_cells.spice: build/logic/binas_routed.json scripts/kit_cells.py
+	$(PYTHON) scripts/kit_cells.py $< $@
+
+build/logic/binas_logic_gates.spice: build/logic/binas_routed.json build/logic/kit_cells.spice scripts/logic_spice.py
+	$(PYTHON) scripts/logic_spice.py $< build/flow/results/sky130hd/binas_sar/base/6_final.spef $@
 
 # Logic bench and reset test, then the flow, through signoff so that the model takes this circuit's
 # parameters and a missed row stops make

@@ -1,4 +1,4 @@
-* Binas late-decision capture, logic as kit transistors
+* Binas late-decision capture, logic as extracted kit cells
 
 * Set fast mode for the fixture clock, since no row sets spd here
 .param spd=1

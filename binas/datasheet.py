@@ -283,7 +283,9 @@ def render(label, loaded, pending, doc):
               "The source of each figure is one of these:", "",
               "- extracted array: the drawn CDAC array as extracted from its layout, with its wiring capacitance, "
               "and every other block as a schematic with estimated wire loads,",
-              "- logic as kit transistors: the SAR logic as its mapped gate netlist of sky130_fd_sc_hd cells, "
+              "- logic as extracted kit cells: the routed SAR logic as its sky130_fd_sc_hd cells, each as Magic extracts "
+              "it from the kit's layout with its junction areas and wiring, and each routed net with its extracted "
+              "wiring capacitance; "
               "otherwise the logic is the RTL co-simulated in ngspice, each output delayed by the routed "
               "logic's own arrival at the run's corner,",
               "- schematic: the block's schematic with estimated wire loads,",

@@ -21,8 +21,9 @@ WHERE = re.compile(r"^(?P<corner>[a-z][a-z0-9_]*)(?P<rest>(?: spd=[01]| temp=-?\
                    r"(?:, (?P<statistic>3sigma) of (?P<count>\d+) samples)?$")
 
 # The logic's gate view, made by the Makefile's gates target, which a deck includes to run the
-# logic as kit transistors
+# routed logic as its kit cells extracted from the kit's layouts, with the routed wiring
 GATE_VIEW = "build/logic/binas_logic_gates.spice"
+GATE_LABEL = "logic as extracted kit cells"
 
 # Command benches that simulate no netlist of the library
 COMMAND_SOURCES = {"model": "model", "logic": "RTL", "flow": "routed netlist"}
@@ -181,7 +182,7 @@ def bench_source(config, bench):
     drawn = sorted(cell for cell in cells if cell in config.drawn)
     parts = [("extracted array" if cell == "binas_cdac" else f"extracted {cell}") for cell in drawn] or ["schematic"]
     if GATE_VIEW in included:
-        parts.append("logic as kit transistors")
+        parts.append(GATE_LABEL)
     return ", ".join(parts)
 
 
@@ -190,6 +191,10 @@ def check_evidence(config, bench, source, spec_dir):
     folders = sorted((Path(spec_dir) / bench).glob("*/cells.spice"))
     for cells in folders:
         text = cells.read_text(errors="replace")
+        if GATE_LABEL in source:
+            deck = (cells.parent / "run.sp").read_text(errors="replace") if (cells.parent / "run.sp").is_file() else ""
+            if ".subckt binas_hd_" not in deck + text or re.search(r"^x\S*\s.*\ssky130_fd_sc_hd__\w+\s*$", deck + text, re.M | re.I):
+                raise RunError(f"{cells.parent}: the logic is not the extracted kit cells that the configuration gives")
         for cell in config.drawn:
             extracted = f"* {cell}, extracted by" in text
             expected = ("extracted array" if cell == "binas_cdac" else f"extracted {cell}") in source

@@ -1,5 +1,13 @@
 #!/usr/bin/env python3
-"""Binas logic gate netlist to SPICE."""
+"""Binas logic gate netlist to SPICE.
+
+The gate view is the routed netlist as transistors: each kit cell as Magic extracts it from the kit's
+layout (scripts/kit_cells.py), and each routed net loaded with its wiring capacitance from the
+routed block's extraction (the flow's OpenRCX SPEF), lumped to ground. The routed block has no port
+buffers, so the outputs leave the cells that drive them.
+
+Usage: logic_spice.py ROUTED_JSON SPEF TARGET
+"""
 
 import json
 import os
@@ -8,6 +16,7 @@ import sys
 from pathlib import Path
 
 KIT = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+PREFIX = "sky130_fd_sc_hd__"
 SUPPLIES = {"VGND": "vss", "VNB": "vss", "VPWR": "vdd", "VPB": "vdd"}
 INPUTS = ["track", "en", "outp", "outn", "ready"]
 DRIVES = [f"up{i}" for i in range(8, -1, -1)] + [f"dn{i}" for i in range(8, -1, -1)] + ["stop", "last"]
@@ -24,8 +33,24 @@ def kit_ports():
     return ports
 
 
-def core_lines(netlist, ports):
-    """One X line per mapped cell, pins in the kit's order."""
+def spef_loads(text):
+    """Total wiring capacitance of each net of a SPEF file, in fF, by its name in the netlist."""
+    units = re.search(r"^\*C_UNIT\s+(\S+)\s+(\S+)", text, re.M)
+    if not units or units.group(2).upper() not in ("PF", "FF"):
+        sys.exit("logic_spice: the SPEF gives no capacitance unit of PF or FF")
+    scale = float(units.group(1)) * (1000.0 if units.group(2).upper() == "PF" else 1.0)
+    names = dict(re.findall(r"^\*(\d+)\s+(\S+)\s*$", text, re.M))
+    loads = {}
+    for key, value in re.findall(r"^\*D_NET\s+(\S+)\s+(\S+)", text, re.M):
+        name = names[key[1:]] if key.startswith("*") else key
+        loads[name.replace("\\", "")] = float(value) * scale
+    if not loads:
+        sys.exit("logic_spice: the SPEF holds no net")
+    return loads
+
+
+def core_lines(netlist, ports, loads):
+    """One X line per mapped cell, pins in the kit's order, then each net's wiring capacitance."""
     module = netlist["modules"]["binas_sar"]
     names = {}
     for name, net in module["netnames"].items():
@@ -38,7 +63,13 @@ def core_lines(netlist, ports):
     for name, port in module["ports"].items():
         for index, bit in enumerate(port["bits"]):
             base, _, index_text = name.rstrip("]").partition("[")
-            port_nets[bit] = {"data": "d"}.get(base, base) + (index_text or (str(index) if len(port["bits"]) > 1 else ""))
+            pin = {"data": "d"}.get(base, base) + (index_text or (str(index) if len(port["bits"]) > 1 else ""))
+            # An input reaches the core through a named tie; an output is the port itself
+            port_nets[bit] = pin + "_core" if port["direction"] == "input" else pin
+
+    def node(bit):
+        return port_nets[bit] if bit in port_nets else f"n{names.get(bit, bit)}"
+
     lines = []
     for count, (name, cell) in enumerate(sorted(module["cells"].items())):
         kind = cell["type"]
@@ -58,27 +89,47 @@ def core_lines(netlist, ports):
             (bit,) = cell["connections"][pin]
             if not isinstance(bit, int):
                 sys.exit(f"logic_spice: {name} pin {pin} is tied to constant {bit}")
-            nodes.append(port_nets.get(bit, "") + "_core" if bit in port_nets else f"n{names.get(bit, bit)}")
-        lines.append(f"xg{count} {' '.join(nodes)} {kind}")
+            nodes.append(node(bit))
+        lines.append(f"xg{count} {' '.join(nodes)} binas_hd_{kind[len(PREFIX):]}")
+    # Wiring of the routed nets, each once
+    wired, used = [], set()
+    for name, net in module["netnames"].items():
+        for index, bit in enumerate(net["bits"]):
+            spef = f"{name}[{index + net.get('offset', 0)}]" if len(net["bits"]) > 1 else name
+            if spef in loads and isinstance(bit, int) and bit not in used:
+                used.add(bit)
+                wired.append(spef)
+                lines.append(f"cw{len(wired)} {node(bit)} vss {loads[spef]:.4f}f")
+    unplaced = sorted(set(loads) - set(wired))
+    if unplaced:
+        sys.exit(f"logic_spice: SPEF nets {unplaced} are not nets of the routed netlist")
+    # Every output must leave a cell, or the analog core would see it float
+    driven = {word for line in lines if line.startswith("xg") for word in line.split()[1:-1]}
+    floating = sorted(name for bit, name in port_nets.items() if not name.endswith("_core") and name not in driven)
+    if floating:
+        sys.exit(f"logic_spice: outputs {floating} reach no cell")
     return lines
 
 
 def main():
-    source, target = Path(sys.argv[1]), Path(sys.argv[2])
-    print(f"logic_spice: reading {source}")
-    core = core_lines(json.loads(source.read_text()), kit_ports())
+    source, spef, target = Path(sys.argv[1]), Path(sys.argv[2]), Path(sys.argv[3])
+    print(f"logic_spice: reading {source} and {spef}")
+    loads = spef_loads(spef.read_text())
+    core = core_lines(json.loads(source.read_text()), kit_ports(), loads)
     ports = " ".join(INPUTS + DRIVES + ["done"] + RESULT)
-    text = ["* Binas SAR logic, gate view (generated by scripts/logic_spice.py from the routed netlist; do not edit)",
+    text = ["* Binas SAR logic, gate view (generated by scripts/logic_spice.py from the routed netlist and its",
+            "* extracted wiring; do not edit). The cells are in kit_cells.spice, written by scripts/kit_cells.py.",
+            ".include kit_cells.spice",
             f".subckt binas_logic {ports} vdd vss", "", "* Inputs"]
     # Tie each input to the core node that the benches probe, with no cell between
     # The routed block has no input cells, and a buffer on outp and outn but none on ready made the
     # decisions reach the flip-flops with the clock gates' edge.
     text += [f"vin_{name} {name} {name}_core 0" for name in INPUTS]
-    text += ["", "* Mapped logic"] + core + ["", "* Output buffers"]
-    text += [f"xout_{name} {name}_core vss vss vdd vdd {name} sky130_fd_sc_hd__buf_2" for name in DRIVES + RESULT + ["done"]]
+    text += ["", "* Mapped logic, then the routed wiring"] + core
     text += [".ends"]
     target.write_text("\n".join(text) + "\n")
-    print(f"logic_spice: wrote {len(core)} cells to {target}")
+    cells = sum(line.startswith("xg") for line in core)
+    print(f"logic_spice: wrote {cells} cells and {len(loads)} wired nets, {sum(loads.values()):.1f} fF, to {target}")
 
 
 if __name__ == "__main__":

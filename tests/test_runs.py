@@ -27,8 +27,8 @@ def test_project_sources_follow_the_layout_key_and_the_gate_view():
     sources = {bench: runs.bench_source(config, bench) for bench in config.benches}
     for bench in ("staircase", "sine64", "ripple", "spd_change", "settling"):
         assert sources[bench] == "extracted array"
-    assert sources["power"] == "extracted array, logic as kit transistors"
-    assert sources["capture"] == "schematic, logic as kit transistors"
+    assert sources["power"] == "extracted array, logic as extracted kit cells"
+    assert sources["capture"] == "schematic, logic as extracted kit cells"
     for bench in ("bootstrap", "clock", "comparator", "ring", "decap", "comparator_offset", "comparator_noise"):
         assert sources[bench] == "schematic"
     assert runs.bench_source(config, "model") == "model, weights from the extracted array"
@@ -38,7 +38,7 @@ def test_converter_is_schematic_without_the_layout_key():
     config = runs.load_config("signoff/binas.toml", ROOT)
     config.drawn = {}
     assert runs.bench_source(config, "staircase") == "schematic"
-    assert runs.bench_source(config, "power") == "schematic, logic as kit transistors"
+    assert runs.bench_source(config, "power") == "schematic, logic as extracted kit cells"
 
 
 def test_array_configuration_draws_every_cell():
@@ -72,6 +72,21 @@ def test_run_netlists_must_agree_with_the_configuration(tmp_path):
     cells.write_text("* The cells of bench staircase\n* binas_cdac, extracted by Magic\n.subckt binas_cdac top_p\n.ends\n")
     with pytest.raises(runs.RunError, match="extracted in the run"):
         runs.check_evidence(config, "staircase", "schematic", tmp_path)
+
+
+def test_power_run_must_hold_the_extracted_kit_cells(tmp_path):
+    config = runs.load_config("signoff/binas.toml", ROOT)
+    folder = tmp_path / "power" / "tt_spd_1"
+    folder.mkdir(parents=True)
+    source = "extracted array, logic as extracted kit cells"
+    (folder / "cells.spice").write_text("* The cells of bench power\n* binas_cdac, extracted by Magic\n.subckt binas_cdac top_p\n.ends\n")
+    deck = folder / "run.sp"
+    deck.write_text(".subckt binas_hd_buf_1 A VGND VNB VPB VPWR X\n.ends\n.subckt binas_logic a y vdd vss\n"
+                    "xg0 a vss vss vdd vdd y binas_hd_buf_1\n.ends\n")
+    assert runs.check_evidence(config, "power", source, tmp_path) == 1
+    deck.write_text(".subckt binas_logic a y vdd vss\nxg0 a vss vss vdd vdd y sky130_fd_sc_hd__buf_1\n.ends\n")
+    with pytest.raises(runs.RunError, match="not the extracted kit cells"):
+        runs.check_evidence(config, "power", source, tmp_path)
 
 
 def test_case_run_reads_rows_values_and_states(tmp_path):

@@ -1,0 +1,84 @@
+import json
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "scripts"))
+import kit_cells  # noqa: E402
+import logic_spice  # noqa: E402
+
+CASE = Path(__file__).parent / "cases" / "gate_view"
+KIND = "sky130_fd_sc_hd__buf_1"
+PORTS = {KIND: ["A", "VGND", "VNB", "VPB", "VPWR", "X"]}
+
+
+def kit():
+    return kit_cells.kit_subckts((CASE / "kit.spice").read_text())[KIND]
+
+
+def extracted(old="", new=""):
+    return (CASE / "extracted.spice").read_text().replace(old, new)
+
+
+def test_extracted_cell_takes_the_project_name_and_the_kit_port_order():
+    text = kit_cells.rewrite(KIND, extracted(), kit())
+    assert ".subckt binas_hd_buf_1 A VGND VNB VPB VPWR X" in text
+    assert "ad=0.1092" in text and "C1 X VNB 0.25f" in text
+    assert "2 devices, 2 capacitors, 0.35 fF" in text
+
+
+def test_extracted_cell_with_another_width_fails():
+    with pytest.raises(kit_cells.CellError, match="transistors"):
+        kit_cells.rewrite(KIND, extracted("w=0.64", "w=0.84"), kit())
+
+
+def test_extracted_cell_without_junction_areas_fails():
+    with pytest.raises(kit_cells.CellError, match="junction"):
+        kit_cells.rewrite(KIND, extracted(" ad=0.1092", ""), kit())
+
+
+def test_extracted_cell_without_wiring_fails():
+    with pytest.raises(kit_cells.CellError, match="wiring"):
+        kit_cells.rewrite(KIND, extracted("C0 A X 0.1f\nC1 X VNB 0.25f\n", ""), kit())
+
+
+def test_extracted_cell_with_another_port_fails():
+    with pytest.raises(kit_cells.CellError, match="ports"):
+        kit_cells.rewrite(KIND, extracted("VPWR A X\nX0", "VPWR A Z\nX0"), kit())
+
+
+def test_spef_loads_in_femtofarads_by_net_name():
+    loads = logic_spice.spef_loads((CASE / "routed.spef").read_text())
+    assert loads == pytest.approx({"a": 1.2, "mid": 2.1, "y": 0.5})
+
+
+def test_spef_without_a_capacitance_unit_fails():
+    text = (CASE / "routed.spef").read_text().replace("*C_UNIT 1 PF\n", "")
+    with pytest.raises(SystemExit, match="unit"):
+        logic_spice.spef_loads(text)
+
+
+def gate_lines(netlist=None, loads=None):
+    netlist = netlist or json.loads((CASE / "routed.json").read_text())
+    loads = loads if loads is not None else logic_spice.spef_loads((CASE / "routed.spef").read_text())
+    return logic_spice.core_lines(netlist, PORTS, loads)
+
+
+def test_gate_view_takes_the_extracted_cells_and_wires_every_net():
+    lines = gate_lines()
+    assert "xg0 a_core vss vss vdd vdd nmid binas_hd_buf_1" in lines
+    assert "xg1 nmid vss vss vdd vdd y binas_hd_buf_1" in lines
+    assert sorted(line.split()[1] for line in lines if line.startswith("cw")) == ["a_core", "nmid", "y"]
+
+
+def test_spef_net_missing_from_the_netlist_fails():
+    with pytest.raises(SystemExit, match="not nets"):
+        gate_lines(loads={"a": 1.0, "other": 2.0})
+
+
+def test_output_that_no_cell_drives_fails():
+    netlist = json.loads((CASE / "routed.json").read_text())
+    netlist["modules"]["binas_sar"]["cells"]["u2"]["connections"]["X"] = [5]
+    with pytest.raises(SystemExit, match="reach no cell"):
+        gate_lines(netlist=netlist, loads={})

@@ -810,3 +810,19 @@ from the co-simulated view, which lost its 36 kit input, output and delay cells 
 converter's 732 MOSFETs): the fast-mode staircase took 3.3 minutes a corner against 5.7 to 7, and
 sine64 at tt 12 minutes against 22, with up to eight runs at once. The longest fault is
 swapped_msb_plates, whose broken conversions take the staircase 10 minutes.
+
+## Logic power as extracted
+
+**Fast-mode power read 314.4 uW once the logic's cells were extracted.** The power bench had run
+the logic from the kit's plain cell netlists, which carry no junction areas and no wiring inside
+the cells, and the gate view gave every output a buf_2 that the routed block does not have. The
+gate view is now the routed netlist with each kit cell as Magic extracts it from the kit's layout
+(scripts/kit_cells.py, which checks each cell's transistors against the kit's netlist) and each
+routed net loaded with its wiring from the flow's extraction, 234 fF in all, and without the
+buf_2. `signoff sim signoff/binas.toml power --corner tt --at spd=1` on that view gave 314.4 uW
+against 300 uW, 136.8 uW of it in the logic, where the plain view had given 242.9 and 77.8 uW. A
+copy of the deck with each logic cell on its own supply source put 64 uW in the 32 flip-flops, 38
+uW in the eleven dlclkp_1 clock gates and 23 uW in the seven buf_4. A flip-flop whose D follows a
+decision took 2.4 uW and one whose D holds 0.8 uW: the clock gates idle low, so every flip-flop's
+master latch is open and follows each of the ten decisions of a conversion, and every ready pulse
+clocks all eleven gates' latches.
