@@ -55,9 +55,13 @@ build/model/binas_model_run: $(MODEL_SOURCES)
 build/logic/binas_sar.json: rtl/binas_sar.sv synth/binas_sar.tcl
 	mkdir -p build/logic
 	LIBERTY=$(LIBERTY) OUT=build/logic TMPDIR=/tmp yosys -q -l build/logic/yosys.log -c synth/binas_sar.tcl
-	# A latch and an and2 mapped in place of the kit clock gate would pass the netlist, so count the cells
-	@grep -Eq '^ +11 +[0-9.]+ +sky130_fd_sc_hd__dlclkp_1$$' build/logic/binas_sar.stat \
-		|| (echo "binas_sar.stat: expected 11 sky130_fd_sc_hd__dlclkp_1 cells"; exit 1)
+	# Gates that synthesis mapped on its own in place of the kit's would pass the netlist, so count
+	# the kit instances of the eleven clock gates: nine or2_0 for D8 to D0, and the latch gates of
+	# D9 and of the result
+	@test "$$(grep -Ec '^ +sky130_fd_sc_hd__or2_0 .*\.g_high\.kit_gate ' build/logic/binas_sar_yosys.v)" = 9 \
+		|| (echo "binas_sar_yosys.v: expected 9 clock gates of sky130_fd_sc_hd__or2_0"; exit 1)
+	@test "$$(grep -Ec '^ +sky130_fd_sc_hd__dlclkp_1 .*\.g_low\.kit_gate ' build/logic/binas_sar_yosys.v)" = 2 \
+		|| (echo "binas_sar_yosys.v: expected 2 clock gates of sky130_fd_sc_hd__dlclkp_1"; exit 1)
 
 # Icarus's SDF reader takes a dot in an instance name for a scope, so the netlist for the flow has plain names
 build/logic/binas_sar_hd.v: build/logic/binas_sar.json synth/plain_names.py

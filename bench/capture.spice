@@ -141,15 +141,20 @@ while k le 4
 end
 
 * Shortest high and low of ready, and the setup of each capture, from the first conversion on
-* The decision flip-flops see outp or outn, then the gated copy of ready that clocks them.
+* The decision flip-flops see outp or outn, then the gated copy of ready that clocks them. D9's
+* gate idles low and rises to capture. The gates of D8 to D0 idle high, fall to open their bit and
+* rise to capture, so their sum less eight high levels rises once for each of their captures.
 meas tran t_first when v(clk)=$&half fall=1
 let readies = mean(ready_rise * (tr gt t_first)) * (n - 1)
 let data = v(xlogic.outp_core) + v(xlogic.outn_core)
-let gated = v(xlogic.ng_bit_9__gate_gated) + v(xlogic.ng_bit_8__gate_gated) + v(xlogic.ng_bit_7__gate_gated)
-let gated = gated + v(xlogic.ng_bit_6__gate_gated) + v(xlogic.ng_bit_5__gate_gated) + v(xlogic.ng_bit_4__gate_gated)
-let gated = gated + v(xlogic.ng_bit_3__gate_gated) + v(xlogic.ng_bit_2__gate_gated) + v(xlogic.ng_bit_1__gate_gated)
-let gated = gated + v(xlogic.ng_bit_0__gate_gated)
-let captures = mean((((gated[1,n-1] gt half) - (gated[0,n-2] gt half)) gt 0.5) * (tr gt t_first)) * (n - 1)
+let first = v(xlogic.ng_bit_9__gate_gated)
+let others = v(xlogic.ng_bit_8__gate_gated) + v(xlogic.ng_bit_7__gate_gated) + v(xlogic.ng_bit_6__gate_gated)
+let others = others + v(xlogic.ng_bit_5__gate_gated) + v(xlogic.ng_bit_4__gate_gated) + v(xlogic.ng_bit_3__gate_gated)
+let others = others + v(xlogic.ng_bit_2__gate_gated) + v(xlogic.ng_bit_1__gate_gated) + v(xlogic.ng_bit_0__gate_gated)
+let others = others - 16 * half
+let captures_first = mean((((first[1,n-1] gt half) - (first[0,n-2] gt half)) gt 0.5) * (tr gt t_first)) * (n - 1)
+let captures_others = mean((((others[1,n-1] gt half) - (others[0,n-2] gt half)) gt 0.5) * (tr gt t_first)) * (n - 1)
+let captures = captures_first + captures_others
 let high_min = 1
 let low_min = 1
 let setup_min = 1
@@ -168,10 +173,22 @@ while j le readies
   let last_fall = fall_at
   let j = j + 1
 end
+* Each capture's decision is the rise of outp or outn in the nanosecond before its clock
 let j = 1
-while j le captures
-  meas tran data_at when data=$&half rise=$&j td=$&t_first
-  meas tran clock_at when gated=$&half rise=$&j td=$&t_first
+while j le captures_first
+  meas tran clock_at when first=$&half rise=$&j td=$&t_first
+  let from = clock_at - 1e-9
+  meas tran data_at when data=$&half rise=1 td=$&from
+  if clock_at - data_at lt setup_min
+    let setup_min = clock_at - data_at
+  end
+  let j = j + 1
+end
+let j = 1
+while j le captures_others
+  meas tran clock_at when others=$&half rise=$&j td=$&t_first
+  let from = clock_at - 1e-9
+  meas tran data_at when data=$&half rise=1 td=$&from
   if clock_at - data_at lt setup_min
     let setup_min = clock_at - data_at
   end

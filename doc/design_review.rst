@@ -8,7 +8,9 @@ why none does yet. Rows R1 to R11 come from the first review of the plan. Rows C
 from a second reading of the plan, which was not simulated. Rows R12 to R19
 come from the review of the first build. Row C3 is a fault that the logic bench found, and the
 arming latch that answers it has not had a review of its own. Row C4 is a fault that the model
-agreement found at ff_hot, and its fix has not had a review of its own either.
+agreement found at ff_hot, and its fix has not had a review of its own either. Row C5 is a fault
+that the power bench found once the logic's cells were extracted, and its fix has not had a
+review of its own.
 Rows V1 to V3 come from a review of the first version of the bit-cycle change that answers R12
 and R13, made before that version was built; the review simulated the cases named. Rows V4 to V6
 come from a second review of the revised change, also before it was built; it estimated V5 by
@@ -271,7 +273,8 @@ in the pending list.
      - moderate
      - sky130_fd_sc_hd__dlclkp_1 is instantiated by name under SYNTHESIS, with a behavioural
        model for Verilator.
-     - make gates fails unless build/logic/binas_sar.stat lists ten dlclkp_1 cells.
+     - the synthesis rule fails unless the netlist holds the eleven kit gates by name (row C5
+       made nine of them or2_0).
    * - V4
      - In the second version the fast stop was a pulse from D0's ready only, so once ready fell
        the ring could start again and give an eleventh pulse, most likely at ss_cold with a
@@ -375,3 +378,9 @@ in the pending list.
        long targets print a line a minute, and the README says what make sim runs. The
        datasheet's timing table and per-pin reference current are not built yet.
      - unit tests of the Makefile's checks; the datasheet items stand in the pending list.
+   * - C5
+     - With extracted cells, fast mode took 314.4 uW: idle-low clock gates left every master
+       latch following each decision.
+     - serious
+     - D8 to D0 gates idle high (or2_0); DONE needs the arming flag.
+     - power bench (power_fast); flow gating checks; logic bench.

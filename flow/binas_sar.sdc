@@ -87,10 +87,19 @@ set_output_delay -clock ready 0 [get_ports {stop last}]
 # DATA settled before DONE at the pins
 # Both leave flip-flops on bit 0's strobe, so the margin is a data check of each DATA pin
 # against DONE's rise rather than a clock generated on DONE.
-# DONE rises only when its delayed flag does, and the undelayed flags rose earlier, so those arcs
-# are cut to time the rise through the delay cell. Its fall, through the cut arcs, has no bound.
+# DONE rises only when its delayed flag does, and the undelayed flags and the arming flag rose
+# earlier, so those arcs are cut to time the rise through the delay cell. Its fall, through the
+# cut arcs, has no bound.
 set_disable_timing -from B -to X [get_cells done_gate_kit_and]
 set_disable_timing -from C -to X [get_cells done_gate_kit_and]
+set_disable_timing -from D -to X [get_cells done_gate_kit_and]
 foreach port [get_ports {data[*]}] {
     set_data_check -rise_from [get_ports done] -to $port -setup $setup_ns
 }
+
+# The bits' flip-flops rise on a clock and fall only with the clear
+# Each bit's pair is cleared with the conversion and clocked once, on the ready that announces its
+# decision, so a falling output launched by a clock does not exist, and the clear's falls are timed
+# as recovery and by the routed delays. Without this the search times an enable falling from a
+# falling output against the gate that the enable closes.
+set_false_path -fall_through [get_pins {g_bit_*__decided_*/Q}]

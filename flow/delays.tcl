@@ -64,13 +64,22 @@ if {![info exists ::env(DELAYS_CORNER)]} {
         set part $delays.$corner
         set log $delays.$corner.log
         file delete -force $part
+        file delete -force $log
+        set clears $delays.$corner.clears
+        file delete -force $clears
         set ::env(DELAYS_CORNER) $corner
         set ::env(DELAYS_PART) $part
-        if {[catch {exec $program -no_init -no_splash -exit [info script] >& $log}]} {
-            puts [exec tail -20 $log]
-            puts "delays: timing at $corner failed"
-            exit 1
+        set ::env(DELAYS_CLEARS) $clears
+        # The clears first, in a session of their own (see below), then the rest
+        foreach mode {clears ports} {
+            set ::env(DELAYS_MODE) $mode
+            if {[catch {exec $program -no_init -no_splash -exit [info script] >>& $log}]} {
+                puts [exec tail -20 $log]
+                puts "delays: timing the $mode at $corner failed"
+                exit 1
+            }
         }
+        file delete $clears
         set count [llength [split [string trim [exec cat $part]] "\n"]]
         set expected [expr {[llength $outputs] * 2 + [llength $inputs]}]
         if {$count != $expected} {
@@ -79,7 +88,7 @@ if {![info exists ::env(DELAYS_CORNER)]} {
         }
         lappend parts $corner $part
     }
-    unset ::env(DELAYS_CORNER)
+    unset ::env(DELAYS_CORNER) ::env(DELAYS_MODE) ::env(DELAYS_CLEARS)
 
     # Join the corners into one include
     set temporary $delays.new
@@ -132,9 +141,15 @@ read_sdc $::env(BINAS_ROOT)/flow/binas_sar.sdc
 
 # Open the paths that the constraints leave out
 # The clears reach the outputs through the flip-flops' reset pins, which the search skips by
-# default, and the constraints declare them false.
-set sta_preset_clear_arcs_enabled 1
-unset_path_exceptions -from [get_ports {track en}] -to [all_outputs]
+# default, and the constraints declare them false. With those arcs the search breaks the loops
+# from each bit's flip-flops through its enable to its own clock gate at the flip-flops' clock
+# pins, which cuts the paths from ready, so the clears are timed in a session of their own.
+set mode $::env(DELAYS_MODE)
+if {$mode eq "clears"} {
+    set sta_preset_clear_arcs_enabled 1
+    unset_path_exceptions -from [get_ports {track en}] -to [all_outputs]
+    unset_path_exceptions -fall_through [get_pins {g_bit_*__decided_*/Q}]
+}
 
 # Launch from the clock on ready and the clocks generated from it
 # A clock defined on an output port (DONE) ends every path there, so it is removed to time the
@@ -201,20 +216,48 @@ proc from_clear {port} {
     return $track
 }
 
+# Write the clears' arrivals and transitions for the second session
+if {$mode eq "clears"} {
+    set out [open $::env(DELAYS_CLEARS) w]
+    foreach {base bit} $::outputs {
+        if {$base eq "data"} {
+            continue
+        }
+        set port [port_name $base $bit]
+        set time [from_clear $port]
+        if {$time eq ""} {
+            error "delays.tcl: no path to the fall of $port at $corner"
+        }
+        set slew [sta::time_ui_sta [get_property [get_ports $port] slew_max_fall]]
+        puts $out "$port $time $slew"
+    }
+    close $out
+    exit 0
+}
+set clears {}
+set in [open $::env(DELAYS_CLEARS) r]
+foreach line [split [string trim [read $in]] "\n"] {
+    dict set clears [lindex $line 0] [lrange $line 1 2]
+}
+close $in
+
 # Write the arrivals, transitions and input loads
 set out [open $::env(DELAYS_PART) w]
 foreach {base bit} $::outputs {
     set port [port_name $base $bit]
     foreach edge {rise fall} {
         if {$edge eq "fall" && $base ne "data"} {
-            set time [from_clear $port]
+            if {![dict exists $clears $port]} {
+                error "delays.tcl: the clears session timed no fall of $port at $corner"
+            }
+            lassign [dict get $clears $port] time slew
         } else {
             set time [from_ready $edge $port]
+            if {$time eq ""} {
+                error "delays.tcl: no path to the $edge of $port at $corner"
+            }
+            set slew [sta::time_ui_sta [get_property [get_ports $port] slew_max_$edge]]
         }
-        if {$time eq ""} {
-            error "delays.tcl: no path to the $edge of $port at $corner"
-        }
-        set slew [sta::time_ui_sta [get_property [get_ports $port] slew_max_$edge]]
         if {!($slew > 0)} {
             error "delays.tcl: no transition at the $edge of $port at $corner"
         }

@@ -30,7 +30,9 @@ module binas_sar (
 
     // Take the decisions through one kit buffer each
     // outp and outn fan out to eleven flip-flops, which the comparator's output stage cannot drive
-    // ahead of ready, so the comparator sees one buffer pin and the buffer drives the rest.
+    // ahead of ready, so the comparator sees one buffer pin and the buffer drives the rest. The
+    // buffer is a buf_6: with a buf_4 and the faster nand2b_1 clock gates tried first, the flow
+    // found the decisions 0.03 ns late for the flip-flops' setup at ss_cold.
     binas_input_buffer buffer_p (
         .a (outp),
         .x (decision_p)
@@ -58,13 +60,19 @@ module binas_sar (
     assign enable  = {armed & ~decided[9], decided[9:1] & ~decided[8:0]};
 
     // Capture each decision on its own gated copy of ready
-    // The gate's latch follows the enable only while ready is low, so the enable that a capture
-    // changes reaches the next bit only with the next ready pulse.
+    // From D8 on, a gated copy idles high and follows ready only while its bit is enabled: it
+    // falls with the ready low that opens the bit and rises with the ready that announces the
+    // bit's decision. Idle high, a flip-flop's master latch is closed, so the decisions of the
+    // other bits do not toggle it. A capture changes the enables while ready is still high, which
+    // these gates ignore; the enable that closes a bit must fall before ready does (the flow
+    // times it). D9's enable rises as the conversion is armed, too close to the first ready for
+    // that gate, so D9 keeps the kit's latch gate, which idles low and takes its enable up to the
+    // first ready's rise.
     for (genvar k = 0; k < 10; k++) begin : g_bit
         logic decided_p;
         logic decided_n;
 
-        binas_clock_gate gate (
+        binas_clock_gate #(.IDLE_HIGH(k < 9)) gate (
             .clock  (ready),
             .enable (enable[k]),
             .gated  (strobe[k])
@@ -94,7 +102,10 @@ module binas_sar (
     // Raise done and load the result on the capture of D0
     // DATA[0] takes outp on D0's own ready, so no strobe is formed from the decision. A second
     // gate on bit 0's enable clocks the result, which keeps eleven flip-flops off D0's strobe.
-    binas_clock_gate load_gate (
+    // It is the kit's latch gate: the result's flip-flops are cleared by EN alone, and a gate that
+    // idles high gives a rising edge when a clear drops bit 0's enable while ready is low, which
+    // loaded the cleared bits as a code.
+    binas_clock_gate #(.IDLE_HIGH(0)) load_gate (
         .clock  (ready),
         .enable (enable[0]),
         .gated  (load)
@@ -130,11 +141,15 @@ module binas_sar (
     // Drop DONE with the undelayed flags
     // EN or track clears done_early at once, while the delay cell's output falls only after its
     // delay, so DONE takes both flags and the load flag, and never rises on a cleared code after
-    // a short EN pulse.
+    // a short EN pulse. It takes the arming flag too, which EN clears and only a track fall sets:
+    // an EN pulse too short to clear every bit can still cut ready's high phase short, and a gate
+    // of D8 to D0 whose enable then falls after ready opens its bit again, so a conversion that EN
+    // has touched flags no code.
     binas_done_gate done_gate (
         .late   (done_late),
         .early  (done_early),
         .loaded (loaded),
+        .armed  (armed),
         .done   (done)
     );
 
@@ -147,7 +162,7 @@ module binas_input_buffer (
 );
 
 `ifdef SYNTHESIS
-    sky130_fd_sc_hd__buf_4 kit_buffer (
+    sky130_fd_sc_hd__buf_6 kit_buffer (
         .A (a),
         .X (x)
     );
@@ -158,27 +173,49 @@ module binas_input_buffer (
 endmodule
 
 // Clock gate of one SAR bit
-module binas_clock_gate (
+// Idle high, the gated clock is ready or the inverted enable. An enable that changes while ready
+// is high leaves it high, and one that rises while ready is low only lowers it, so no latch is
+// needed: the one edge that captures is ready rising while enabled. The kit's or2_0 passes ready
+// in 0.26 ns at ss_cold with two flip-flops on it, against 0.25 ns for the latch gate and 0.19 ns
+// for an or2b_1 or a nand2b_1 (one transistor run of the extracted cells with an 80 ps edge);
+// with nand2b_1 gates a P decision reached the flip-flops inside their setup time at ss_cold
+// (capture bench). Idle low, it is the kit's latch gate, whose latch follows the enable only
+// while ready is low.
+module binas_clock_gate #(
+    parameter bit IDLE_HIGH = 1
+) (
     input  logic clock,
     input  logic enable,
     output logic gated
 );
 
+    if (IDLE_HIGH) begin : g_high
 `ifdef SYNTHESIS
-    sky130_fd_sc_hd__dlclkp_1 kit_gate (
-        .CLK  (clock),
-        .GATE (enable),
-        .GCLK (gated)
-    );
+        sky130_fd_sc_hd__or2_0 kit_gate (
+            .A (clock),
+            .B (~enable),
+            .X (gated)
+        );
 `else
-    logic held;
-
-    always_latch
-        if (!clock)
-            held = enable;
-
-    assign gated = clock & held;
+        assign gated = clock | ~enable;
 `endif
+    end else begin : g_low
+`ifdef SYNTHESIS
+        sky130_fd_sc_hd__dlclkp_1 kit_gate (
+            .CLK  (clock),
+            .GATE (enable),
+            .GCLK (gated)
+        );
+`else
+        logic held;
+
+        always_latch
+            if (!clock)
+                held = enable;
+
+        assign gated = clock & held;
+`endif
+    end
 
 endmodule
 
@@ -204,18 +241,20 @@ module binas_done_gate (
     input  logic late,
     input  logic early,
     input  logic loaded,
+    input  logic armed,
     output logic done
 );
 
 `ifdef SYNTHESIS
-    sky130_fd_sc_hd__and3_1 kit_and (
+    sky130_fd_sc_hd__and4_1 kit_and (
         .A (late),
         .B (early),
         .C (loaded),
+        .D (armed),
         .X (done)
     );
 `else
-    assign done = late & early & loaded;
+    assign done = late & early & loaded & armed;
 `endif
 
 endmodule

@@ -216,7 +216,7 @@ CLK rising always ends a conversion: an unfinished one is aborted without DONE.
 | spice/ | one subcircuit a file: the seven leaf cells, binas_analog, binas_adc and the co-simulated logic view |
 | rtl/ | binas_sar.sv and the d_cosim wrapper binas_cosim.sv |
 | model/ | the real-number model binas_model.sv and its record driver (doc/model.md) |
-| synth/, scripts/ | the Yosys script and the generator of the logic's gate view, built from the routed netlist |
+| synth/, scripts/ | the Yosys script, and the generators of the logic's gate view: the routed netlist with each kit cell as Magic extracts it from the kit's layout and each net's routed wiring |
 | flow/ | the stock OpenROAD flow's settings, constraints, output loads and timing report for binas_sar |
 | bench/ | ngspice decks, each including bench/fixture.spice, the logic bench and reset test (bench/logic) and the flow bench (bench/flow) |
 | binas/ | the sine fit, transfer figures, code reader, sine-histogram DNL and INL, alignment, the model's parameters and bench, and the datasheet generator, with tests in tests/ |

@@ -826,3 +826,53 @@ uW in the eleven dlclkp_1 clock gates and 23 uW in the seven buf_4. A flip-flop 
 decision took 2.4 uW and one whose D holds 0.8 uW: the clock gates idle low, so every flip-flop's
 master latch is open and follows each of the ten decisions of a conversion, and every ready pulse
 clocks all eleven gates' latches.
+
+**The clock gates of D8 to D0 now idle high.** A gate that is ready or the inverted enable holds
+its two flip-flops' clock high while the bit is idle, which closes their master latches to the
+decisions of the other bits; it falls with the ready low that opens the bit and rises with the
+ready that announces its decision. No latch is needed, since an enable that changes while ready is
+high leaves the output high, but the enable that closes a bit must now fall before ready does, not
+before the next ready rises. A first version with kit or2b_1 gates on all eleven (a copy of the
+power deck with the eleven dlclkp_1 swapped for or2b_1 gave 247.1 uW, 79.0 uW in the logic) met
+neither that bound nor the decisions' setup at ss_cold, and each change below answers one miss.
+
+**D9 and the result keep the latch gate.** D9's enable rises as track falls arms the conversion.
+An idle-high gate needs it before the ready fall that precedes the first ready, and the flow found
+it 0.33 ns after that fall at ss_cold, so D9 keeps the kit's dlclkp_1, which takes its enable up
+to the first ready's rise. The result's gate idled high at first, and the logic bench at ss_cold gave 9
+codes of 0 with DONE: a clear drops bit 0's enable while ready is low, which gave the result's
+flip-flops a rising edge, and they are cleared by EN alone, so they loaded the cleared bits. The
+result's gate is the latch gate again.
+
+**The flow timed enables falling from falling outputs.** The search launched a falling output from
+each bit's flip-flops and timed the enable that it lowers against ready's fall (-0.17 ns through
+the or2_0 of last at ss_cold). Those outputs are cleared with the conversion and clocked once, so
+they rise on a clock and fall only with the clear; the constraints now say so, and the clears are
+timed as recovery and by the routed delays.
+
+**The delays script found no path from ready once the gates were combinational.** Each bit's
+enable now reaches its own clock through a gate, which is a loop through the flip-flops; with the
+clear arcs enabled the search broke the loops at the flip-flops' clock pins, and no output had a
+path from ready. The script now times the clears in a session of their own.
+
+**A short EN pulse gave a wrong code with DONE.** With the gates idle high, an EN pulse of 0.2 ns
+at ss_cold cut ready's high phase short in the bench's model, bit 8's enable fell after ready,
+its gate rose again while the comparator was reset, and the bit was decided a second time on an
+unsettled residue; the logic bench gave 2 wrong codes with DONE. DONE now also takes the arming
+flag, which EN clears and only a track fall sets, so a conversion that EN has touched flags no
+code (0 failures at ss_cold and ff_hot).
+
+**The decisions missed their setup at ss_cold.** With nand2b_1 gates (0.19 ns from ready at ss_cold
+with two flip-flops, against 0.25 ns for the latch gate), the flow found the decisions 0.03 ns late
+at ss_cold with the buf_4 decision buffers; buf_6 buffers gave +0.03 ns. The capture bench at
+ss_cold still left 8 bits at VCM in 4 conversions with 13 ring pulses: a P decision reached the
+flip-flops 0.07 ns before their clock. One clkbuf_2 between ready and the nine gates made the
+ready-to-driver path miss logic_ns at every corner (-0.10, -0.04 and -0.04 ns). The gates are now
+the kit's or2_0, 0.26 ns from ready at ss_cold, and the decision buffers stay buf_6.
+
+**Fast-mode power is 263.3 uW.** On the same bench, with the gates above, `signoff sim
+signoff/binas.toml power --corner tt --at spd=1` gave 263.3 uW, 36.7 uW (12 %) under the 300 uW
+limit, 92.0 uW of it in the logic; at spd=0 it gave 27.1 uW against 40 uW. The capture bench
+left no bit at VCM at ss_cold, tt and ff_hot, with 10 ring pulses a conversion, and `make logic`
+gave 0 failures, with ready slack of 0.209, 0.103 and 0.060 ns at ss_cold, tt and ff_hot.
+
