@@ -804,7 +804,7 @@ constraints take 0.14, 0.1 and 0.07 ns of that lead per corner (one lead of 0.07
 ss_cold capture of outp through the buffer at -0.006 ns). `make logic` on this tree: setup slack
 0.0155 ns, hold slack 0.111 ns, ready slack 0.046 ns (ff_hot), failures = 0.
 
-**The whole CI now takes 37 minutes.** The clean-clone CI run of commit 47929b9 took 2204 s on
+**The whole CI took 37 minutes at commit 47929b9.** The clean-clone CI run of that commit took 2204 s on
 eight cores (spec 1516 s, faults 605 s), against 3075 s for commit f16078f. Most of the gain comes
 from the co-simulated view, which lost its 36 kit input, output and delay cells (214 of the
 converter's 732 MOSFETs): the fast-mode staircase took 3.3 minutes a corner against 5.7 to 7, and
@@ -875,4 +875,10 @@ signoff/binas.toml power --corner tt --at spd=1` gave 263.3 uW, 36.7 uW (12 %) u
 limit, 92.0 uW of it in the logic; at spd=0 it gave 27.1 uW against 40 uW. The capture bench
 left no bit at VCM at ss_cold, tt and ff_hot, with 10 ring pulses a conversion, and `make logic`
 gave 0 failures, with ready slack of 0.209, 0.103 and 0.060 ns at ss_cold, tt and ff_hot.
+
+**The whole CI took 49 minutes at commit 93f0980.** Its clean-clone run took 2943 s from the
+start of `make check` (spec 2031 s, faults 802 s), against 2204 s at commit 47929b9. The two power
+runs took 12 and 17 minutes. Two bench runs of the design work (the fast-mode staircase at ss_cold
+and sine64 at ff_hot) shared the machine with the CI's first 20 minutes, so the run does not give
+the extracted logic's own cost apart from that.
 
