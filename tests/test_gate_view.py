@@ -49,19 +49,19 @@ def test_extracted_cell_with_another_port_fails():
 
 
 def test_spef_loads_in_femtofarads_by_net_name():
-    loads = logic_spice.spef_loads((CASE / "routed.spef").read_text())
+    loads = logic_spice.spef_loads((CASE / "routed_parasitics.txt").read_text())
     assert loads == pytest.approx({"a": 1.2, "mid": 2.1, "y": 0.5})
 
 
 def test_spef_without_a_capacitance_unit_fails():
-    text = (CASE / "routed.spef").read_text().replace("*C_UNIT 1 PF\n", "")
+    text = (CASE / "routed_parasitics.txt").read_text().replace("*C_UNIT 1 PF\n", "")
     with pytest.raises(SystemExit, match="unit"):
         logic_spice.spef_loads(text)
 
 
 def gate_lines(netlist=None, loads=None):
     netlist = netlist or json.loads((CASE / "routed.json").read_text())
-    loads = loads if loads is not None else logic_spice.spef_loads((CASE / "routed.spef").read_text())
+    loads = loads if loads is not None else logic_spice.spef_loads((CASE / "routed_parasitics.txt").read_text())
     return logic_spice.core_lines(netlist, PORTS, loads)
 
 
