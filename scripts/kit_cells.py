@@ -45,13 +45,15 @@ def kit_subckts(text):
             continue
         if words[0].lower() == ".subckt":
             name = words[1]
-            cells[name] = {"ports": words[2:], "devices": [], "caps": []}
+            cells[name] = {"ports": words[2:], "devices": [], "caps": [], "other": []}
         elif words[0].lower() == ".ends":
             name = None
         elif name and words[0][0] in "Xx":
             cells[name]["devices"].append(words)
         elif name and words[0][0] in "Cc":
             cells[name]["caps"].append(words)
+        elif name and not words[0].startswith("*"):
+            cells[name]["other"].append(words)
     return cells
 
 
@@ -100,9 +102,14 @@ def rewrite(kind, extracted, kit):
     missing = [words[0] for words in fets if not all(f" {key}=" in " " + " ".join(words) for key in ("ad", "as", "pd", "ps"))]
     if missing:
         raise CellError(f"{kind}: transistors {missing} have no junction areas")
+    if cell["other"]:
+        raise CellError(f"{kind}: Magic's netlist holds lines that are neither transistors nor capacitors: {cell['other'][:3]}")
     if not cell["caps"]:
         raise CellError(f"{kind}: Magic extracted no wiring capacitance")
-    farads = sum(float(words[3].rstrip("fF")) for words in cell["caps"])
+    # Magic writes each value in fF, and a zero as a bare 0
+    if any(len(words) != 4 or not (words[3].endswith("f") or words[3] == "0") for words in cell["caps"]):
+        raise CellError(f"{kind}: a capacitor is not written as two nodes and a value in fF")
+    farads = sum(float(words[3].removesuffix("f")) for words in cell["caps"])
     lines = [f"* {kind} as Magic extracts it from the kit's layout: {len(cell['devices'])} devices, "
              f"{len(cell['caps'])} capacitors, {farads:.2f} fF",
              f".subckt {local_name(kind)} {' '.join(kit['ports'])}"]

@@ -64,6 +64,9 @@ def core_lines(netlist, ports, loads):
         for index, bit in enumerate(port["bits"]):
             base, _, index_text = name.rstrip("]").partition("[")
             pin = {"data": "d"}.get(base, base) + (index_text or (str(index) if len(port["bits"]) > 1 else ""))
+            # One node carries one port, or a port would be left unconnected
+            if bit in port_nets:
+                sys.exit(f"logic_spice: ports {port_nets[bit]} and {pin} share one net")
             # An input reaches the core through a named tie; an output is the port itself
             port_nets[bit] = pin + "_core" if port["direction"] == "input" else pin
 
@@ -71,6 +74,7 @@ def core_lines(netlist, ports, loads):
         return port_nets[bit] if bit in port_nets else f"n{names.get(bit, bit)}"
 
     lines = []
+    driven = set()
     for count, (name, cell) in enumerate(sorted(module["cells"].items())):
         kind = cell["type"]
         if kind not in ports:
@@ -90,6 +94,8 @@ def core_lines(netlist, ports, loads):
             if not isinstance(bit, int):
                 sys.exit(f"logic_spice: {name} pin {pin} is tied to constant {bit}")
             nodes.append(node(bit))
+            if cell.get("port_directions", {}).get(pin) == "output":
+                driven.add(bit)
         lines.append(f"xg{count} {' '.join(nodes)} binas_hd_{kind[len(PREFIX):]}")
     # Wiring of the routed nets, each once
     wired, used = [], set()
@@ -103,11 +109,10 @@ def core_lines(netlist, ports, loads):
     unplaced = sorted(set(loads) - set(wired))
     if unplaced:
         sys.exit(f"logic_spice: SPEF nets {unplaced} are not nets of the routed netlist")
-    # Every output must leave a cell, or the analog core would see it float
-    driven = {word for line in lines if line.startswith("xg") for word in line.split()[1:-1]}
-    floating = sorted(name for bit, name in port_nets.items() if not name.endswith("_core") and name not in driven)
+    # Every output must leave a cell's output pin, or the analog core would see it float
+    floating = sorted(name for bit, name in port_nets.items() if not name.endswith("_core") and bit not in driven)
     if floating:
-        sys.exit(f"logic_spice: outputs {floating} reach no cell")
+        sys.exit(f"logic_spice: outputs {floating} reach no cell output")
     return lines
 
 

@@ -82,3 +82,28 @@ def test_output_that_no_cell_drives_fails():
     netlist["modules"]["binas_sar"]["cells"]["u2"]["connections"]["X"] = [5]
     with pytest.raises(SystemExit, match="reach no cell"):
         gate_lines(netlist=netlist, loads={})
+
+
+def test_output_on_a_cell_input_only_fails():
+    netlist = json.loads((CASE / "routed.json").read_text())
+    cells = netlist["modules"]["binas_sar"]["cells"]
+    cells["u2"]["connections"] = {"A": [3], "X": [5]}
+    with pytest.raises(SystemExit, match="reach no cell"):
+        gate_lines(netlist=netlist, loads={})
+
+
+def test_two_ports_on_one_net_fail():
+    netlist = json.loads((CASE / "routed.json").read_text())
+    netlist["modules"]["binas_sar"]["ports"]["z"] = {"direction": "output", "bits": [3]}
+    with pytest.raises(SystemExit, match="share one net"):
+        gate_lines(netlist=netlist, loads={})
+
+
+def test_extracted_cell_with_another_kind_of_device_fails():
+    with pytest.raises(kit_cells.CellError, match="neither"):
+        kit_cells.rewrite(KIND, extracted("C0 A X 0.1f", "D0 VGND A sky130_fd_pr__diode_pw2nd_05v5 area=0.1"), kit())
+
+
+def test_extracted_capacitor_without_its_unit_fails():
+    with pytest.raises(kit_cells.CellError, match="fF"):
+        kit_cells.rewrite(KIND, extracted("C0 A X 0.1f", "C0 A X 1e-16"), kit())
