@@ -19,6 +19,23 @@ PLOTS = [
     ("model_linearity.png", "DNL and INL from the sine histogram at tt (model)"),
 ]
 
+# Locked rows of the specification whose text says less than the bench measures: the datasheet
+# prints these descriptions in place of the limits file's
+DESCRIPTIONS = {
+    "power_fast": "Supply plus reference power, fast mode at 10 MS/s: the sum over VDD, VREFP, VREFN and VCM of "
+                  "each pin's |V*I|, averaged over whole conversions (the magnitude of each pin's average)",
+    "power_slow": "Supply plus reference power, low-power mode at 1 MS/s: the sum over VDD, VREFP, VREFN and VCM "
+                  "of each pin's |V*I|, averaged over whole conversions (the magnitude of each pin's average)",
+}
+
+# Rows whose figures the datasheet takes from another row of the same run, which it then leaves
+# out, with the description that the figures bear: the model's weights leave out what hangs on the
+# top plates, so the gain_error row gives the converter's own gain error on transistors
+FIGURES_FROM = {
+    "gain_error": ("gain_error_staircase",
+                   "Untrimmed gain error, reported only: the DC staircase's offset and gain fit"),
+}
+
 
 def number(value):
     """A figure with three significant digits and no exponent."""
@@ -31,6 +48,11 @@ def number(value):
     if abs(value) >= 1000:
         return f"{value:.0f}"
     return f"{value:.3g}"
+
+
+def markdown(text):
+    """Text for a table cell, with the pipes and asterisks of formulas such as |V*I| escaped."""
+    return text.replace("\\", "\\\\").replace("|", "\\|").replace("*", "\\*")
 
 
 def worst(spec, values):
@@ -90,16 +112,41 @@ def corner_table(config):
     return lines
 
 
+def donors(rows):
+    """Each row that lends its figures to another (FIGURES_FROM), by the name of the row it serves.
+
+    A run that holds the serving row but not its donor fails, so that no row prints figures that
+    its description does not bear.
+    """
+    by_name = {row.spec.name: row for row in rows}
+    found = {}
+    for name, (donor, _) in FIGURES_FROM.items():
+        if name not in by_name:
+            continue
+        if donor not in by_name:
+            raise runs.RunError(f"row {name}: its figures come from row {donor}, which the run lacks")
+        found[name] = by_name[donor]
+    return found
+
+
 def row_table(config, rows, pending):
     names = [corner["name"] for corner in ordered_corners(config)]
     lines = [f"| Row | Description | Limit | {' | '.join(names)} | Source | Bench | Status |",
              "|---|---|---|" + "---|" * len(names) + "---|---|---|"]
+    lent = donors(rows)
+    lenders = {donor.spec.name for donor in lent.values()}
     for row in rows:
-        key = f"{config.name}:spec:{row.spec.name}"
-        text = row.spec.about[0].upper() + row.spec.about[1:]
-        figures = " | ".join(cell(row, name) for name in names)
-        lines.append(f"| {row.spec.name} | {text} | {limit(row)} | {figures} | {row.source} | {row.spec.bench} "
-                     f"| {status(row, key in pending)} |")
+        if row.spec.name in lenders:
+            continue
+        shown = lent.get(row.spec.name, row)
+        key = f"{config.name}:spec:{shown.spec.name}"
+        if row.spec.name in lent:
+            text = FIGURES_FROM[row.spec.name][1]
+        else:
+            text = DESCRIPTIONS.get(row.spec.name, row.spec.about[0].upper() + row.spec.about[1:])
+        figures = " | ".join(cell(shown, name) for name in names)
+        lines.append(f"| {row.spec.name} | {markdown(text)} | {limit(row)} | {figures} | {shown.source} | {shown.spec.bench} "
+                     f"| {status(shown, key in pending)} |")
     return lines
 
 
@@ -168,7 +215,8 @@ INTRO = """\
 Binas is a 10-bit differential SAR ADC hard IP for the SKY130 process, the monitor converter of an
 optical-transceiver chip. It converts at 10 MS/s in fast mode and at 1 MS/s in low-power mode, from
 a supply of 1.62 to 1.98 V over -40 to 85 C. Full scale is 1.6 Vpp differential around 0.8 V, set by
-VREFP = 1.2 V and VREFN = 0.4 V.
+VREFP = 1.2 V and VREFN = 0.4 V. Because the gain error is positive (row gain_error), codes 0 and
+1023 are reached before +-0.8 V.
 
 The input is sampled on the top plates of two split-capacitor arrays of cap_mim_m3_1 units through
 bootstrapped NMOS switches, with every bottom plate at VCM. The first decision needs no DAC move,
@@ -212,7 +260,8 @@ conversion completes, and DONE falls when CLK rises.
 
 The row last_bit_margin gives the time left from the D0 decision to the next track phase in fast
 mode, and the row data_setup gives how long every DATA pin has settled before DONE rises. Both
-are listed below at every corner.
+are listed below at every corner. The data_setup figures are the routed logic's Liberty arrivals,
+not a transistor run. Size the capture register for the row's limit of 0.2 ns.
 
 CLK rising always ends a conversion. An unfinished conversion is aborted without DONE, its state
 is cleared and the drivers return to VCM for the track phase, so DATA keeps the previous result."""
@@ -252,8 +301,9 @@ measured at its own voltage, behind a series poly resistor that damps the packag
 testbenches place no capacitor outside the IP, and the bit residuals of row settling_residual were
 measured with the 1 nH and 2 ohm of the table.
 
-Supply and decoupling. VDD carries at least 20 pF on chip (row decap_vdd), damped with the
-package inductance (row vdd_damping). The row supply_ripple gives the code span with 100 mVpp at
+Supply and decoupling. VDD carries at least 20 pF on chip (row decap_vdd). Its decoupling is
+damped (row vdd_damping), but the rest of the core's capacitance on VDD is not, and it rings with
+the package inductance. The row supply_ripple gives the code span with 100 mVpp at
 2.3 MHz on VDD, kept within the supply range.
 
 Clock. CLK sets the sampling instant and the rate. Keep it high for 25 ns, with a period of 100 ns

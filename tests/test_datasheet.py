@@ -127,3 +127,45 @@ def test_readme_without_a_results_section_fails(tmp_path):
     readme.write_text("# Binas\n\n## Using it\n")
     with pytest.raises(runs.RunError):
         datasheet.replace_results(readme, "## Results\n")
+
+
+def gain_rows(with_donor=True):
+    """The model's gain_error row and the staircase's row that lends it its figures."""
+    model = runs.Row(runs.Spec("gain_error", "untrimmed gain error, reported only", "model.gain_error_pct",
+                               unit="%", stretch=True, locked=True), "", "2.4", "ff_hot", "measured",
+                     [runs.Value("tt", statistic="3sigma", value=1.99), runs.Value("tt", statistic="3sigma", value=2.05)],
+                     "model, weights from the extracted array")
+    staircase = runs.Row(runs.Spec("gain_error_staircase", "staircase gain error", "staircase.gain_error_pct",
+                                   unit="%", stretch=True), "", "5.9", "tt spd=1", "measured",
+                         [runs.Value("tt", spd=1, value=5.91), runs.Value("tt", spd=0, value=5.12)], "extracted array")
+    return [model, staircase] if with_donor else [model]
+
+
+def gain_config():
+    return runs.Config("binas", Path("."), [], {}, {}, [{"name": "tt", "vdd": 1.8}])
+
+
+def test_gain_error_takes_the_staircase_figures_and_prints_them_once():
+    lines = datasheet.row_table(gain_config(), gain_rows(), {})
+    assert lines[2:] == ["| gain_error | Untrimmed gain error, reported only: the DC staircase's offset and gain fit "
+                         "| reported, % | 5.91, 5.12 | extracted array | staircase | measured (stretch) |"]
+
+
+def test_gain_error_without_its_staircase_row_fails():
+    with pytest.raises(runs.RunError, match="gain_error_staircase, which the run lacks"):
+        datasheet.row_table(gain_config(), gain_rows(with_donor=False), {})
+
+
+def test_power_rows_say_how_the_pins_count():
+    spec = runs.Spec("power_fast", "supply plus reference power, fast mode at 10 MS/s", "power.power_uw",
+                     maximum=300, unit="uW", locked=True)
+    row = runs.Row(spec, "at most 300", "264", "tt spd=1", "met", [runs.Value("tt", spd=1, value=263.6)],
+                   "extracted array, logic as extracted kit cells")
+    line = datasheet.row_table(gain_config(), [row], {})[2]
+    assert ("| power_fast | Supply plus reference power, fast mode at 10 MS/s: the sum over VDD, VREFP, VREFN and "
+            "VCM of each pin's \\|V\\*I\\|, averaged over whole conversions (the magnitude of each pin's average) | "
+            "at most 300 uW | 264 |") in line
+
+
+def test_cell_text_escapes_pipes_and_asterisks():
+    assert datasheet.markdown("|V*I| and a\\b") == "\\|V\\*I\\| and a\\\\b"

@@ -4,7 +4,8 @@ Binas is a 10-bit differential SAR ADC hard IP for the SKY130 process. It is the
 converter of an optical-transceiver chip. In fast mode (SPD = 1) it converts at 10 MS/s for the
 laser power and extinction-ratio loops, and in low-power mode (SPD = 0) at 1 MS/s for the
 temperature, supply and RSSI channels. It runs from 1.62 to 1.98 V and -40 to 85 C, with a full
-scale of 1.6 Vpp differential around 0.8 V between VREFP = 1.2 V and VREFN = 0.4 V.
+scale of 1.6 Vpp differential around 0.8 V between VREFP = 1.2 V and VREFN = 0.4 V. Because the
+gain error is positive (row gain_error), codes 0 and 1023 are reached before +-0.8 V.
 
 The input is sampled on the top plates of two split-capacitor arrays of cap_mim_m3_1 units
 through bootstrapped NMOS switches, with every bottom plate at VCM. The first decision needs no

@@ -114,4 +114,5 @@ while the transistors are fast. The reshaped pair gives a 0.087 ns margin there.
 and ff_hot_rhigh with the first input pair; 296, 270 and 301 uV with the reshaped one.
 
 The bootstrap's Ron reaches 179 ohm at ff_hot_lv, with a 20 fF load on the switch gate and only
-1.62 V of boost. The VDD damping is 0.51 at ss_cold_rlow, where its poly resistor is low.
+1.62 V of boost. The damping of the VDD decoupling cell is 0.51 at ss_cold_rlow, where its poly
+resistor is low.
