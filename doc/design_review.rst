@@ -10,7 +10,8 @@ come from the review of the first build. Row C3 is a fault that the logic bench 
 arming latch that answers it has not had a review of its own. Row C4 is a fault that the model
 agreement found at ff_hot, and its fix has not had a review of its own either. Row C5 is a fault
 that the power bench found once the logic's cells were extracted, and its fix has not had a
-review of its own.
+review of its own. Row C6 gathers datasheet statements that a reading of the datasheet against
+transistor runs found unsupported; its fix changes documents only.
 Rows V1 to V3 come from a review of the first version of the bit-cycle change that answers R12
 and R13, made before that version was built; the review simulated the cases named. Rows V4 to V6
 come from a second review of the revised change, also before it was built; it estimated V5 by
@@ -384,3 +385,9 @@ in the pending list.
      - serious
      - D8 to D0 gates idle high (or2_0); DONE needs the arming flag.
      - power bench (power_fast); flow gating checks; logic bench.
+   * - C6
+     - The datasheet gave the model's gain error, called VDD damped, and left unsaid that
+       data_setup is Liberty timing and how power sums the pins.
+     - moderate
+     - Corrected texts; staircase gain error in gain_error.
+     - row gain_error_staircase; datasheet unit tests.

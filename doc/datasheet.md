@@ -3,7 +3,8 @@
 Binas is a 10-bit differential SAR ADC hard IP for the SKY130 process, the monitor converter of an
 optical-transceiver chip. It converts at 10 MS/s in fast mode and at 1 MS/s in low-power mode, from
 a supply of 1.62 to 1.98 V over -40 to 85 C. Full scale is 1.6 Vpp differential around 0.8 V, set by
-VREFP = 1.2 V and VREFN = 0.4 V.
+VREFP = 1.2 V and VREFN = 0.4 V. Because the gain error is positive (row gain_error), codes 0 and
+1023 are reached before +-0.8 V.
 
 The input is sampled on the top plates of two split-capacitor arrays of cap_mim_m3_1 units through
 bootstrapped NMOS switches, with every bottom plate at VCM. The first decision needs no DAC move,
@@ -45,7 +46,8 @@ conversion completes, and DONE falls when CLK rises.
 
 The row last_bit_margin gives the time left from the D0 decision to the next track phase in fast
 mode, and the row data_setup gives how long every DATA pin has settled before DONE rises. Both
-are listed below at every corner.
+are listed below at every corner. The data_setup figures are the routed logic's Liberty arrivals,
+not a transistor run. Size the capture register for the row's limit of 0.2 ns.
 
 CLK rising always ends a conversion. An unfinished conversion is aborted without DONE, its state
 is cleared and the drivers return to VCM for the track phase, so DATA keeps the previous result.
@@ -66,7 +68,7 @@ high, so a conversion cut short by EN gives no DONE.
 
 ## Performance
 
-Every figure below comes from one sign-off run: clean-clone CI run of commit 93f0980. Configuration binas ended in SIGNOFF OPEN. Configuration binas_cdac ended in SIGNOFF PASS. The block benches at the crossings and the tighter-tolerance reference runs are not part of it.
+Every figure below comes from one sign-off run: clean-clone CI run of commit 30f18b8. Configuration binas ended in SIGNOFF OPEN. Configuration binas_cdac ended in SIGNOFF PASS. The block benches at the crossings and the tighter-tolerance reference runs are not part of it.
 
 The figures of a row at a corner are in the run folder spec/BENCH/CORNER of its configuration. Where a cell holds two figures, the first is fast mode (SPD = 1) and the second low-power mode (SPD = 0). Rows run with fixed mismatch seeds give the worst seed, and the comparator offset gives its 3-sigma range. A stretch row is printed and gates nothing.
 
@@ -96,15 +98,15 @@ The corners are these:
 | sinad | Fast mode, 64-conversion sine-fit SINAD at 4.53125 MHz, -1 dBFS | at least 57 dB | 62.8 | 62.3 | 61.3 | extracted array | sine64 | met |
 | model_agreement | Model against transistors on the 64-conversion SINAD | at most 1.5 dB | 0.295 | 0.504 | 1.2 | extracted array | sine64 | met |
 | supply_ripple | Code span of 32 conversions of a DC input, 100 mVpp at 2.3 MHz on VDD, both modes | at most 2 LSB | 0, 0 | 0, 0 | 0, 0 | extracted array | ripple | met |
-| power_fast | Supply plus reference power, fast mode at 10 MS/s | at most 300 uW |  | 264 |  | extracted array, logic as extracted kit cells | power | met |
-| power_slow | Supply plus reference power, low-power mode at 1 MS/s | at most 40 uW |  | 27.3 |  | extracted array, logic as extracted kit cells | power | met |
+| power_fast | Supply plus reference power, fast mode at 10 MS/s: the sum over VDD, VREFP, VREFN and VCM of each pin's \|V\*I\|, averaged over whole conversions (the magnitude of each pin's average) | at most 300 uW |  | 264 |  | extracted array, logic as extracted kit cells | power | met |
+| power_slow | Supply plus reference power, low-power mode at 1 MS/s: the sum over VDD, VREFP, VREFN and VCM of each pin's \|V\*I\|, averaged over whole conversions (the magnitude of each pin's average) | at most 40 uW |  | 27 |  | extracted array, logic as extracted kit cells | power | met |
 | model_sndr | Model SNDR, fast mode, -1 dBFS, 4096 samples, coherent bin near 4.53 MHz | at least 55 dB | 59.9 worst of 10 | 59.4 worst of 10 | 58.7 worst of 10 | model, weights from the extracted array | model | met |
 | model_dnl | Model DNL, sine histogram, largest magnitude | at most 0.7 LSB | 0.148 worst of 10 | 0.171 worst of 10 | 0.188 worst of 10 | model, weights from the extracted array | model | met |
 | model_missing_codes | Model codes that never occur in the sine histogram | at most 0 | 0 worst of 10 | 0 worst of 10 | 0 worst of 10 | model, weights from the extracted array | model | met |
 | model_inl | Model INL, sine histogram, largest magnitude | at most 1 LSB | 0.235 worst of 10 | 0.259 worst of 10 | 0.272 worst of 10 | model, weights from the extracted array | model | met (stretch) |
 | model_sndr_stretch | Model SNDR, fast mode, stretch | at least 57 dB | 59.9 worst of 10 | 59.4 worst of 10 | 58.7 worst of 10 | model, weights from the extracted array | model | met (stretch) |
 | offset | Untrimmed offset, reported only | reported, LSB | -7.45 to 5.85 | -7.35 to 5.72 | -7.13 to 5.54 | model, weights from the extracted array | model | measured (stretch) |
-| gain_error | Untrimmed gain error, reported only | reported, % | 1.65 to 1.72 | 1.99 to 2.05 | 2.4 to 2.46 | model, weights from the extracted array | model | measured (stretch) |
+| gain_error | Untrimmed gain error, reported only: the DC staircase's offset and gain fit | reported, % | 4.68, 4.75 | 5.39, 5.49 | 6.26, 6.25 | extracted array | staircase | measured (stretch) |
 | logic_bench | Self-checking bench of the SAR logic around the model | at most 0 |  | 0 |  | RTL, model weights from the extracted array | logic | met |
 | logic_reset | Outputs unknown after reset in Icarus | at most 0 |  | 0 |  | RTL, model weights from the extracted array | logic | met |
 | route_violations | Routing violations and unrouted nets of the SAR logic | at most 0 |  | 0 |  | routed netlist | flow | met |
@@ -135,7 +137,7 @@ The corners are these:
 | decap_vrefn | Decoupling on VREFN at its own voltage (design review R2) | at least 20 pF | 28.6 | 25.5 | 22.5 | schematic | decap | met |
 | decap_vcm | Decoupling on VCM at its own voltage (design review R2) | at least 20 pF | 28.6 | 25.5 | 22.5 | schematic | decap | met |
 | decap_vdd | Decoupling on VDD at its own voltage | at least 20 pF | 22.9 | 22.9 | 23 | schematic | decap | met |
-| vdd_damping | Damping factor of the VDD network with the package's 1 nH and 0.5 ohm | at least 0.5 | 0.656 | 0.607 | 0.564 | schematic | decap | met |
+| vdd_damping | Damping factor of the VDD decoupling cell alone, with the package's 1 nH and 0.5 ohm | at least 0.5 | 0.656 | 0.607 | 0.564 | schematic | decap | met |
 | logic_delay_low | Ready-to-driver delay at the logic's pins over the routed logic's arrival at that driver control, at the nearest sign-off corner, shortest conversion (design review R8, R32) | at least 0.9 | 1, 1 | 1, 1 | 1, 1 | extracted array | staircase | met |
 | logic_delay_high | Ready-to-driver delay at the logic's pins over the routed logic's arrival at that driver control, at the nearest sign-off corner, longest conversion (design review R8, R32) | at most 1.1 | 1.01, 1.01 | 1.02, 1.02 | 1.02, 1.02 | extracted array | staircase | met |
 | data_setup | Every DATA pin settled before DONE rises at the pins, on the routed logic's delays, the datasheet's setup time | at least 0.2 ns | 1.39, 1.39 | 0.719, 0.719 | 0.504, 0.504 | extracted array | staircase | met |
@@ -218,8 +220,9 @@ measured at its own voltage, behind a series poly resistor that damps the packag
 testbenches place no capacitor outside the IP, and the bit residuals of row settling_residual were
 measured with the 1 nH and 2 ohm of the table.
 
-Supply and decoupling. VDD carries at least 20 pF on chip (row decap_vdd), damped with the
-package inductance (row vdd_damping). The row supply_ripple gives the code span with 100 mVpp at
+Supply and decoupling. VDD carries at least 20 pF on chip (row decap_vdd). Its decoupling is
+damped (row vdd_damping), but the rest of the core's capacitance on VDD is not, and it rings with
+the package inductance. The row supply_ripple gives the code span with 100 mVpp at
 2.3 MHz on VDD, kept within the supply range.
 
 Clock. CLK sets the sampling instant and the rate. Keep it high for 25 ns, with a period of 100 ns

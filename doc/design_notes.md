@@ -882,3 +882,46 @@ runs took 12 and 17 minutes. Two bench runs of the design work (the fast-mode st
 and sine64 at ff_hot) shared the machine with the CI's first 20 minutes, so the run does not give
 the extracted logic's own cost apart from that.
 
+
+## Datasheet statements
+
+Four statements of the datasheet said more than the circuit's runs bear out. The figures below
+come from the clean-clone CI run of commit 30f18b8, on transistors with the extracted array.
+
+**The gain error was the model's.** The row gain_error of the specification is judged on the
+model, whose bit weights leave out what hangs on the top plates, and it gave 1.65 to 2.46 %. The
+DC staircase's own offset and gain fit gives 4.68 to 6.26 % over the three corners and both modes
+(5.39 % at tt in fast mode, 6.26 % at ff_hot), so an input short of +-0.8 V already reaches code
+0 or 1023: about +-0.75 V at ff_hot. The staircase post has always printed that fit; the project
+row gain_error_staircase now records it at every corner and mode, and the datasheet prints it in
+the gain_error row in place of the model's figure. The datasheet's opening and the README now
+say that codes 0 and 1023 are reached before +-0.8 V. The model's gain still stands in the
+pending part model_code_by_code.
+
+**The VDD damping was the decoupling cell's alone.** The decoupling bench holds binas_decap and
+nothing else, so row vdd_damping measures its poly resistor and capacitors against the package's
+1 nH and 0.5 ohm. The rest of the core's capacitance on VDD hangs on the node without a series
+resistor, so the node as a whole is damped less; no bench of the project measures the damping of
+the whole node. The row's text and the Integration section now say so. The whole-converter
+benches (staircase, sine64 and ripple, which give the function rows, sinad and supply_ripple) run
+with the whole core on VDD behind the package's 1 nH and 0.5 ohm, and meet their limits.
+
+**The DATA setup figures are Liberty arrivals.** The row data_setup reads the staircase, where
+the logic is the RTL co-simulated with each output delayed by the routed logic's Liberty arrival,
+so its 1.39 ns at ss_cold is the routed timing's and not the kit cells' on transistors. No
+transistor bench of the project measures DATA against DONE. The Timing section now says where the
+figures come from and that the capture register is sized for the row's 0.2 ns.
+
+**The power rows did not say how the pins count.** The power bench sums the magnitude of each
+pin's V*I averaged over whole conversions, so VREFN and VCM, which take in power on average,
+count as drawn. In fast mode at tt the pins gave 253.9 uW on VDD, 6.46 uW on VREFP, -1.20 uW on
+VREFN and -1.92 uW on VCM: 263.5 uW as the bench sums them and 257.3 uW as a signed sum. In
+low-power mode they gave 27.0 and 26.5 uW. The locked texts of power_fast and power_slow say
+"supply plus reference power", and the datasheet now prints them with how the pins are summed.
+
+**The CI run that gave these figures took 55 minutes.** The clean-clone run of commit 30f18b8
+took 3284 s from the start of `make check` (spec 2432 s, faults 738 s), against 2816 s (spec 1984
+s) at commit e63736d. The commit added one reported row to the staircase's existing runs and no
+conversion. Every figure that the datasheet prints, at its three significant digits, equals that of
+the run of commit 93f0980 that it replaces, except power_slow (27.0 against 27.3 uW; the run of
+e63736d gave 28.3 uW). Where the spec's extra 448 s went was not looked into.
