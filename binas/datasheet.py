@@ -261,7 +261,7 @@ conversion completes, and DONE falls when CLK rises.
 The row last_bit_margin gives the time left from the D0 decision to the next track phase in fast
 mode, and the row data_setup gives how long every DATA pin has settled before DONE rises. Both
 are listed below at every corner. The data_setup figures are the routed logic's Liberty arrivals,
-not a transistor run. Size the capture register for the row's limit of 0.2 ns.
+not a transistor run. Size the capture register for the row's limit of {setup_limit}.
 
 CLK rising always ends a conversion. An unfinished conversion is aborted without DONE, its state
 is cleared and the drivers return to VCM for the track phase, so DATA keeps the previous result."""
@@ -317,9 +317,31 @@ SPD may follow the channel being scanned. Register DATA on the rising edge of DO
 period without DONE as a lost conversion."""
 
 
+def timing_text(rows):
+    """The Timing section, with the data_setup row's own limit, which the sentence on sizing quotes."""
+    found = [row for row in rows if row.spec.name == "data_setup"]
+    if not found or found[0].spec.minimum is None:
+        raise runs.RunError("the Timing section quotes row data_setup's limit, and the run has no such row with a minimum")
+    return TIMING.format(setup_limit=f"{number(found[0].spec.minimum)} {found[0].spec.unit}".strip())
+
+
+def check_gain_sign(rows):
+    """The opening says that codes 0 and 1023 come before +-0.8 V because the gain error is positive:
+    every figure that the gain_error row prints must bear that out."""
+    by_name = {row.spec.name: row for row in rows}
+    if "gain_error" not in by_name:
+        raise runs.RunError("the opening quotes row gain_error, and the run has no such row")
+    shown = donors(rows).get("gain_error", by_name["gain_error"])
+    low = [item for item in shown.values if not item.value > 0]
+    if not shown.values or low:
+        raise runs.RunError(f"row gain_error: {len(low)} of {len(shown.values)} figures are not positive, so the "
+                            "opening's sentence on codes 0 and 1023 does not hold")
+
+
 def render(label, loaded, pending, doc):
     """The whole datasheet as text."""
-    lines = ["# Binas datasheet", "", INTRO, "", PINS, "", TIMING, "", MODES, ""]
+    check_gain_sign(loaded[0][1])
+    lines = ["# Binas datasheet", "", INTRO, "", PINS, "", timing_text(loaded[0][1]), "", MODES, ""]
     converter = loaded[0][0]
     lines += ["## Performance", "",
               f"Every figure below comes from one sign-off run: {label}. "

@@ -79,8 +79,19 @@ def test_open_parts_are_the_keys_that_signoff_does_not_read():
     assert datasheet.open_parts(pending) == ["| step_layout | the step array is not drawn yet |"]
 
 
+def setup_row(minimum=0.2):
+    spec = runs.Spec("data_setup", "data settled before done", "steps.setup_ns", minimum=minimum, unit="ns")
+    return runs.Row(spec, f"at least {minimum}", "0.5", "tt", "met", [runs.Value("tt", value=0.5)], "schematic")
+
+
+def rows_with_claims(tmp_path, gain=None, setup=None):
+    """The case run with the rows that the datasheet's opening and Timing section quote."""
+    config, rows, verdict = rows_of(tmp_path)
+    return config, rows + [setup or setup_row(), *(gain or gain_rows())], verdict
+
+
 def test_render_names_the_run_corners_and_sources(tmp_path):
-    loaded = [rows_of(tmp_path)]
+    loaded = [rows_with_claims(tmp_path)]
     (tmp_path / "sine64.png").write_bytes(png({"Source": "another run"}))
     (tmp_path / "staircase.png").write_bytes(png({"Source": LABEL}))
     text, _ = datasheet.render(LABEL, loaded, runs.read_pending(CASE / "pending"), tmp_path)
@@ -92,7 +103,27 @@ def test_render_names_the_run_corners_and_sources(tmp_path):
     assert "| step_layout | the step array is not drawn yet |" in text
     assert "(drawn from another run, not from the run above)" in text
     assert "Not drawn from this run: model_spectrum.png, model_linearity.png." in text
+    assert "Size the capture register for the row's limit of 0.2 ns." in text
+    assert "codes 0 and\n1023 are reached before +-0.8 V." in text
     assert text.endswith("\n") and not text.endswith("\n\n")
+
+
+def test_render_quotes_the_setup_limit_of_the_run(tmp_path):
+    loaded = [rows_with_claims(tmp_path, setup=setup_row(0.3))]
+    text, _ = datasheet.render(LABEL, loaded, {}, tmp_path)
+    assert "Size the capture register for the row's limit of 0.3 ns." in text
+
+
+def test_render_fails_without_the_rows_that_it_quotes(tmp_path):
+    with pytest.raises(runs.RunError, match="no such row"):
+        datasheet.render(LABEL, [rows_of(tmp_path)], {}, tmp_path)
+
+
+def test_render_fails_on_a_gain_error_that_is_not_positive(tmp_path):
+    gain = gain_rows()
+    gain[1].values[1].value = -0.4
+    with pytest.raises(runs.RunError, match="1 of 2 figures are not positive"):
+        datasheet.render(LABEL, [rows_with_claims(tmp_path, gain=gain)], {}, tmp_path)
 
 
 def test_png_text_and_bad_png(tmp_path):
