@@ -89,8 +89,9 @@ flow-loads:
 	cat spice/binas_driver.spice spice/binas_clock.spice spice/binas_ring.spice > build/flow-loads/schematic_tt.spice
 	$(PYTHON) flow/loads.py build/flow-loads/header.spice build/flow-loads/schematic_tt.spice flow/loads.tcl
 
-# Gate view of the routed logic for the power and capture benches
-gates: build/logic/binas_logic_gates.spice
+# Gate view of the routed logic for the power, capture and start-up benches, with the list of its
+# decision flip-flops that the start-up bench probes
+gates: build/logic/binas_logic_gates.spice build/logic/binas_logic_probes.spice
 
 build/logic/binas_routed.json: build/flow/ff_hot.sdf synth/routed_json.tcl
 	LIBERTY=$(LIBERTY) ROUTED=$(ROUTED) JSON=$@ TMPDIR=/tmp yosys -q -l build/logic/routed.log -c synth/routed_json.tcl
@@ -101,6 +102,10 @@ build/logic/kit_cells.spice: build/logic/binas_routed.json scripts/kit_cells.py
 
 build/logic/binas_logic_gates.spice: build/logic/binas_routed.json build/logic/kit_cells.spice scripts/logic_spice.py
 	$(PYTHON) scripts/logic_spice.py $< build/flow/results/sky130hd/binas_sar/base/6_final.spef $@
+
+# Written beside the gate view by the same command
+build/logic/binas_logic_probes.spice: build/logic/binas_logic_gates.spice
+	@test -f $@ || (echo "$@ is missing: scripts/logic_spice.py writes it with the gate view"; exit 1)
 
 # Logic bench and reset test, then the flow, through signoff so that the model takes this circuit's
 # parameters and a missed row stops make

@@ -73,7 +73,8 @@ cd1 d1 vss 10f
 cd0 d0 vss 10f
 cdone done vss 10f
 
-.option klu
+* Solve with KLU at trtol 1, so that no time step runs through a regeneration (start-up deck)
+.option klu trtol=1
 .tran 0.1n {clk_delay+conversions*period+1n} 0 0.5n
 .save v(clk) v(ready) v(ring_clk) v(done) v(half_vdd)
 + v(up8) v(up7) v(up6) v(up5) v(up4) v(up3) v(up2) v(up1) v(up0)

@@ -11,7 +11,8 @@ arming latch that answers it has not had a review of its own. Row C4 is a fault 
 agreement found at ff_hot, and its fix has not had a review of its own either. Row C5 is a fault
 that the power bench found once the logic's cells were extracted, and its fix has not had a
 review of its own. Row C6 gathers datasheet statements that a reading of the datasheet against
-transistor runs found unsupported; its fix changes documents only.
+transistor runs found unsupported; its fix changes documents only. Row C7 is a fault that the
+start-up bench found, and its fix has not had a review of its own.
 Rows V1 to V3 come from a review of the first version of the bit-cycle change that answers R12
 and R13, made before that version was built; the review simulated the cases named. Rows V4 to V6
 come from a second review of the revised change, also before it was built; it estimated V5 by
@@ -391,3 +392,9 @@ in the pending list.
      - moderate
      - Corrected texts; staircase gain error in gain_error.
      - row gain_error_staircase; datasheet unit tests.
+   * - C7
+     - After a VDD ramp one code read 720 for 714: a trtol-7 step flipped a regeneration. Captures
+       had 0.004 ns over setup at ss_cold.
+     - serious
+     - Start-up and capture decks at trtol 1; ready two inverters later.
+     - start-up rows; fault slow_decision_outputs.

@@ -10,13 +10,14 @@ kit_lib=$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib
 # Corners: Liberty, logic_ns, the earliest first ready after track falls, ready's shortest high and
 # the decisions' lead on ready
 # The first ready comes with the ring's first edge and the fastest decision (model_timing deck:
-# 1.61, 0.99 and 0.78 ns after track at ss_cold, tt and ff_hot), taken about 10 % lower. Ready's
+# 1.78, 1.12 and 0.88 ns after track at ss_cold, tt and ff_hot), taken about 10 % lower. Ready's
 # high phase is at least 2.06, 1.45 and 0.92 ns (capture bench), also taken lower. outp and outn
-# rise at least 0.157, 0.114 and 0.088 ns ahead of ready with the routed logic's loads (comparator
-# bench), taken lower too.
+# rise at least 0.227, 0.156 and 0.118 ns ahead of ready with the routed logic's loads (comparator
+# bench). The constraints give the decisions only 0.14, 0.1 and 0.07 ns of that lead, so the flow
+# holds each capture with the rest, 0.087, 0.056 and 0.048 ns, to spare (start-up bench).
 declare -A liberty=([ss_cold]=sky130_fd_sc_hd__ss_n40C_1v60.lib [tt]=sky130_fd_sc_hd__tt_025C_1v80.lib [ff_hot]=sky130_fd_sc_hd__ff_100C_1v95.lib)
 declare -A logic_ns=([ss_cold]=1.8 [tt]=0.9 [ff_hot]=0.6)
-declare -A first_ready_ns=([ss_cold]=1.45 [tt]=0.9 [ff_hot]=0.7)
+declare -A first_ready_ns=([ss_cold]=1.6 [tt]=1.0 [ff_hot]=0.8)
 declare -A ready_high_ns=([ss_cold]=1.8 [tt]=1.3 [ff_hot]=0.85)
 declare -A decision_lead_ns=([ss_cold]=0.14 [tt]=0.1 [ff_hot]=0.07)
 corners="ss_cold tt ff_hot"

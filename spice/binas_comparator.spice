@@ -48,20 +48,26 @@ XMkp outpb outp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 p
 XMkn outnb outn vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ weak keeper
 
 * Drive the outputs
-XMop outp outpb vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ drives a buf_1 and 5 fF of route
+XMop outp outpb vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ drives the two kit buffers that the routed logic puts on the decision, and their route
 XMopn outp outpb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ high trip point, so outp rises early on the falling sense node
 XMon outn outnb vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ matched to XMop
 XMonn outn outnb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ matched to XMopn
 
-* Raise ready from either sense node, two stages behind the outputs
-* ready clocks the logic's decision flip-flops, so it trails outp and outn by the kit
-* flip-flop's setup time at every corner.
+* Raise ready from either sense node, four stages behind the outputs
+* ready clocks the logic's decision flip-flops through one gate each, while each decision reaches
+* their D through a buffer that drives up to seven of them. So ready trails outp and outn by the
+* flip-flop's setup time plus what the buffer takes over the gate, and two more inverters give that
+* capture a margin at every corner (start-up bench, row startup_capture_slack).
 XMrd1 early outpb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26  $ light, drives one inverter
 XMrd2 early outnb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26  $ as XMrd1
 XMrd3 early outpb rd1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26  $ series pair, falls in the reset
 XMrd4 rd1 outnb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26  $ series pair
-XMrd5 readyb early vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ delay stage, sized to drive the output stage in a fanout of 6
-XMrd6 readyb early vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ delay stage, as XMrd5
+XMrd9 late1 early vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26  $ capture margin stage, light, drives one inverter
+XMrd10 late1 early vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ capture margin stage, as XMrd9
+XMrd11 late2 late1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ capture margin stage, drives the delay stage in a fanout of 2
+XMrd12 late2 late1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ capture margin stage, as XMrd11
+XMrd5 readyb late2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ delay stage, sized to drive the output stage in a fanout of 6
+XMrd6 readyb late2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ delay stage, as XMrd5
 XMrd7 ready readyb vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58  $ drives the logic's eleven clock gates directly, and the ring and clock block, timed in the logic's constraints as inv_12
 XMrd8 ready readyb vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ as XMrd7, timed as inv_8 (N 5.2 um)
 

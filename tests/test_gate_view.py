@@ -107,3 +107,34 @@ def test_extracted_cell_with_another_kind_of_device_fails():
 def test_extracted_capacitor_without_its_unit_fails():
     with pytest.raises(kit_cells.CellError, match="fF"):
         kit_cells.rewrite(KIND, extracted("C0 A X 0.1f", "C0 A X 1e-16"), kit())
+
+
+def decision_cells(bits=10):
+    """Mapped cells as core_lines lists them: a buffer on each decision, two flip-flops a bit on the
+    bit's gated clock, and DATA[0]'s flip-flop on the load clock."""
+    flop = "sky130_fd_sc_hd__dfrtp_1"
+    cells = [("xg0", "sky130_fd_sc_hd__buf_6", {"A": "outp_core", "X": "np"}),
+             ("xg1", "sky130_fd_sc_hd__buf_6", {"A": "outn_core", "X": "nn"}),
+             ("xg2", "sky130_fd_sc_hd__or2_0", {"A": "ready_core", "B": "nen", "X": "ngate"})]
+    for bit in range(bits):
+        for side, data in (("p", "np"), ("n", "nn")):
+            cells.append((f"xf{bit}{side}", flop, {"CLK": f"ng{bit}", "D": data, "Q": f"nq{bit}{side}"}))
+    cells.append(("xd0", flop, {"CLK": "nload", "D": "np", "Q": "d0"}))
+    # A flip-flop whose D is not a decision is no capture
+    cells.append(("xdone", flop, {"CLK": "nload", "D": "ngate", "Q": "nflag"}))
+    return cells
+
+
+def test_capture_probes_are_the_flip_flops_on_a_decision():
+    probes = logic_spice.capture_probes(decision_cells())
+    assert len(probes) == 21
+    assert ("xd0", "d0", "nload", "np") in probes
+    assert all(name != "xdone" for name, *_ in probes)
+    lines = logic_spice.probe_lines(probes)
+    assert "* capture xf3n nq3n clock ng3 data nn" in lines
+    assert ".save v(xlogic.nload)" in lines and ".save v(xlogic.ngate)" not in lines
+
+
+def test_capture_probes_other_than_two_a_bit_and_data_fail():
+    with pytest.raises(SystemExit, match="found 19 decision flip-flops"):
+        logic_spice.capture_probes(decision_cells(bits=9))

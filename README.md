@@ -217,9 +217,9 @@ CLK rising always ends a conversion: an unfinished one is aborted without DONE.
 | spice/ | one subcircuit a file: the seven leaf cells, binas_analog, binas_adc and the co-simulated logic view |
 | rtl/ | binas_sar.sv and the d_cosim wrapper binas_cosim.sv |
 | model/ | the real-number model binas_model.sv and its record driver (doc/model.md) |
-| synth/, scripts/ | the Yosys script, and the generators of the logic's gate view: the routed netlist with each kit cell as Magic extracts it from the kit's layout and each net's routed wiring |
+| synth/, scripts/ | the Yosys script, and the generators of the logic's gate view: the routed netlist with each kit cell as Magic extracts it from the kit's layout and each net's routed wiring, and the list of its decision flip-flops that the start-up bench probes |
 | flow/ | the stock OpenROAD flow's settings, constraints, output loads and timing report for binas_sar |
-| bench/ | ngspice decks, each including bench/fixture.spice, the logic bench and reset test (bench/logic) and the flow bench (bench/flow) |
+| bench/ | ngspice decks, each including bench/fixture.spice but the start-up deck, whose VDD ramps, and the logic bench and reset test (bench/logic) and the flow bench (bench/flow) |
 | binas/ | the sine fit, transfer figures, code reader, sine-histogram DNL and INL, alignment, the model's parameters and bench, and the datasheet generator, with tests in tests/ |
 | signoff/ | binas.toml, the locked limits and the list of open items |
 | layout/ | the generator of the CDAC array's drawing and of its picture |
