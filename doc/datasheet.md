@@ -68,7 +68,7 @@ high, so a conversion cut short by EN gives no DONE.
 
 ## Performance
 
-Every figure below comes from one sign-off run: clean-clone CI run of commit 30f18b8. Configuration binas ended in SIGNOFF OPEN. Configuration binas_cdac ended in SIGNOFF PASS. The block benches at the crossings and the tighter-tolerance reference runs are not part of it.
+Every figure below comes from one sign-off run: clean-clone CI run of commit 108c036. Configuration binas ended in SIGNOFF OPEN. Configuration binas_cdac ended in SIGNOFF PASS. The block benches at the crossings and the tighter-tolerance reference runs are not part of it.
 
 The figures of a row at a corner are in the run folder spec/BENCH/CORNER of its configuration. Where a cell holds two figures, the first is fast mode (SPD = 1) and the second low-power mode (SPD = 0). Rows run with fixed mismatch seeds give the worst seed, and the comparator offset gives its 3-sigma range. A stretch row is printed and gates nothing.
 
@@ -94,25 +94,25 @@ The corners are these:
 |---|---|---|---|---|---|---|---|---|
 | function_typical | DC staircase error after offset and gain fit, both modes, typical | at most 1.5 LSB |  | 0.507, 0.785 |  | extracted array | staircase | met |
 | function_corners | DC staircase error after offset and gain fit, both modes, every corner | at most 1.5 LSB | 0.564, 0.61 | 0.507, 0.785 | 0.564, 0.507 | extracted array | staircase | met |
-| last_bit_margin | Fast mode, last bit decided before the next track phase (extracted array) | at least 15 ns | 17.8 | 39.2 | 48.5 | extracted array | sine64 | met |
-| sinad | Fast mode, 64-conversion sine-fit SINAD at 4.53125 MHz, -1 dBFS | at least 57 dB | 62.8 | 62.3 | 61.3 | extracted array | sine64 | met |
-| model_agreement | Model against transistors on the 64-conversion SINAD | at most 1.5 dB | 0.295 | 0.504 | 1.2 | extracted array | sine64 | met |
+| last_bit_margin | Fast mode, last bit decided before the next track phase (extracted array) | at least 15 ns | 17.9 | 39.1 | 48.4 | extracted array | sine64 | met |
+| sinad | Fast mode, 64-conversion sine-fit SINAD at 4.53125 MHz, -1 dBFS | at least 57 dB | 62.8 | 62.1 | 61.5 | extracted array | sine64 | met |
+| model_agreement | Model against transistors on the 64-conversion SINAD | at most 1.5 dB | 0.295 | 0.709 | 0.826 | extracted array | sine64 | met |
 | supply_ripple | Code span of 32 conversions of a DC input, 100 mVpp at 2.3 MHz on VDD, both modes | at most 2 LSB | 0, 0 | 0, 0 | 0, 0 | extracted array | ripple | met |
-| power_fast | Supply plus reference power, fast mode at 10 MS/s: the sum over VDD, VREFP, VREFN and VCM of each pin's \|V\*I\|, averaged over whole conversions (the magnitude of each pin's average) | at most 300 uW |  | 264 |  | extracted array, logic as extracted kit cells | power | met |
-| power_slow | Supply plus reference power, low-power mode at 1 MS/s: the sum over VDD, VREFP, VREFN and VCM of each pin's \|V\*I\|, averaged over whole conversions (the magnitude of each pin's average) | at most 40 uW |  | 27 |  | extracted array, logic as extracted kit cells | power | met |
-| model_sndr | Model SNDR, fast mode, -1 dBFS, 4096 samples, coherent bin near 4.53 MHz | at least 55 dB | 59.9 worst of 10 | 59.4 worst of 10 | 58.7 worst of 10 | model, weights from the extracted array | model | met |
-| model_dnl | Model DNL, sine histogram, largest magnitude | at most 0.7 LSB | 0.148 worst of 10 | 0.171 worst of 10 | 0.188 worst of 10 | model, weights from the extracted array | model | met |
+| power_fast | Supply plus reference power, fast mode at 10 MS/s: the sum over VDD, VREFP, VREFN and VCM of each pin's \|V\*I\|, averaged over whole conversions (the magnitude of each pin's average) | at most 300 uW |  | 266 |  | extracted array, logic as extracted kit cells | power | met |
+| power_slow | Supply plus reference power, low-power mode at 1 MS/s: the sum over VDD, VREFP, VREFN and VCM of each pin's \|V\*I\|, averaged over whole conversions (the magnitude of each pin's average) | at most 40 uW |  | 27.3 |  | extracted array, logic as extracted kit cells | power | met |
+| model_sndr | Model SNDR, fast mode, -1 dBFS, 4096 samples, coherent bin near 4.53 MHz | at least 55 dB | 59.9 worst of 10 | 59.4 worst of 10 | 58.6 worst of 10 | model, weights from the extracted array | model | met |
+| model_dnl | Model DNL, sine histogram, largest magnitude | at most 0.7 LSB | 0.148 worst of 10 | 0.171 worst of 10 | 0.186 worst of 10 | model, weights from the extracted array | model | met |
 | model_missing_codes | Model codes that never occur in the sine histogram | at most 0 | 0 worst of 10 | 0 worst of 10 | 0 worst of 10 | model, weights from the extracted array | model | met |
 | model_inl | Model INL, sine histogram, largest magnitude | at most 1 LSB | 0.235 worst of 10 | 0.259 worst of 10 | 0.272 worst of 10 | model, weights from the extracted array | model | met (stretch) |
-| model_sndr_stretch | Model SNDR, fast mode, stretch | at least 57 dB | 59.9 worst of 10 | 59.4 worst of 10 | 58.7 worst of 10 | model, weights from the extracted array | model | met (stretch) |
+| model_sndr_stretch | Model SNDR, fast mode, stretch | at least 57 dB | 59.9 worst of 10 | 59.4 worst of 10 | 58.6 worst of 10 | model, weights from the extracted array | model | met (stretch) |
 | offset | Untrimmed offset, reported only | reported, LSB | -7.45 to 5.85 | -7.35 to 5.72 | -7.13 to 5.54 | model, weights from the extracted array | model | measured (stretch) |
 | gain_error | Untrimmed gain error, reported only: the DC staircase's offset and gain fit | reported, % | 4.68, 4.75 | 5.39, 5.49 | 6.26, 6.25 | extracted array | staircase | measured (stretch) |
 | logic_bench | Self-checking bench of the SAR logic around the model | at most 0 |  | 0 |  | RTL, model weights from the extracted array | logic | met |
 | logic_reset | Outputs unknown after reset in Icarus | at most 0 |  | 0 |  | RTL, model weights from the extracted array | logic | met |
 | route_violations | Routing violations and unrouted nets of the SAR logic | at most 0 |  | 0 |  | routed netlist | flow | met |
-| setup_slack | Worst setup slack, slow and fast corners, 5% derate | at least 0 ns |  | 0.0135 |  | routed netlist | flow | met |
-| hold_slack | Worst hold slack, slow and fast corners, 5% derate | at least 0 ns |  | 0.0998 |  | routed netlist | flow | met |
-| ready_slack | Logic_ns less the slowest ready-to-up/dn arrival, ready driven as the comparator drives it, worst of ss_cold, tt and ff_hot (design review R28) | at least 0 ns |  | 0.06 |  | routed netlist | flow | met |
+| setup_slack | Worst setup slack, slow and fast corners, 5% derate | at least 0 ns |  | 0.0305 |  | routed netlist | flow | met |
+| hold_slack | Worst hold slack, slow and fast corners, 5% derate | at least 0 ns |  | 0.108 |  | routed netlist | flow | met |
+| ready_slack | Logic_ns less the slowest ready-to-up/dn arrival, ready driven as the comparator drives it, worst of ss_cold, tt and ff_hot (design review R28) | at least 0 ns |  | 0.0697 |  | routed netlist | flow | met |
 | function_mismatch | DC staircase error after offset and gain fit, fast mode, three fixed mismatch seeds | at most 1.5 LSB |  | 0.592 worst of 3 |  | extracted array | staircase | met |
 | drive_overlap_staircase | Time during which any bit has up and dn both high, staircase (design review R13) | at most 0 ns | 0, 0 | 0, 0 | 0, 0 | extracted array | staircase | met |
 | drive_overlap_sine64 | Time during which any bit has up and dn both high, 64-conversion sine (design review R13) | at most 0 ns | 0 | 0 | 0 | extracted array | sine64 | met |
@@ -122,13 +122,16 @@ The corners are these:
 | ring_pulses_min | Ring pulses in every conversion, at least ten (design review R10) | at least 10 | 10, 10 | 10, 10 | 10, 10 | extracted array | staircase | met |
 | ring_pulses_max | Ring pulses in every conversion, at most ten, so no runt follows DONE (design review R10) | at most 10 | 10, 10 | 10, 10 | 10, 10 | extracted array | staircase | met |
 | settling_residual | Largest bit residual at its next decision, references through the package (design review R2) | at most 0.25 LSB | 0.02 | 0.00494 | 0.018 | extracted array | settling | met |
-| ring_period_low | Fast-mode ring period over the bit-cycle sum of its corner (design review R1, R7) | at least 0 ns | 0.54 | 0.35 | 0.351 | schematic | ring | met |
-| ring_period_high | Last-bit bound of 6.3 ns over the fast-mode ring period (design review R1, R7) | at least 0 ns | 0.31 | 2.5 | 3.5 | schematic | ring | met |
-| ring_runt | Shortest ring pulse when enable falls at the worst moment (design review R10) | at least 1 ns | 2.88 | 1.82 | 1.33 | schematic | ring | met |
-| comparator_decision | Decision-time budget of the corner less the decision time for a half-LSB input | at least 0 ns | 0.299 | 0.201 | 0.0596 | schematic | comparator | met |
+| ring_period_low | Fast-mode ring period over the bit-cycle sum of its corner (design review R1, R7) | at least 0 ns | 0.546 | 0.354 | 0.356 | schematic | ring | met |
+| ring_period_high | Last-bit bound of 6.3 ns over the fast-mode ring period (design review R1, R7) | at least 0 ns | 0.304 | 2.5 | 3.49 | schematic | ring | met |
+| ring_runt | Shortest ring pulse when enable falls at the worst moment (design review R10) | at least 1 ns | 2.88 | 1.81 | 1.33 | schematic | ring | met |
+| comparator_decision | Decision-time budget of the corner less the decision time for a half-LSB input | at least 0 ns | 0.23 | 0.156 | 0.0276 | schematic | comparator | met |
 | comparator_decisions | Correct decisions for plus and minus half an LSB | at least 2 | 2 | 2 | 2 | schematic | comparator | met |
-| comparator_loser | Peak of the losing output over VDD, inputs of 0 and 1 uV held through the common-mode dip (design review R13) | at most 0.3 | 0.00395 | 0.00619 | 0.0135 | schematic | comparator | met |
+| comparator_loser | Peak of the losing output over VDD, inputs of 0 and 1 uV held through the common-mode dip (design review R13) | at most 0.3 | 0.00523 | 0.0134 | 0.0133 | schematic | comparator | met |
 | capture_bits_left | Bits left at VCM after conversions of residues from 5 to 50 uV and 0.3 V, logic as extracted kit cells (design review R12) | at most 0 | 0 | 0 | 0 | schematic, logic as extracted kit cells | capture | met |
+| startup_code_spread | Code span of the four conversions of a DC input after VDD ramps in 100 ns with CLK running, whole converter with the logic as extracted kit cells | at most 1 LSB |  | 0 |  | extracted array, logic as extracted kit cells | startup | met |
+| startup_codes_flagged | Conversions after the VDD ramp that DONE does not flag | at most 0 |  | 0 |  | extracted array, logic as extracted kit cells | startup | met |
+| startup_capture_slack | Least time from a decision's rise at its flip-flops' D to their gated ready edge, less the kit Liberty's setup at the measured transitions, every bit of the four conversions after the VDD ramp | at least 0 ns |  | 0.0697 |  | extracted array, logic as extracted kit cells | startup | met |
 | bootstrap_ron | Sampling switch on-resistance, worst of 0.4, 0.8 and 1.2 V (design review R11) | at most 200 ohm | 141 | 133 | 129 | schematic | bootstrap | met |
 | bootstrap_pair_voltage | Largest gate-source, gate-drain or drain-source voltage in the bootstrap at Vin = 1.2 V (design review R11) | at most 1.98 V | 1.81 | 1.84 | 2.02 | schematic | bootstrap | open |
 | track_delay | CLK falling to track falling | at most 0.5 ns | 0.318 | 0.219 | 0.157 | schematic | clock | met |
@@ -140,12 +143,12 @@ The corners are these:
 | vdd_damping | Damping factor of the VDD decoupling cell alone, with the package's 1 nH and 0.5 ohm | at least 0.5 | 0.656 | 0.607 | 0.564 | schematic | decap | met |
 | logic_delay_low | Ready-to-driver delay at the logic's pins over the routed logic's arrival at that driver control, at the nearest sign-off corner, shortest conversion (design review R8, R32) | at least 0.9 | 1, 1 | 1, 1 | 1, 1 | extracted array | staircase | met |
 | logic_delay_high | Ready-to-driver delay at the logic's pins over the routed logic's arrival at that driver control, at the nearest sign-off corner, longest conversion (design review R8, R32) | at most 1.1 | 1.01, 1.01 | 1.02, 1.02 | 1.02, 1.02 | extracted array | staircase | met |
-| data_setup | Every DATA pin settled before DONE rises at the pins, on the routed logic's delays, the datasheet's setup time | at least 0.2 ns | 1.39, 1.39 | 0.719, 0.719 | 0.504, 0.504 | extracted array | staircase | met |
+| data_setup | Every DATA pin settled before DONE rises at the pins, on the routed logic's delays, the datasheet's setup time | at least 0.2 ns | 1.39, 1.39 | 0.716, 0.716 | 0.502, 0.502 | extracted array | staircase | met |
 | spd_change_flags | Conversions flagged by DONE with a wrong code while SPD changes mid-conversion (design review R6) | at most 0 |  | 0 |  | extracted array | spd_change | met |
 | spd_change_recovery | Error of the conversion after SPD has returned, against the one before it changed (design review R6) | at most 1 LSB |  | 0 |  | extracted array | spd_change | met |
 | power_conversions | Conversions of the power window (eight in fast mode, two in low-power mode) that did not complete, logic as extracted kit cells | at most 0 |  | 0, 0 |  | extracted array, logic as extracted kit cells | power | met |
 | comparator_offset | Comparator input-referred offset, three sigma over 30 fixed-seed mismatch samples, 0.65 pF top plates behind the inputs (5 mV sigma budget) | at most 15 mV |  | -10.6 to 11.8 |  | schematic | comparator_offset | met |
-| comparator_noise | Comparator input-referred noise at 85 C, an estimate from .noise (ngspice has no periodic noise analysis): pair biased as in mid-integration, gate-referred density weighted by the integration window | at most 350 uV | 254 | 290 | 323 | schematic | comparator_noise | met |
+| comparator_noise | Comparator input-referred noise at 85 C, an estimate from .noise (ngspice has no periodic noise analysis): pair biased as in mid-integration, gate-referred density weighted by the integration window | at most 350 uV | 254 | 290 | 324 | schematic | comparator_noise | met |
 
 ### Rows of the drawn array (binas_cdac)
 

@@ -980,3 +980,13 @@ CI runs the start-up bench at tt only (rows startup_code_spread, startup_codes_f
 startup_capture_slack); the other corners are the runs of the table. The planted fault
 slow_decision_outputs narrows the comparator's output pull-ups to 0.5 um, which cuts outp's lead on
 ready to 0.049 ns at tt (comparator bench), and row startup_capture_slack must fail on it.
+
+**The CI run of this change took 75 minutes.** The clean-clone CI run of commit 108c036 took 4484 s
+from the start of `make check` (spec 3089 s, faults 1299 s), against 3016 s (spec 2278 s, faults
+638 s) for commit af17192. Measured from the run folders' file times with up to eight runs at once,
+the start-up bench took 543 s at tt, the capture bench 406 to 567 s a corner at trtol 1 and the
+planted fault slow_decision_outputs 777 s. The longest runs were ripple in low-power mode at tt
+(2216 s) and the staircase of the swapped_msb_plates fault in fast mode (1291 s). The change
+reaches those only through the comparator's four added MOSFETs and the load of the new runs beside
+them; how their time divides between the two was not traced. CI aims at 45 minutes (design review
+R18).
