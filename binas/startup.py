@@ -3,13 +3,13 @@
 Usage: python3 -m binas.startup [waves file]
 The waveform file defaults to startup.txt in $SIGNOFF_DIR. The supply comes from $SIGNOFF_VDD, and
 the corner's process, temperature and supply pick the kit Liberty whose flip-flop setup bounds each
-capture. The decision flip-flops and their clock and data nets are those that scripts/logic_spice.py
-lists beside the gate view (build/logic/binas_logic_probes.spice).
+capture. The decision flip-flops, their kit cells and their clock and data nets are those that
+scripts/logic_spice.py lists beside the gate view (build/logic/binas_logic_probes.spice).
 
 A conversion counts once VDD is within 1 % of its level when CLK falls. For each capture, the margin
 is the time from the rise of the flip-flop's D, the decision through its buffer, to the rise of its
-gated ready, both at half the supply; the slack is that margin less the flip-flop's setup time in
-the Liberty at the clock's and D's measured 20-80 % transitions.
+gated ready, both at half the supply; the slack is that margin less the setup time of the
+flip-flop's own kit cell in the Liberty at the clock's and D's measured 20-80 % transitions.
 """
 
 import os
@@ -25,7 +25,6 @@ from .model import ROOT
 
 PROBES = ROOT / "build" / "logic" / "binas_logic_probes.spice"
 LIBERTY = Path(os.environ.get("PDK_ROOT", "")) / "sky130A/libs.ref/sky130_fd_sc_hd/lib"
-FLIP_FLOP = "sky130_fd_sc_hd__dfrtp_1"
 CONVERSIONS = 4
 BITS = [f"d{index}" for index in range(10)]
 # A decision belongs to the capture whose clock rises at most this long after it
@@ -33,7 +32,7 @@ DECISION_WINDOW = 1e-9
 
 
 def probes(path=PROBES):
-    """(output, clock net, data net) of each decision flip-flop, from the generated probe list."""
+    """(output, clock net, data net, kit cell) of each decision flip-flop, from the generated probe list."""
     path = Path(path)
     if not path.is_file():
         raise ValueError(f"{path} is missing (make gates writes it)")
@@ -41,9 +40,9 @@ def probes(path=PROBES):
     for line in path.read_text().splitlines():
         if line.startswith("* capture "):
             words = line.split()
-            if len(words) != 8 or words[4] != "clock" or words[6] != "data":
+            if len(words) != 10 or words[4] != "cell" or words[6] != "clock" or words[8] != "data":
                 raise ValueError(f"{path}: not a capture line: {line[:60]!r}")
-            found.append((words[3], words[5], words[7]))
+            found.append((words[3], words[7], words[9], words[5]))
     if not found:
         raise ValueError(f"{path} lists no capture")
     return found
@@ -66,14 +65,14 @@ def numbers(text):
     return [float(value) for value in re.findall(r"[-+]?\d+\.?\d*(?:e[-+]?\d+)?", text)]
 
 
-def setup_table(path):
-    """The flip-flop's setup for a rising D: (clock transitions, D transitions, values), all in s."""
+def setup_table(path, flip_flop):
+    """A flip-flop's setup for a rising D: (clock transitions, D transitions, values), all in s."""
     text = Path(path).read_text()
-    cell = text.find(f'cell ("{FLIP_FLOP}")')
+    cell = text.find(f'cell ("{flip_flop}")')
     pin = text.find('pin ("D")', cell)
     end = text.find('pin ("Q")', pin)
     if cell < 0 or pin < 0 or end < 0:
-        raise ValueError(f"{path}: no pin D of {FLIP_FLOP}")
+        raise ValueError(f"{path}: no pin D of {flip_flop}")
     for group in text[pin:end].split("timing ()")[1:]:
         if 'timing_type : "setup_rising"' not in group or 'related_pin : "CLK"' not in group:
             continue
@@ -84,7 +83,7 @@ def setup_table(path):
         clock, data = numbers(table.group(1)), numbers(table.group(2))
         values = np.array(numbers(table.group(3))).reshape(len(clock), len(data))
         return np.array(clock) * 1e-9, np.array(data) * 1e-9, values * 1e-9
-    raise ValueError(f"{path}: no rising setup of {FLIP_FLOP}'s D against CLK")
+    raise ValueError(f"{path}: no rising setup of {flip_flop}'s D against CLK")
 
 
 def setup_time(table, clock_slew, data_slew):
@@ -128,7 +127,7 @@ def code_at(table, vdd, when):
 
 
 def captures(table, vdd, start, end, listed):
-    """(margin, clock net, clock transition, D transition) of each capture in one conversion.
+    """(margin, clock net, clock transition, D transition, kit cells) of each capture in one conversion.
 
     A capture is a rise of a gated clock inside the conversion. Its decision is the D of that clock's
     flip-flops that rose within DECISION_WINDOW before the edge and is still high at it; if none is,
@@ -136,9 +135,10 @@ def captures(table, vdd, start, end, listed):
     margin. An edge that no D rises near captures no decision and is left out.
     """
     time = table["time"]
-    groups = {}
-    for _, clock, data in listed:
+    groups, cells = {}, {}
+    for _, clock, data, cell in listed:
         groups.setdefault(clock, set()).add(data)
+        cells.setdefault((clock, data), set()).add(cell)
     found = []
     for clock, nets in sorted(groups.items()):
         edges = crossings(time, table[clock], vdd / 2, True)
@@ -157,24 +157,24 @@ def captures(table, vdd, start, end, listed):
                 continue
             rise, data = max(held) if held else min(late)
             found.append((edge - rise, clock, transition(time, table[clock], edge, vdd),
-                          transition(time, table[data], rise, vdd)))
+                          transition(time, table[data], rise, vdd), sorted(cells[clock, data])))
     return found
 
 
-def figures(table, vdd, listed, setup):
+def figures(table, vdd, listed, setups):
     """Codes after the ramp and the least capture margin and slack over every conversion."""
     result = {}
     # Each bit's pair of flip-flops shares a clock; DATA[0]'s flip-flop has a clock of its own
-    clocks = [clock for _, clock, _ in listed]
+    clocks = [clock for _, clock, _, _ in listed]
     pairs = {clock for clock in clocks if clocks.count(clock) == 2}
     codes, margins, slacks, decided = [], [], [], []
     for start, end in windows(table, vdd):
         codes.append(code_at(table, vdd, end - 0.3e-9))
         found = captures(table, vdd, start, end, listed)
-        decided.append(len({clock for _, clock, _, _ in found if clock in pairs}))
-        for margin, _, clock_slew, data_slew in found:
+        decided.append(len({clock for _, clock, _, _, _ in found if clock in pairs}))
+        for margin, _, clock_slew, data_slew, flip_flops in found:
             margins.append(margin)
-            slacks.append(margin - setup_time(setup, clock_slew, data_slew))
+            slacks.append(margin - max(setup_time(setups[cell], clock_slew, data_slew) for cell in flip_flops))
     flagged = [code for code in codes if code is not None]
     result["conversions"] = len(codes)
     result["codes_unflagged"] = len(codes) - len(flagged)
@@ -189,7 +189,7 @@ def figures(table, vdd, listed, setup):
 
 
 def read(path, listed):
-    names = ["clk", "vdd", "done", *BITS] + sorted({f"xlogic.{net}" for _, clock, data in listed
+    names = ["clk", "vdd", "done", *BITS] + sorted({f"xlogic.{net}" for _, clock, data, _ in listed
                                                     for net in (clock, data)})
     table = waves.read(path, names)
     for key in list(table):
@@ -214,7 +214,8 @@ def main(argv):
         listed = probes()
         liberty = liberty_file(process, temp, vdd)
         print(f"binas.startup: flip-flop setup from {liberty.name}", file=sys.stderr)
-        result, codes = figures(read(path, listed), vdd, listed, setup_table(liberty))
+        setups = {cell: setup_table(liberty, cell) for cell in sorted({cell for *_, cell in listed})}
+        result, codes = figures(read(path, listed), vdd, listed, setups)
     except (ValueError, OSError) as error:
         print(f"Error: binas.startup: {error}", file=sys.stderr)
         return 1

@@ -128,10 +128,10 @@ def decision_cells(bits=10):
 def test_capture_probes_are_the_flip_flops_on_a_decision():
     probes = logic_spice.capture_probes(decision_cells())
     assert len(probes) == 21
-    assert ("xd0", "d0", "nload", "np") in probes
+    assert ("xd0", "d0", "nload", "np", "sky130_fd_sc_hd__dfrtp_1") in probes
     assert all(name != "xdone" for name, *_ in probes)
     lines = logic_spice.probe_lines(probes)
-    assert "* capture xf3n nq3n clock ng3 data nn" in lines
+    assert "* capture xf3n nq3n cell sky130_fd_sc_hd__dfrtp_1 clock ng3 data nn" in lines
     assert ".save v(xlogic.nload)" in lines and ".save v(xlogic.ngate)" not in lines
 
 

@@ -10,9 +10,10 @@ STEP = 5e-12
 SLEW = 60e-12
 LIBERTY = startup.LIBERTY / "sky130_fd_sc_hd__tt_025C_1v80.lib"
 # Two bits, each a pair of flip-flops on one gated clock, and DATA[0] on a clock of its own
-LISTED = [("up1", "gate_2", "decision_n"), ("dn1", "gate_2", "decision_p"),
-          ("up0", "gate_1", "decision_n"), ("dn0", "gate_1", "decision_p"),
-          ("d0", "load", "decision_p")]
+FLOP = "sky130_fd_sc_hd__dfrtp_1"
+LISTED = [("up1", "gate_2", "decision_n", FLOP), ("dn1", "gate_2", "decision_p", FLOP),
+          ("up0", "gate_1", "decision_n", FLOP), ("dn0", "gate_1", "decision_p", FLOP),
+          ("d0", "load", "decision_p", FLOP)]
 
 
 def levels(time, highs):
@@ -54,8 +55,9 @@ def start_up(codes, lead=0.15e-9, late=None, lost=()):
     return table
 
 
-def run(table):
-    return startup.figures(table, VDD, LISTED, startup.setup_table(LIBERTY))
+def run(table, listed=LISTED):
+    setups = {cell: startup.setup_table(LIBERTY, cell) for cell in {cell for *_, cell in listed}}
+    return startup.figures(table, VDD, listed, setups)
 
 
 def test_steady_codes_with_decisions_ahead_of_their_clocks_pass():
@@ -104,7 +106,7 @@ def test_liberty_of_the_same_process_nearest_in_temperature_then_supply():
 
 
 def test_setup_table_is_the_rising_d_against_clk_in_seconds():
-    clock, data, values = startup.setup_table(LIBERTY)
+    clock, data, values = startup.setup_table(LIBERTY, FLOP)
     assert clock[0] == pytest.approx(0.01e-9) and data[-1] == pytest.approx(1.5e-9)
     assert values[0][0] == pytest.approx(0.0569316e-9)
     assert startup.setup_time((clock, data, values), 0.01e-9, 0.01e-9) == pytest.approx(0.0569316e-9)
@@ -114,15 +116,28 @@ def test_liberty_without_the_flip_flop_fails(tmp_path):
     path = tmp_path / "nokit.lib"
     path.write_text('library ("nokit") {\n}\n')
     with pytest.raises(ValueError, match="no pin D"):
-        startup.setup_table(path)
+        startup.setup_table(path, FLOP)
 
 
 def test_probe_list_is_read_and_a_garbled_line_fails(tmp_path):
     path = tmp_path / "probes.spice"
-    path.write_text("* capture xg1 up0 clock gate_1 data decision_n\n.save v(xlogic.gate_1)\n")
-    assert startup.probes(path) == [("up0", "gate_1", "decision_n")]
-    path.write_text("* capture xg1 up0 clock gate_1\n")
+    path.write_text(f"* capture xg1 up0 cell {FLOP} clock gate_1 data decision_n\n.save v(xlogic.gate_1)\n")
+    assert startup.probes(path) == [("up0", "gate_1", "decision_n", FLOP)]
+    path.write_text("* capture xg1 up0 clock gate_1 data decision_n\n")
     with pytest.raises(ValueError, match="not a capture line"):
         startup.probes(path)
     with pytest.raises(ValueError, match="is missing"):
         startup.probes(tmp_path / "none.spice")
+
+
+def test_each_capture_takes_the_setup_of_its_own_kit_cell():
+    """A slower flip-flop cell on one bit lowers the slack by its longer setup."""
+    slow = "sky130_fd_sc_hd__dfrtp_4"
+    listed = [(output, clock, data, slow if clock == "gate_2" else cell) for output, clock, data, cell in LISTED]
+    table = start_up([714, 714, 714, 714])
+    mixed, _ = run(table, listed)
+    plain, _ = run(table)
+    setups = [startup.setup_table(LIBERTY, cell) for cell in (FLOP, slow)]
+    assert startup.setup_time(setups[1], SLEW, SLEW) > startup.setup_time(setups[0], SLEW, SLEW)
+    assert mixed["capture_slack_min_ns"] < plain["capture_slack_min_ns"]
+    assert mixed["capture_margin_min_ns"] == plain["capture_margin_min_ns"]

@@ -959,15 +959,16 @@ covered the flip-flops' setup, but each decision reaches D through a kit buffer 
 seven flip-flops while ready passes a single clock gate, and the flow had met the constraints' lead
 with 0.038 ns to spare at ss_cold. ready now passes two more inverters. outp leads it by 0.227,
 0.156 and 0.118 ns at ss_cold, tt and ff_hot (comparator bench), against 0.160, 0.113 and 0.087 ns
-before, and the decision-time margin of row comparator_decision falls from 0.303, 0.203 and
-0.062 ns to 0.227, 0.154 and 0.026 ns. The constraints keep the decisions' lead at 0.14, 0.1 and
-0.07 ns, so the flow holds each capture with the new stages to spare. With the lead raised to 0.21,
+before, and the decision-time margin of row comparator_decision falls from 0.303, 0.203 and 0.062 ns
+to 0.227, 0.154 and 0.026 ns. The constraints keep the decisions' lead at 0.14, 0.1 and 0.07 ns, so
+the flow holds each capture with the new stages to spare. With the decisions' lead raised to 0.21,
 0.14 and 0.1 ns instead, the flow's capture slack at ss_cold rose by 0.040 ns, not by the 0.067 ns
-that the lead gained, and the routed block had two cells fewer. The first ready comes later by the
-same stages: 1.78, 1.12 and 0.88 ns after track at ss_cold, tt and ff_hot (the model_timing deck's
-first ring edge and fastest decision, less row track_delay), against 1.71 ns at ss_cold before, so
-the flow's bound on it is now 1.6, 1.0 and 0.8 ns, taken about 10 % lower as before. The flow then gives a worst setup slack of 0.031 ns at ss_cold,
-capture slacks of 0.031, 0.058 and 0.048 ns and ready slacks of 0.253, 0.120 and 0.070 ns.
+that the decisions gained, and the routed block had two cells fewer. The first ready comes later by
+the same stages: 1.78, 1.12 and 0.88 ns after track at ss_cold, tt and ff_hot (the model_timing
+deck's first ring edge and fastest decision, less row track_delay), against 1.71 ns at ss_cold
+before, so the flow's bound on it is now 1.6, 1.0 and 0.8 ns, taken about 10 % lower as before. The
+flow then gives a worst setup slack of 0.031 ns at ss_cold, capture slacks of 0.031, 0.058 and 0.048
+ns and ready slacks of 0.253, 0.120 and 0.070 ns.
 
 | Corner | Codes after the ramp | Least margin at D | Least slack over setup |
 |---|---|---|---|
