@@ -928,47 +928,25 @@ e63736d gave 28.3 uW). Where the spec's extra 448 s went was not looked into.
 
 ## Start-up bench
 
-The start-up bench (bench/startup.spice) runs the whole converter with the gate view of the
-routed logic from no operating point: VDD ramps from 0 to 1.8 V in 100 ns from 200 ns through
-the package's 1 nH and 0.5 ohm while CLK runs, with a DC input of 0.3 V differential. It reads
-the code of each of the four conversions after the ramp, and for every bit of each the margin
-from the decision's rise at its flip-flops' D to the gated ready edge that clocks them, less the
-kit Liberty's setup time at the measured transitions (binas.startup). Figures below are `signoff
-sim` runs of that bench on the schematic with the extracted array and the logic as extracted kit
-cells, up to four at once, on this change.
+The start-up bench (bench/startup.spice) runs the whole converter with the gate view of the routed
+logic from no operating point, VDD ramping from 0 to 1.8 V in 100 ns with CLK running, and judges
+the codes of the four conversions after the ramp and each decision capture's slack over the kit
+Liberty's setup (binas.startup).
 
-**One conversion read 720 for 714.** At tt the first runs gave 714, 714, 720 and 713. In the third
-conversion the D4 flip-flop took an outp that had really risen: the comparator decided p on a
-residue of -8.1 mV at its inputs, the same residue as in the conversion before, which decided
-n. The run took a 110 ps step, from 545.517 to 545.627 ns, through the latch's regeneration, and
-lp - ln went from +39 mV to -548 mV across it; the conversion before took steps of 14 to 54 ps
-there. The trapezoidal rule multiplies a growing mode by (1 + h/2tau)/(1 - h/2tau) a step, which
-turns negative once the step passes twice the time constant (about 45 ps at tt), so that step
-flipped the decision. ngspice keeps trtol at 7 in a deck without an XSPICE device, while the
-co-simulated decks run at 1. The same deck at trtol 1, whose steps inside a regeneration after the
-ramp were at most 43 ps, and at trtol 7 with a 0.05 ns cap both gave 714 four times, so the
-circuit was not at fault. The start-up and capture decks now run at trtol 1. On the circuit before
-the change below, the capture deck at tt then gave 1.61 against 1.60 ns for ready_high_min and
-0.2015 against 0.2131 ns for capture_setup_min, and took about 2.3 times as long. The power deck
-stays at trtol 7; its figures agree with a 0.05 ns cap (Power bench step, above).
+**A conversion read 720 for 714 at tt.** Cause: the simulation. Without an XSPICE device ngspice
+keeps trtol at 7, and one 110 ps trapezoidal step through the comparator's regeneration (about
+45 ps an e-fold at tt) flipped a decision on a residue of -8 mV; the rule's growth factor turns
+negative for a step over twice the time constant. Fix: the start-up and capture decks run at
+trtol 1. At trtol 1, and at trtol 7 with a 0.05 ns cap, every conversion gave 714.
 
-**The decisions had almost no setup to spare.** With trtol 1 the captures had 0.029 ns to spare at
-tt, 0.004 ns at ss_cold and -0.008 ns at the ss_cold_hv crossing (against the kit's ss_n40C_1v76
-Liberty, the nearest to 1.98 V). ready left the sense nodes two stages after outp and outn, which
-covered the flip-flops' setup, but each decision reaches D through a kit buffer that drives up to
-seven flip-flops while ready passes a single clock gate, and the flow had met the constraints' lead
-with 0.038 ns to spare at ss_cold. ready now passes two more inverters. outp leads it by 0.227,
-0.156 and 0.118 ns at ss_cold, tt and ff_hot (comparator bench), against 0.160, 0.113 and 0.087 ns
-before, and the decision-time margin of row comparator_decision falls from 0.303, 0.203 and 0.062 ns
-to 0.227, 0.154 and 0.026 ns. The constraints keep the decisions' lead at 0.14, 0.1 and 0.07 ns, so
-the flow holds each capture with the new stages to spare. With the decisions' lead raised to 0.21,
-0.14 and 0.1 ns instead, the flow's capture slack at ss_cold rose by 0.040 ns, not by the 0.067 ns
-that the decisions gained, and the routed block had two cells fewer. The first ready comes later by
-the same stages: 1.78, 1.12 and 0.88 ns after track at ss_cold, tt and ff_hot (the model_timing
-deck's first ring edge and fastest decision, less row track_delay), against 1.71 ns at ss_cold
-before, so the flow's bound on it is now 1.6, 1.0 and 0.8 ns, taken about 10 % lower as before. The
-flow then gives a worst setup slack of 0.031 ns at ss_cold, capture slacks of 0.031, 0.058 and 0.048
-ns and ready slacks of 0.253, 0.120 and 0.070 ns.
+**The decision captures had almost no setup to spare:** 0.029 ns at tt, 0.004 ns at ss_cold and
+-0.008 ns at the ss_cold_hv crossing (start-up bench at trtol 1). Cause: each decision reaches its
+flip-flops through a kit buffer on up to seven of them while ready passes a single clock gate, and
+the flow had spent the constraints' lead. Fix: ready passes two more inverters, and the flow's
+constraints keep the decisions' lead they had, so the flow holds the new stages as margin; its
+bound on the first ready follows the later first ready (flow/run.sh). The figures below are
+`signoff sim` runs of the start-up bench on the schematic with the extracted array and the logic
+as extracted kit cells, on the tree of commit 108c036.
 
 | Corner | Codes after the ramp | Least margin at D | Least slack over setup |
 |---|---|---|---|
@@ -977,10 +955,9 @@ ns and ready slacks of 0.253, 0.120 and 0.070 ns.
 | ff_hot | 716 four times | 0.084 ns | 0.048 ns |
 | ss_cold_hv (crossing) | 712 four times | 0.127 ns | 0.036 ns |
 
-CI runs the start-up bench at tt only (rows startup_code_spread, startup_codes_flagged and
-startup_capture_slack); the other corners are the runs of the table. The planted fault
-slow_decision_outputs narrows the comparator's output pull-ups to 0.5 um, which cuts outp's lead on
-ready to 0.049 ns at tt (comparator bench), and row startup_capture_slack must fail on it.
+CI runs the start-up bench at tt only; the other rows of the table are single runs. The planted
+fault slow_decision_outputs narrows the comparator's output pull-ups to 0.5 um, and row
+startup_capture_slack must fail on it.
 
 **The CI run of this change took 75 minutes.** The clean-clone CI run of commit 108c036 took 4484 s
 from the start of `make check` (spec 3089 s, faults 1299 s), against 3016 s (spec 2278 s, faults
