@@ -55,7 +55,7 @@ XMonn outn outnb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.12
 
 * Raise ready from either sense node, four stages behind the outputs
 * ready clocks the logic's decision flip-flops through one gate each, while each decision reaches
-* their D through a buffer that drives up to seven of them. So ready trails outp and outn by the
+* their D through a kit buffer shared with other flip-flops. So ready trails outp and outn by the
 * flip-flop's setup time plus what the buffer takes over the gate, and two more inverters give that
 * capture a margin at every corner (start-up bench, row startup_capture_slack).
 XMrd1 early outpb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26  $ light, drives one inverter

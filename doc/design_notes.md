@@ -941,7 +941,7 @@ trtol 1. At trtol 1, and at trtol 7 with a 0.05 ns cap, every conversion gave 71
 
 **The decision captures had almost no setup to spare:** 0.029 ns at tt, 0.004 ns at ss_cold and
 -0.008 ns at the ss_cold_hv crossing (start-up bench at trtol 1). Cause: each decision reaches its
-flip-flops through a kit buffer on up to seven of them while ready passes a single clock gate, and
+flip-flops through a kit buffer on five or six of them while ready passes a single clock gate, and
 the flow had spent the constraints' lead. Fix: ready passes two more inverters, and the flow's
 constraints keep the decisions' lead they had, so the flow holds the new stages as margin; its
 bound on the first ready follows the later first ready (flow/run.sh). The figures below are
