@@ -7,7 +7,9 @@
 
 * Supply, references and pins
 * The sources are those of the bench fixture except VDD, which ramps, and CLK, whose edges fall
-* at 25 ns past each 100 ns. EN and SPD are tied to VDD through 50 ohm.
+* at 25 ns past each 100 ns and which swings to the full supply level from the start, as a clock
+* from a domain already powered would, so it drives the unpowered core through 50 ohm during the
+* ramp. EN and SPD are tied to VDD through 50 ohm.
 .param period=100n track_ns=25 edge=0.5n ramp_at=200n ramp=100n conversions=4
 .param stop_s={ramp_at+ramp+(conversions+0.25)*period}
 vvdd vdd_src 0 pwl(0 0 {ramp_at} 0 {ramp_at+ramp} {vdd})
@@ -64,9 +66,10 @@ cdone done 0 10f
 
 * Solve with KLU, and hold the time step to the comparator's regeneration
 * With no XSPICE device in the deck ngspice keeps trtol at 7, which lets one step run through a
-* regeneration (about 45 ps an e-fold at tt). The trapezoidal rule's growth factor turns negative
-* for a step over twice the time constant, so such a step can resolve a residue of several mV the
-* wrong way. trtol 1 is what ngspice sets in the co-simulated decks (design notes, Start-up bench).
+* regeneration (about 45 ps an e-fold at tt, design review R12). The trapezoidal rule's growth
+* factor turns negative for a step over twice the time constant, so such a step can resolve a
+* residue of several mV the wrong way. trtol 1 is what ngspice sets in the co-simulated decks
+* (design notes, Start-up bench).
 .option klu trtol=1
 .tran 0.1n {stop_s} 0 0.2n uic
 .save v(vdd) v(clk) v(done) v(d9) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0)

@@ -141,3 +141,12 @@ def test_each_capture_takes_the_setup_of_its_own_kit_cell():
     assert startup.setup_time(setups[1], SLEW, SLEW) > startup.setup_time(setups[0], SLEW, SLEW)
     assert mixed["capture_slack_min_ns"] < plain["capture_slack_min_ns"]
     assert mixed["capture_margin_min_ns"] == plain["capture_margin_min_ns"]
+
+
+def test_gated_clocks_stuck_high_give_no_figure():
+    """A record whose gated clocks never rise inside a conversion captures nothing, and fails."""
+    table = start_up([714, 714, 714, 714])
+    for clock in ("gate_1", "gate_2", "load"):
+        table[clock] = np.full_like(table[clock], VDD)
+    with pytest.raises(ValueError, match="no decision capture"):
+        run(table)

@@ -934,10 +934,10 @@ the codes of the four conversions after the ramp and each decision capture's sla
 Liberty's setup (binas.startup).
 
 **A conversion read 720 for 714 at tt.** Cause: the simulation. Without an XSPICE device ngspice
-keeps trtol at 7, and one 110 ps trapezoidal step through the comparator's regeneration (about
-45 ps an e-fold at tt) flipped a decision on a residue of -8 mV; the rule's growth factor turns
-negative for a step over twice the time constant. Fix: the start-up and capture decks run at
-trtol 1. At trtol 1, and at trtol 7 with a 0.05 ns cap, every conversion gave 714.
+keeps trtol at 7, and one 110 ps trapezoidal step through the comparator's regeneration (about 45 ps
+an e-fold at tt, design review R12) flipped a decision on a residue of -8 mV; the rule's growth
+factor turns negative for a step over twice the time constant. Fix: the start-up and capture decks
+run at trtol 1. At trtol 1, and at trtol 7 with a 0.05 ns cap, every conversion gave 714.
 
 **The decision captures had almost no setup to spare:** 0.029 ns at tt, 0.004 ns at ss_cold and
 -0.008 ns at the ss_cold_hv crossing (start-up bench at trtol 1). Cause: each decision reaches its
